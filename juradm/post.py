@@ -1,0 +1,110 @@
+"""Figures of the loop benches from their raw files"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import edges, rawfile, spectrum
+
+SETTLE = 2e-6
+SUPPLY_MIN = 1.08
+STEADY_WINDOW = 1e-6
+STEADY_BAND = 0.1
+IDLE_STOP = 4e-6
+TONE_HZ = 1e6
+TONE_PERIODS = 5
+
+
+def output_edges(plot, vdd, node="v(out)"):
+    """Rising and falling edges of OUT at half the supply."""
+    return edges.crossings(plot["time"].real, plot[node].real, vdd / 2, band=0.1 * vdd)
+
+
+def supply_power(plot, vdd, start, stop, source="i(vdd)"):
+    """Average power drawn from the supply source between start and stop."""
+    time = plot["time"].real
+    current = -plot[source].real
+    grid = np.concatenate([[start], time[(time > start) & (time < stop)], [stop]])
+    drawn = np.interp(grid, time, current)
+    return vdd * np.trapezoid(drawn, grid) / (stop - start)
+
+
+def idle_figures(plot, vdd):
+    rises, falls = output_edges(plot, vdd)
+    duty, frequency = edges.duty_frequency(rises, falls, SETTLE, IDLE_STOP)
+    first, last = edges.period_window(rises, falls, SETTLE, IDLE_STOP)
+    full_scale = vdd / 2
+    return {
+        "f0_mhz": frequency / 1e6,
+        "duty": duty,
+        "offset_mv": -(2 * duty - 1) * full_scale * 1e3,
+        "power_mw": supply_power(plot, vdd, first, last) * 1e3,
+    }
+
+
+def sine_figures(plot, vdd):
+    rises, falls = output_edges(plot, vdd)
+    sndr, _ = spectrum.sndr_of_edges(rises, falls, TONE_HZ, SETTLE, TONE_PERIODS)
+
+    # Lowest limit cycle inside the record, from rise to rise
+    inside = rises[(rises >= SETTLE) & (rises <= SETTLE + TONE_PERIODS / TONE_HZ)]
+    if inside.size < 2:
+        raise edges.EdgeError("fewer than two rising edges in the record")
+    lowest = 1 / np.max(np.diff(inside))
+    return {
+        "sndr_db": sndr,
+        "lc_min_mhz": lowest / 1e6,
+        "filter_lc_db": float(spectrum.filter_gain_db(lowest)[0]),
+    }
+
+
+def power_up_figures(plot, vdd):
+    time, supply = plot["time"].real, plot["v(vdd)"].real
+    reached = np.flatnonzero(supply >= min(SUPPLY_MIN, vdd) - 1e-3)
+    if reached.size == 0:
+        raise ValueError("the supply never reaches its minimum")
+    crossing = time[reached[0]]
+
+    # Take the steady period from the end of the run.
+    rises, _ = output_edges(plot, vdd)
+    late = rises[rises >= time[-1] - STEADY_WINDOW]
+    if late.size < 5:
+        raise edges.EdgeError("the loop is not oscillating at the end of the run")
+    periods = np.diff(rises)
+    steady = np.median(np.diff(late))
+
+    # Find the first rise after which every period stays near the steady one.
+    outside = np.flatnonzero(np.abs(periods / steady - 1) > STEADY_BAND)
+    start = rises[outside[-1] + 1] if outside.size else rises[0]
+    return {
+        "t_osc_us": max(0.0, start - crossing) * 1e6,
+        "f_steady_mhz": 1e-6 / steady,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="figures of a loop bench")
+    parser.add_argument("bench", choices=("idle", "sine", "power_up"))
+    parser.add_argument("--raw", type=Path, help="raw file (default: the bench's own in $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, default=None)
+    arguments = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    name = "power_up" if arguments.bench == "power_up" else f"loop_{arguments.bench}"
+    raw = arguments.raw or folder / f"{name}.raw"
+    vdd = arguments.vdd if arguments.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+
+    try:
+        plot = rawfile.read(raw)
+        figures = {"idle": idle_figures, "sine": sine_figures, "power_up": power_up_figures}[arguments.bench](plot, vdd)
+    except (OSError, ValueError) as error:
+        print(f"Error: {name}: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

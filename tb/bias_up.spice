@@ -1,0 +1,158 @@
+juradm bias start-up on fast and slow supply ramps
+.include ../spice/juradm_bias.spice
+.param vdd=1.2
+.param ramp=1u
+
+* ramped supply, with the bias current metered apart
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vbias_supply vdd vdd_bias 0
+
+xbias vbp vbn vcm vdd_bias 0 juradm_bias
+
+* mirror loads of the OTA and comparator
+xload_n vdd vbn 0 0 sg13_lv_nmos w=80u l=1u ng=16
+xload_p 0 vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+xwvbn vbn 0 cparasitic c=10f
+xwvbp vbp 0 cparasitic c=10f
+xwvcm vcm 0 cparasitic c=15f
+
+* measured unit NMOS
+* Its drain follows VBN, so it reads the current at VDS = VGS that defines
+* VBN. A drain on VDD would add its own 10 % of DIBL over the supply range.
+edrain vbn_buffer 0 vbn 0 1
+vsense vbn_buffer drain 0
+xunit drain vbn 0 0 sg13_lv_nmos w=5u l=1u ng=1
+
+* second copy released from its off state at full supply
+* A supply ramp from rest pulls VBP below VDD through its capacitance to
+* ground and can start the core without help. This copy starts with VBN
+* at ground and VBP at VDD, so only the start-up can turn it on.
+vdd_held vdd_held 0 {vdd}
+xbias_held vbp_held vbn_held vcm_held vdd_held 0 juradm_bias
+xload_n_held vdd_held vbn_held 0 0 sg13_lv_nmos w=80u l=1u ng=16
+xload_p_held 0 vbp_held vdd_held vdd_held sg13_lv_pmos w=20u l=1u ng=2
+xwvbn_held vbn_held 0 cparasitic c=10f
+xwvbp_held vbp_held 0 cparasitic c=10f
+xwvcm_held vcm_held 0 cparasitic c=15f
+edrain_held vbn_buffer_held 0 vbn_held 0 1
+vsense_held vbn_buffer_held drain_held 0
+xunit_held drain_held vbn_held 0 0 sg13_lv_nmos w=5u l=1u ng=1
+.ic v(vbn_held)=0 v(vbp_held)={vdd}
+
+* guess of the conducting state, for the reference only
+.nodeset v(vbn)=0.35 v(vbp)={vdd-0.5} v(vbn_held)=0.35 v(vbp_held)={vdd-0.5}
+
+.control
+set bias_up_ok = 1
+
+* reference in the conducting state at full supply
+echo "bias_up: conducting reference at full supply"
+op
+let i_ref = i(vsense)
+let i_ref_held = i(vsense_held)
+let i_bias = i(vbias_supply)
+set supply = "$&v(vdd)"
+set reference = "$&i_ref"
+set reference_held = "$&i_ref_held"
+set bias_supply = "$&i_bias"
+echo "bias_up: reference current $reference A, held copy $reference_held A, bias supply current $bias_supply A"
+
+* ramp runs from rest
+set worst_start = 0
+set worst_end_error = 0
+set worst_vcm = 0
+set restart = 0
+save v(vdd) v(vcm) i(vsense) v(vcm_held) i(vsense_held)
+foreach ramp_now 1e-6 100e-6
+  echo "bias_up: supply ramp of $ramp_now s from rest"
+  alterparam ramp = $ramp_now
+  reset
+  let stop_now = $ramp_now + 3e-6
+  let step_now = $ramp_now / 1000
+  tran $&step_now $&stop_now 0 $&step_now uic
+
+  * the ramped copy, and on the first run the held copy
+  let copies = 1
+  if $ramp_now lt 2e-6
+    let copies = 2
+  end
+  let copy = 0
+  while copy lt copies
+    if copy eq 0
+      let i_ref = $reference
+      let current = i(vsense)
+      let vcm_now = v(vcm)
+      let vdd_now = v(vdd)
+      let t_cross = $ramp_now * 1.08 / $supply
+    else
+      let i_ref = $reference_held
+      let current = i(vsense_held)
+      let vcm_now = v(vcm_held)
+      let vdd_now = $supply + 0 * vcm_now
+      let t_cross = 0
+    end
+
+    * last sample outside the 10 % band, then the band entry after it
+    let points = length(current)
+    let outside = abs(current - i_ref) gt 0.1 * i_ref
+    let index = vector(points)
+    let last = vecmax(outside * index)
+    if last ge points - 1
+      echo "bias_up: the current never settled inside the band"
+      set bias_up_ok = 0
+      let t_settled = time[points - 1]
+    else
+      let current_a = current[last]
+      let current_b = current[last + 1]
+      let edge = 0.9 * i_ref
+      if current_a gt i_ref
+        let edge = 1.1 * i_ref
+      end
+      let time_a = time[last]
+      let time_b = time[last + 1]
+      let t_settled = time_a + (edge - current_a) / (current_b - current_a) * (time_b - time_a)
+    end
+    let late = t_settled - t_cross
+    if late lt 0
+      let late = 0
+    end
+    if copy eq 0
+      echo "bias_up: settled at $&t_settled s, supply crossed 1.08 V at $&t_cross s"
+    else
+      echo "bias_up: held copy settled at $&t_settled s after release"
+      set restart = "$&late"
+    end
+
+    * worst over every start
+    let end_error = abs(current[points - 1] - i_ref) / i_ref * 100
+    let vcm_error = vcm_now[points - 1] - vdd_now[points - 1] / 2
+    if late gt $worst_start
+      set worst_start = "$&late"
+    end
+    if end_error gt $worst_end_error
+      set worst_end_error = "$&end_error"
+    end
+    if abs(vcm_error) gt abs($worst_vcm)
+      set worst_vcm = "$&vcm_error"
+    end
+    let copy = copy + 1
+  end
+end
+
+* figures
+let i_ref_ua = $reference * 1e6
+let i_bias_ua = $bias_supply * 1e6
+let t_start_us = $worst_start * 1e6
+let t_restart_us = $restart * 1e6
+let ramp_end_err_pct = $worst_end_error
+let vcm_err_mv = $worst_vcm * 1e3
+echo "i_ref_ua = $&i_ref_ua"
+echo "i_bias_ua = $&i_bias_ua"
+echo "ramp_end_err_pct = $&ramp_end_err_pct"
+echo "vcm_err_mv = $&vcm_err_mv"
+if $bias_up_ok
+  echo "t_restart_us = $&t_restart_us"
+  echo "t_start_us = $&t_start_us"
+end
+.endc
+.end

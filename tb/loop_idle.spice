@@ -1,0 +1,28 @@
+juradm loop at zero input
+.include ../spice/juradm.spice
+.include ../spice/juradm_bias.spice
+.include ../spice/juradm_rc.spice
+.include ../spice/juradm_ota.spice
+.include ../spice/juradm_cmp.spice
+.include ../spice/juradm_drv.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vdd=1.2 vdd_dig=1.2
+
+* supplies
+vdd vdd 0 {vdd}
+vdig vdd_dig 0 {vdd_dig}
+
+* input at VDD/2 through the source resistance
+vin vin_source 0 {vdd/2}
+rsource vin_source vin 50
+
+xdut vin out vcm vdd 0 juradm
+xload out_buffered out vdd_dig 0 sg13g2_buf_1
+
+.tran 20p 4u
+.control
+save v(out) i(vdd)
+run
+write loop_idle.raw v(out) i(vdd)
+.endc
+.end

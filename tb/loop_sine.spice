@@ -1,0 +1,28 @@
+juradm loop with a 1 MHz tone at -6 dBFS
+.include ../spice/juradm.spice
+.include ../spice/juradm_bias.spice
+.include ../spice/juradm_rc.spice
+.include ../spice/juradm_ota.spice
+.include ../spice/juradm_cmp.spice
+.include ../spice/juradm_drv.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vdd=1.2 vdd_dig=1.2
+
+* supplies
+vdd vdd 0 {vdd}
+vdig vdd_dig 0 {vdd_dig}
+
+* tone at half of the VDD/2 full scale
+vin vin_source 0 sin({vdd/2} {vdd/4} 1meg)
+rsource vin_source vin 50
+
+xdut vin out vcm vdd 0 juradm
+xload out_buffered out vdd_dig 0 sg13g2_buf_1
+
+.tran 20p 7u
+.control
+save v(out) i(vdd)
+run
+write loop_sine.raw v(out) i(vdd)
+.endc
+.end

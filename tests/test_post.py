@@ -1,0 +1,44 @@
+import numpy as np
+import pytest
+
+from juradm import post, rawfile
+
+
+def square_wave(time, period, duty, swing, phase=0.0):
+    return np.where(((time - phase) % period) < duty * period, swing, 0.0)
+
+
+@pytest.mark.parametrize("duty,offset", [(0.52, -24.0), (0.45, 60.0)])
+def test_idle_figures(tmp_path, duty, offset):
+    time = np.arange(0, 4.2e-6, 5e-12)
+    path = tmp_path / "loop_idle.raw"
+    current = np.full_like(time, -0.5e-3)
+    current[time < 2e-6] = -5e-3
+    rawfile.write(path, "Transient Analysis", {"time": time, "v(out)": square_wave(time, 25e-9, duty, 1.2, 0.3e-9),
+                                               "i(vdd)": current})
+    figures = post.idle_figures(rawfile.read(path), 1.2)
+    print(figures)
+    assert figures["f0_mhz"] == pytest.approx(40.0, rel=1e-3)
+    assert figures["duty"] == pytest.approx(duty, abs=1e-3)
+    assert figures["offset_mv"] == pytest.approx(offset, abs=0.5)
+    assert figures["power_mw"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_power_up_time(tmp_path):
+    time = np.arange(0, 4e-6, 5e-12)
+    supply = np.clip(time / 1e-6, 0, 1) * 1.2
+    out = np.where(time > 1.5e-6, square_wave(time, 25e-9, 0.5, supply), 0.0)
+    path = tmp_path / "power_up.raw"
+    rawfile.write(path, "Transient Analysis", {"time": time, "v(out)": out, "v(vdd)": supply})
+    figures = post.power_up_figures(rawfile.read(path), 1.2)
+    # VDD crosses 1.08 V at 0.9 us and the first whole period starts at 1.5 us
+    assert figures["t_osc_us"] == pytest.approx(0.6, abs=0.03)
+    assert figures["f_steady_mhz"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_dead_loop_fails(tmp_path):
+    time = np.arange(0, 4e-6, 1e-9)
+    path = tmp_path / "power_up.raw"
+    rawfile.write(path, "Transient Analysis", {"time": time, "v(out)": np.zeros_like(time), "v(vdd)": np.full_like(time, 1.2)})
+    with pytest.raises(ValueError, match="not oscillating"):
+        post.power_up_figures(rawfile.read(path), 1.2)

@@ -1,0 +1,73 @@
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from juradm import spectrum
+
+TONE = 1e6
+CARRIER = 40e6
+
+
+def pwm_edges(signal, stop):
+    """Edges of naturally sampled double-edge PWM, whose baseband is exactly the signal."""
+    half = 0.5 / CARRIER
+
+    def carrier(time):
+        phase = (time * CARRIER) % 1.0
+        return 4 * abs(phase - 0.5) - 1
+
+    rises, falls = [], []
+    for index in range(int(stop / half)):
+        start, end = index * half, (index + 1) * half
+        difference = lambda time: signal(time) - carrier(time)
+        moment = brentq(difference, start + 1e-15, end - 1e-15, xtol=1e-18)
+        # the carrier falls in the first half period, so the output rises there
+        (rises if index % 2 == 0 else falls).append(moment)
+    return np.array(rises), np.array(falls)
+
+
+def sndr_of(signal):
+    rises, falls = pwm_edges(signal, 7.5e-6)
+    value, _ = spectrum.sndr_of_edges(rises, falls, TONE, 2e-6, 5)
+    return value
+
+
+def tone(time, dc=0.0):
+    return 0.5 * np.sin(2 * np.pi * TONE * time) + 0.005 * np.sin(2 * np.pi * 3 * TONE * time) + dc
+
+
+def test_filter_is_flat_in_band_and_steep_above():
+    assert abs(spectrum.filter_gain_db(4e6)[0]) < 0.01
+    assert spectrum.filter_gain_db(15e6)[0] < -60
+
+
+def test_known_third_harmonic():
+    print("HD3 at -40 dBc should give 40 dB")
+    assert sndr_of(tone) == pytest.approx(40.0, abs=0.5)
+
+
+def test_dc_does_not_count():
+    # 10 mV against the 0.6 V full scale
+    clean = sndr_of(tone)
+    shifted = sndr_of(lambda time: tone(time, dc=0.010 / 0.6))
+    assert shifted == pytest.approx(clean, abs=0.1)
+
+
+def test_spur_beside_the_tone_counts_as_noise():
+    spur = lambda time: tone(time) + 0.005 * np.sin(2 * np.pi * 1.2e6 * time)
+    assert sndr_of(spur) == pytest.approx(37.0, abs=0.5)
+
+
+def test_uniform_samples_with_known_noise():
+    rate, count = 64e6, 320
+    time = np.arange(count) / rate
+    samples = np.sin(2 * np.pi * TONE * time) + 0.01 * np.sin(2 * np.pi * 2 * TONE * time) + 0.3
+    assert spectrum.sndr_db(samples, rate, TONE) == pytest.approx(40.0, abs=1e-6)
+
+
+def test_broken_record_fails():
+    rate = 64e6
+    with pytest.raises(spectrum.SpectrumError, match="whole number"):
+        spectrum.sndr_db(np.ones(300), rate, TONE)
+    with pytest.raises(spectrum.SpectrumError, match="end before"):
+        spectrum.sndr_of_edges([1e-6], [2e-6], TONE, 2e-6, 5)
