@@ -39,30 +39,30 @@ vsense_held vbn_buffer_held drain_held 0
 xunit_held drain_held vbn_held 0 0 sg13_lv_nmos w=5u l=1u ng=1
 .ic v(vbn_held)=0 v(vbp_held)={vdd}
 
-* guess of the conducting state, for the reference only
-.nodeset v(vbn)=0.35 v(vbp)={vdd-0.5} v(vbn_held)=0.35 v(vbp_held)={vdd-0.5}
+* reference copy started in the conducting state
+* Its current at the end of each run is the settled value. A reference
+* taken from the ramped copy itself would be leakage if the core stayed off.
+vdd_reference vdd_reference 0 {vdd}
+xbias_reference vbp_reference vbn_reference vcm_reference vdd_reference 0 juradm_bias
+xload_n_reference vdd_reference vbn_reference 0 0 sg13_lv_nmos w=80u l=1u ng=16
+xload_p_reference 0 vbp_reference vdd_reference vdd_reference sg13_lv_pmos w=20u l=1u ng=2
+xwvbn_reference vbn_reference 0 cparasitic c=10f
+xwvbp_reference vbp_reference 0 cparasitic c=10f
+xwvcm_reference vcm_reference 0 cparasitic c=15f
+edrain_reference vbn_buffer_reference 0 vbn_reference 0 1
+vsense_reference vbn_buffer_reference drain_reference 0
+xunit_reference drain_reference vbn_reference 0 0 sg13_lv_nmos w=5u l=1u ng=1
+.ic v(vbn_reference)=0.4 v(vbp_reference)={vdd-0.55} v(vcm_reference)={vdd/2}
 
 .control
 set bias_up_ok = 1
-
-* reference in the conducting state at full supply
-echo "bias_up: conducting reference at full supply"
-op
-let i_ref = i(vsense)
-let i_ref_held = i(vsense_held)
-let i_bias = i(vbias_supply)
-set supply = "$&v(vdd)"
-set reference = "$&i_ref"
-set reference_held = "$&i_ref_held"
-set bias_supply = "$&i_bias"
-echo "bias_up: reference current $reference A, held copy $reference_held A, bias supply current $bias_supply A"
 
 * ramp runs from rest
 set worst_start = 0
 set worst_end_error = 0
 set worst_vcm = 0
 set restart = 0
-save v(vdd) v(vcm) i(vsense) v(vcm_held) i(vsense_held)
+save v(vdd) v(vcm) i(vsense) v(vcm_held) i(vsense_held) i(vsense_reference) i(vbias_supply)
 foreach ramp_now 1e-6 100e-6
   echo "bias_up: supply ramp of $ramp_now s from rest"
   alterparam ramp = $ramp_now
@@ -70,6 +70,20 @@ foreach ramp_now 1e-6 100e-6
   let stop_now = $ramp_now + 3e-6
   let step_now = $ramp_now / 1000
   tran $&step_now $&stop_now 0 $&step_now uic
+
+  * settled current of the conducting copy
+  let reference_now = i(vsense_reference)
+  let reference_points = length(reference_now)
+  let reference_end = reference_now[reference_points - 1]
+  let supply_now = i(vbias_supply)
+  let bias_supply_end = supply_now[reference_points - 1]
+  let vdd_vector = v(vdd)
+  let supply_end = vdd_vector[reference_points - 1]
+  set reference = "$&reference_end"
+  set reference_held = "$&reference_end"
+  set bias_supply = "$&bias_supply_end"
+  set supply = "$&supply_end"
+  echo "bias_up: conducting copy settles at $reference A"
 
   * the ramped copy, and on the first run the held copy
   let copies = 1

@@ -63,6 +63,10 @@ xwouto outo 0 cparasitic c=5f
 * on their metastable balance.
 .nodeset v(q)=0 v(qo)=0
 
+* Guide the operating point at the slow corner, where gmin and source
+* stepping both fail without it and VINT settles 46 mV off.
+.nodeset v(vbn)=0.42 v(vbp)=0.55 v(vint)={vdd/2} v(vint_open)={vdd/2} v(x)={vdd/2} v(x_open)={vdd/2}
+
 .control
 save vint vcm vota vint_open x_open xota.tail xota.diode xota.first vprobe#branch
 save @n.xota.xinn.nsg13_lv_nmos[vdss] @n.xota.xinp.nsg13_lv_nmos[vdss] @n.xota.xtail.nsg13_lv_nmos[vdss]
