@@ -28,7 +28,7 @@ signoff: $(STAMP)
 
 # one bench at one corner while designing: make sim BENCH=loop_idle CORNER=tt
 sim: $(STAMP)
-	signoff sim signoff/juradm.toml $(BENCH) --corner $(CORNER) --out build/sim-$(BENCH)-$(CORNER)
+	signoff sim signoff/juradm.toml $(BENCH) --corner $(CORNER) --samples 0 -j 1 --out build/sim-$(BENCH)-$(CORNER)
 
 clean:
 	rm -rf build

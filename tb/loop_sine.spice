@@ -19,7 +19,7 @@ rsource vin_source vin 50
 xdut vin out vcm vdd 0 juradm
 xload out_buffered out vdd_dig 0 sg13g2_buf_1
 
-.tran 20p 7u
+.tran 20p 7.1u
 .control
 save v(out) i(vdd)
 run

@@ -1,0 +1,58 @@
+* juradm hysteretic comparator
+.subckt juradm_cmp INP INN Q QB VBP VBN VDD VSS
+
+* input pair
+* 1.8 uA/um at L = 1 um with the tail shared: gm/ID 15, VGS 0.31 V
+* (gmid_nmos_tt); 1.4 uA/um, VGS 0.37 V at slow (gmid_nmos_slow). The width
+* keeps VGS low enough that the tail stays in saturation at VCM = 0.54 V.
+xinp left INP tail VSS sg13_lv_nmos w=40u l=1u ng=8
+xinn right INN tail VSS sg13_lv_nmos w=40u l=1u ng=8
+
+* tail, fifteen units
+xtail tail VBN VSS VSS sg13_lv_nmos w=75u l=1u ng=15
+
+* diode and cross-coupled loads
+* 23 uA/um at L = 0.13 um at the trip point: gm/ID 6.4, fT 51 GHz
+* (gmid_pmos_tt). Minimum length keeps the node capacitance, and so the
+* delay, low. The cross-coupled width is 2.2 times the diode's, which sets
+* the hysteresis.
+xdiodel left left VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xdioder right right VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xcrossl left right VDD VDD sg13_lv_pmos w=4.4u l=0.13u ng=1
+xcrossr right left VDD VDD sg13_lv_pmos w=4.4u l=0.13u ng=1
+
+* single-ended stage
+* Each source copies 0.75 of its diode's current, 110 uA at most at tt.
+* The NMOS mirror runs at 73 uA/um, gm/ID 5.2 at L = 0.2 um (gmid_nmos_tt).
+xsourcel single left VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+xsourcer mirror right VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+xmirrord mirror mirror VSS VSS sg13_lv_nmos w=1.5u l=0.2u ng=1
+xmirrors single mirror VSS VSS sg13_lv_nmos w=1.5u l=0.2u ng=1
+
+* inverter chain
+* Table rows 1/2 um at 10 fF (39 ps, 35 ps) and 2/4 um at 20 fF (37 ps,
+* 35 ps), inverter_tt. Q drives the output inverter and QB, QB drives the
+* feedback inverter.
+xinv1n middle single VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xinv1p middle single VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xinv2n Q middle VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xinv2p Q middle VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+xinv3n QB Q VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xinv3p QB Q VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+
+* wire loads
+xwinp INP VSS cparasitic c=4f
+xwinn INN VSS cparasitic c=4f
+xwtail tail VSS cparasitic c=4f
+xwleft left VSS cparasitic c=4f
+xwright right VSS cparasitic c=4f
+xwmirror mirror VSS cparasitic c=2f
+xwsingle single VSS cparasitic c=3f
+xwmiddle middle VSS cparasitic c=2f
+xwq Q VSS cparasitic c=3f
+xwqb QB VSS cparasitic c=3f
+xwvbn VBN VSS cparasitic c=4f
+* VBP has no load in this cell. The port keeps the bias pins of the
+* comparator and the OTA alike.
+xwvbp VBP VSS cparasitic c=2f
+.ends juradm_cmp
