@@ -2,28 +2,30 @@
 .subckt juradm_cmp INP INN Q QB VBP VBN VDD VSS
 
 * input pair
-* 1.8 uA/um at L = 1 um with the tail shared: gm/ID 15, VGS 0.31 V
-* (gmid_nmos_tt); 1.4 uA/um, VGS 0.37 V at slow (gmid_nmos_slow). The width
-* keeps VGS low enough that the tail stays in saturation at VCM = 0.54 V.
-xinp left INP tail VSS sg13_lv_nmos w=40u l=1u ng=8
-xinn right INN tail VSS sg13_lv_nmos w=40u l=1u ng=8
+* 5 uA/um at L = 0.3 um with the tail shared: gm/ID 14.7, VGS 0.38 V, fT
+* 9.2 GHz (gmid_nmos_tt); 3.2 uA/um and VGS 0.44 V at slow (gmid_nmos_slow).
+* L = 0.3 um trades 40 mV of tail headroom at slow for a pair three times
+* faster than at L = 1 um.
+xinp left INP tail VSS sg13_lv_nmos w=20u l=0.3u ng=4
+xinn right INN tail VSS sg13_lv_nmos w=20u l=0.3u ng=4
 
-* tail, fifteen units
-xtail tail VBN VSS VSS sg13_lv_nmos w=75u l=1u ng=15
+* tail, twenty units
+xtail tail VBN VSS VSS sg13_lv_nmos w=100u l=1u ng=20
 
 * diode and cross-coupled loads
-* 23 uA/um at L = 0.13 um at the trip point: gm/ID 6.4, fT 51 GHz
-* (gmid_pmos_tt). Minimum length keeps the node capacitance, and so the
-* delay, low. The cross-coupled width is 2.2 times the diode's, which sets
-* the hysteresis.
+* 50 uA/um at L = 0.13 um with the whole tail on one side: VSG 0.86 V, fT
+* 58 GHz (gmid_pmos_tt). Minimum length keeps the node capacitance, and so
+* the delay, low. The cross-coupled width is 2.3 times the diode's, which
+* sets the hysteresis near 25 mV.
 xdiodel left left VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xdioder right right VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xcrossl left right VDD VDD sg13_lv_pmos w=4.4u l=0.13u ng=1
-xcrossr right left VDD VDD sg13_lv_pmos w=4.4u l=0.13u ng=1
+xcrossl left right VDD VDD sg13_lv_pmos w=4.6u l=0.13u ng=2
+xcrossr right left VDD VDD sg13_lv_pmos w=4.6u l=0.13u ng=2
 
 * single-ended stage
-* Each source copies 0.75 of its diode's current, 110 uA at most at tt.
-* The NMOS mirror runs at 73 uA/um, gm/ID 5.2 at L = 0.2 um (gmid_nmos_tt).
+* Each source copies 0.75 of its diode's current, 150 uA at most at tt.
+* The NMOS mirror then runs at 100 uA/um, gm/ID 4.1 and fT 53 GHz at
+* L = 0.2 um (gmid_nmos_tt).
 xsourcel single left VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 xsourcer mirror right VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 xmirrord mirror mirror VSS VSS sg13_lv_nmos w=1.5u l=0.2u ng=1
