@@ -19,7 +19,10 @@ rsource vin_source vin 50
 xdut vin out vcm vdd 0 juradm
 xload out_buffered out vdd_dig 0 sg13g2_buf_1
 
-.tran 20p 4u
+* Start from rest with the loop nets at mid-supply. The loop has no stable
+* operating point, and the search for one fails at some corners.
+.ic v(vcm)={vdd/2} v(xdut.x)={vdd/2} v(xdut.vint)={vdd/2}
+.tran 20p 4u uic
 .control
 save v(out) i(vdd)
 run
