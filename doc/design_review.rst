@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete
-case, and the plan carries its fix. The last column names the row, test or run that covers it.
-Rows marked *pending* stand in ``signoff/pending`` until their part is built.
+case, and the plan carries its fix. Findings R1 to R9 came from the first review, and S1 from a
+second reading of the plan. The last column names the row, test or run that covers it. Rows
+marked *pending* stand in ``signoff/pending`` until their part is built.
 
 .. list-table::
    :header-rows: 1
@@ -86,4 +87,5 @@ Rows marked *pending* stand in ``signoff/pending`` until their part is built.
      - bias_up takes the settled current from a separate run that starts in the conducting
        state, and prints the error of the current at the end of each ramp against it.
      - bias_start, and the project row bias_ramp_end (``ramp_end_err_pct`` of at most 10%) at
-       every corner.
+       every corner. With the start-up injector removed from a copy, bias_up at the slow
+       corner prints ``ramp_end_err_pct = 61.9`` and no ``t_start_us``, so both rows fail.

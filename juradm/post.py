@@ -81,6 +81,8 @@ def power_up_figures(plot, vdd):
     start = rises[outside[-1] + 1] if outside.size else rises[0]
     return {
         "t_osc_us": max(0.0, start - crossing) * 1e6,
+        "t_steady_us": start * 1e6,
+        "vdd_steady": float(np.interp(start, time, supply)),
         "f_steady_mhz": 1e-6 / steady,
     }
 

@@ -33,7 +33,23 @@ def test_power_up_time(tmp_path):
     figures = post.power_up_figures(rawfile.read(path), 1.2)
     # VDD crosses 1.08 V at 0.9 us and the first whole period starts at 1.5 us
     assert figures["t_osc_us"] == pytest.approx(0.6, abs=0.03)
+    assert figures["t_steady_us"] == pytest.approx(1.5, abs=0.03)
+    assert figures["vdd_steady"] == pytest.approx(1.2)
     assert figures["f_steady_mhz"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_power_up_before_crossing(tmp_path):
+    time = np.arange(0, 4e-6, 5e-12)
+    supply = np.clip(time / 1e-6, 0, 1) * 1.2
+    out = np.where(time > 0.5e-6, square_wave(time, 25e-9, 0.5, 1.2), 0.0)
+    path = tmp_path / "power_up.raw"
+    rawfile.write(path, "Transient Analysis", {"time": time, "v(out)": out, "v(vdd)": supply})
+    figures = post.power_up_figures(rawfile.read(path), 1.2)
+    print(figures)
+    # steady from 0.5 us, before VDD reaches 1.08 V at 0.9 us
+    assert figures["t_osc_us"] == 0.0
+    assert figures["t_steady_us"] == pytest.approx(0.5, abs=0.03)
+    assert figures["vdd_steady"] == pytest.approx(0.6, abs=0.04)
 
 
 def test_dead_loop_fails(tmp_path):
