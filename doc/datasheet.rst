@@ -99,7 +99,137 @@ Operating conditions
 Performance
 -----------
 
-PERFORMANCE_TABLE
+All figures are from the schematic with estimated wire loads, simulated by
+``signoff run signoff/juradm.toml`` at commit 7facdc3. The offset sigma is read from 30
+mismatch samples at tt. An empty cell was not simulated at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 9 9 9 9 22
+
+   * - Figure
+     - Unit
+     - tt
+     - slow
+     - slow_hot
+     - fast
+     - Limit
+   * - Idle limit cycle f0
+     - MHz
+     - 31.3
+     - 27.4
+     - 23.0
+     - 43.6
+     - 20 to 70
+   * - Systematic offset at zero input
+     - mV
+     - -2.0
+     - -2.2
+     - -2.6
+     - -1.9
+     - 
+   * - Offset sigma, 30 mismatch samples
+     - mV
+     - 3.04
+     - 
+     - 
+     - 
+     - at most 4.0
+   * - SNDR, 1 MHz at -6 dBFS, 4 MHz band
+     - dB
+     - 68.6
+     - 66.0
+     - 65.6
+     - 69.7
+     - at least 46
+   * - Lowest limit cycle at -6 dBFS
+     - MHz
+     - 23.5
+     - 20.4
+     - 17.1
+     - 32.7
+     - 
+   * - Power, idle
+     - mW
+     - 0.50
+     - 0.27
+     - 0.42
+     - 0.56
+     - at most 1.2 (tt)
+   * - Oscillating after VDD crosses 1.08 V
+     - us
+     - 0
+     - 0.10
+     - 0
+     - 0.03
+     - at most 2.0
+   * - Comparator delay at 10 mV beyond the trip point
+     - ns
+     - 1.17
+     - 1.60
+     - 1.45
+     - 0.99
+     - at most 1.0 (missed)
+   * - Comparator delay on a 5 mV/ns ramp
+     - ns
+     - 1.63
+     - 1.89
+     - 1.86
+     - 1.47
+     - 
+   * - Comparator hysteresis h
+     - mV
+     - 25.4
+     - 20.5
+     - 26.4
+     - 23.6
+     - 
+   * - Comparator supply current
+     - uA
+     - 215
+     - 118
+     - 197
+     - 219
+     - 
+   * - OTA phase margin, loaded integrator
+     - deg
+     - 76.8
+     - 81.3
+     - 82.2
+     - 69.9
+     - at least 55
+   * - OTA unity-gain frequency, open loop
+     - MHz
+     - 171
+     - 127
+     - 125
+     - 239
+     - 
+   * - OTA DC gain
+     - dB
+     - 51.2
+     - 52.5
+     - 48.9
+     - 54.0
+     - 
+   * - Bias unit current
+     - uA
+     - 9.95
+     - 6.61
+     - 10.2
+     - 9.40
+     - 
+   * - Bias start-up after VDD crosses 1.08 V
+     - us
+     - 0.14
+     - 0.25
+     - 0.19
+     - 0.10
+     - at most 1.0
+
+The systematic offset is the mean input offset of the nominal circuit, from the duty cycle of
+OUT at VIN = VDD/2. The offset row of the specification holds only the mismatch sigma. The start-up time is 0 where the loop already
+oscillated steadily before VDD reached 1.08 V (at 0.85 us and VDD = 1.02 V at tt).
 
 Blocks
 ------
@@ -169,10 +299,10 @@ Curves
 
 .. figure:: spectrum.png
 
-   Spectrum of the reconstructed output with a 1 MHz tone at -6 dBFS. PLOT_CAPTION
+   Spectrum of the reconstructed output with a 1 MHz tone at -6 dBFS. Schematic, tt, from the loop_sine run of the same sign-off.
 
 .. figure:: waveform.png
 
-   OUT and its reconstruction over one tone period. PLOT_CAPTION
+   OUT and its reconstruction over one tone period. Schematic, tt, from the loop_sine run of the same sign-off.
 
 The plots are made by ``doc/plots.py`` from the raw file of a loop_sine run.

@@ -29,9 +29,27 @@ curves.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/juradm.toml` on the schematic with
-estimated wire loads (no layout has been drawn yet) and names the corner it was read at.
-RESULTS_TABLE
+Every figure below is simulated on the schematic with estimated wire loads, because no layout
+has been drawn yet. None comes from the model, which is not built yet.
+
+| Row | Limit | tt | slow | slow_hot | fast | Status |
+|---|---|---|---|---|---|---|
+| Idle limit cycle f0 (MHz) | 20 to 70 | 31.3 | 27.4 | 23.0 | 43.6 | met |
+| Comparator delay at 10 mV (ns) | at most 1.0 | 1.17 | 1.60 | 1.45 | 0.99 | missed, pending |
+| Offset sigma, 30 mismatch samples (mV) | at most 4.0 | 3.04 | | | | met |
+| OTA phase margin (deg) | at least 55 | 76.8 | 81.3 | 82.2 | 69.9 | met |
+| Oscillating after VDD crosses 1.08 V (us) | at most 2.0 | 0 | 0.10 | 0 | 0.03 | met |
+| Power (mW) | at most 1.2 | 0.50 | | | | met |
+| SNDR, 1 MHz at -6 dBFS, transistors (dB) | at least 46 | 68.6 | 66.0 | 65.6 | 69.7 | met |
+| Bias start-up (us) | at most 1.0 | 0.14 | 0.25 | 0.19 | 0.10 | met |
+| Bias current at the end of each ramp (%) | at most 10 | 0.00 | 0.00 | 0.00 | 0.00 | met |
+| SNDR, model at the slow corners (dB) | at least 46 | | | | | model not built, pending |
+| Model f0 against transistors (%) | at most 10 | | | | | model not built, pending |
+
+The figures come from `signoff run signoff/juradm.toml` at commit 7facdc3. An empty cell
+is a corner at which the specification does not hold the row. A start-up time of 0 means that
+the loop was already oscillating steadily before VDD reached 1.08 V. The last row but two
+is the project's own and guards the bias start-up (see doc/design_review.rst).
 
 Rows that are not met yet, and parts of the specification that are not built yet, stand in
 [signoff/pending](signoff/pending) with their figure and reason. The run prints them too.
