@@ -77,6 +77,12 @@ Each attempt below ran ``signoff sim signoff/juradm.toml comp_step`` on the sche
      - 1.15
      - not run
      - No gain at tt, so no other corner was run.
+   * - 4. Attempt 2 with an NMOS bleed of 10 to 40 uA from each load node, to keep both
+       diodes conducting and the off-side node away from VDD, and ratios of 1.2 to 3.5
+     - 1.27 (28.6 mV of hysteresis)
+     - not run
+     - Slower at equal hysteresis. Below a ratio of 1.6 the hysteresis collapses to 5 mV or
+       less.
 
 Other steps were run at tt only and gave no gain: a 300 uA tail (1.57 ns on the first
 pair), wider loads (1.69 ns), and diode clamps between the load nodes. The plan's 0.6 ns

@@ -21,6 +21,9 @@ xdrive OUT first VDD VDD sg13_lv_pmos w=40u l=0.5u ng=10
 xsink OUT VBN VSS VSS sg13_lv_nmos w=50u l=1u ng=10
 
 * Miller compensation
+* 0.29 pF puts gm1/(2 pi Cc) near 210 MHz with the pair at 0.39 mS. The
+* 2.9 kOhm nulling resistor lies above 1/gm2 = 0.8 kOhm, so the zero sits in
+* the left half plane.
 xcc OUT zero cap_cmim w=14u l=14u
 xrz zero first VSS rppd w=1u l=11u
 
