@@ -70,6 +70,8 @@ xwouto outo 0 cparasitic c=5f
 .control
 save vint vcm vota vint_open x_open xota.tail xota.diode xota.first vprobe#branch
 save @n.xota.xinn.nsg13_lv_nmos[vdss] @n.xota.xinp.nsg13_lv_nmos[vdss] @n.xota.xtail.nsg13_lv_nmos[vdss]
+save @n.xcmp.xinn.nsg13_lv_nmos[vds] @n.xcmp.xinp.nsg13_lv_nmos[vds] @n.xcmp.xtail.nsg13_lv_nmos[vds]
+save @n.xcmp.xinn.nsg13_lv_nmos[vdss] @n.xcmp.xinp.nsg13_lv_nmos[vdss] @n.xcmp.xtail.nsg13_lv_nmos[vdss]
 
 * operating point and headroom
 op
@@ -84,6 +86,17 @@ let tail_headroom_mv = 1e3*(v(xota.tail) - @n.xota.xtail.nsg13_lv_nmos[vdss])
 echo "vint_err_mv = $&vint_err_mv"
 echo "pair_headroom_mv = $&pair_headroom_mv"
 echo "tail_headroom_mv = $&tail_headroom_mv"
+
+* comparator pair and tail at the same operating point
+let cmp_inn = @n.xcmp.xinn.nsg13_lv_nmos[vds] - @n.xcmp.xinn.nsg13_lv_nmos[vdss]
+let cmp_inp = @n.xcmp.xinp.nsg13_lv_nmos[vds] - @n.xcmp.xinp.nsg13_lv_nmos[vdss]
+let cmp_pair_headroom_mv = 1e3*cmp_inn
+if cmp_inp lt cmp_inn
+  let cmp_pair_headroom_mv = 1e3*cmp_inp
+end
+let cmp_tail_headroom_mv = 1e3*(@n.xcmp.xtail.nsg13_lv_nmos[vds] - @n.xcmp.xtail.nsg13_lv_nmos[vdss])
+echo "cmp_pair_headroom_mv = $&cmp_pair_headroom_mv"
+echo "cmp_tail_headroom_mv = $&cmp_tail_headroom_mv"
 
 * loop gain, voltage then current injection
 ac dec 50 10 10g
