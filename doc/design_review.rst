@@ -21,8 +21,10 @@ marked *pending* stand in ``signoff/pending`` until their part is built.
      - Breaks every row at the slow corner.
      - NMOS input pairs with L of 1 um or more over wide NMOS tails. The gm/ID tables at
        ss and -40 C (``gmid_nmos_slow``) confirm the choice.
-     - ``pair_headroom_mv`` and ``tail_headroom_mv`` printed by ota_loop and comp_step at
-       every corner.
+     - ``pair_headroom_mv`` and ``tail_headroom_mv`` printed at every corner by ota_loop (for
+       the comparator too, as ``cmp_pair_headroom_mv`` and ``cmp_tail_headroom_mv``) and by
+       comp_step. The OTA keeps at least 55 mV everywhere. The comparator's short pair leaves
+       its tail 52 mV out of saturation at slow_hot, which the failure log records.
    * - R2
      - With a pair trip point that is PTAT and the integrator lag left out of the loop delay,
        Cint = 2 pF gives 72 to 74 MHz at the fast corner.
