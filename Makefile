@@ -8,7 +8,9 @@ STAMP := build/.setup
 
 .PHONY: setup tables test signoff sim clean
 
+# patch plants the faults of the sign-off in a copy of the project
 $(STAMP): requirements.txt
+	@command -v patch >/dev/null || { apt-get update -qq && apt-get install -y -qq patch >/dev/null; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
 
@@ -22,8 +24,12 @@ test: $(STAMP)
 
 signoff: $(STAMP)
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  signoff run $$config; status=$$?; \
+	  table=build/signoff/$$name/spec/table.md; \
+	  if [ -f $$table ]; then cat $$table; else echo "== no results table in $$table"; fi; \
+	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
 # one bench at one corner while designing: make sim BENCH=loop_idle CORNER=tt

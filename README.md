@@ -69,8 +69,10 @@ The tests of the measurement code run with:
 
     make test
 
-Both commands install the Python packages of requirements.txt first. CI runs `.ci/run`, which
-installs the system packages it uses, then runs `make tables`, `make test` and `make signoff`.
+Both commands first install the Python packages of requirements.txt, and `patch` from
+Debian's packages where it is missing, because the sign-off plants its faults with it. The
+main job ends with the results table of each configuration. CI runs `.ci/run`, which installs
+the system packages it uses, then runs `make tables`, `make test` and `make signoff`.
 
 While you work on one block, run its bench at one corner without the mismatch samples:
 
