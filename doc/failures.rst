@@ -26,6 +26,17 @@ a 1 MH inductor, never settled, so ``gbw_mhz`` had no crossing and ``a0_db`` rea
 *Fix:* nodesets on the bias nets and on the integrator nets at VDD/2. The operating point
 now converges with no stepping, and ``vint_err_mv`` is -0.8 mV at the slow corner.
 
+The loop benches found no operating point
+----------------------------------------
+
+With the second comparator, loop_idle at tt stopped in its operating point ("Transient op
+failed, timestep too small"). The closed loop has no stable DC solution, because a latched
+comparator rails the integrator, so the search can only land on the metastable balance.
+
+*Fix:* loop_idle and loop_sine start from rest (``uic``) with VCM, X and VINT at VDD/2, and
+the bias wakes through its own start-up. Their figures are read after 2 us, when the loop has
+long settled (power_up shows it steady within 1.1 us of a supply ramp from zero).
+
 comp_step pulled VCM with the feedback resistor
 -----------------------------------------------
 
