@@ -80,7 +80,6 @@ foreach ramp_now 1e-6 100e-6
   let vdd_vector = v(vdd)
   let supply_end = vdd_vector[reference_points - 1]
   set reference = "$&reference_end"
-  set reference_held = "$&reference_end"
   set bias_supply = "$&bias_supply_end"
   set supply = "$&supply_end"
   echo "bias_up: conducting copy settles at $reference A"
@@ -99,7 +98,7 @@ foreach ramp_now 1e-6 100e-6
       let vdd_now = v(vdd)
       let t_cross = $ramp_now * 1.08 / $supply
     else
-      let i_ref = $reference_held
+      let i_ref = $reference
       let current = i(vsense_held)
       let vcm_now = v(vcm_held)
       let vdd_now = $supply + 0 * vcm_now
