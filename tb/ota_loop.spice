@@ -68,35 +68,14 @@ xwouto outo 0 cparasitic c=5f
 .nodeset v(vbn)=0.42 v(vbp)=0.55 v(vint)={vdd/2} v(vint_open)={vdd/2} v(x)={vdd/2} v(x_open)={vdd/2}
 
 .control
-save vint vcm vota vint_open x_open xota.tail xota.diode xota.first vprobe#branch
-save @n.xota.xinn.nsg13_lv_nmos[vdss] @n.xota.xinp.nsg13_lv_nmos[vdss] @n.xota.xtail.nsg13_lv_nmos[vdss]
-save @n.xcmp.xinn.nsg13_lv_nmos[vds] @n.xcmp.xinp.nsg13_lv_nmos[vds] @n.xcmp.xtail.nsg13_lv_nmos[vds]
-save @n.xcmp.xinn.nsg13_lv_nmos[vdss] @n.xcmp.xinp.nsg13_lv_nmos[vdss] @n.xcmp.xtail.nsg13_lv_nmos[vdss]
+save vint vcm vota vint_open x_open vprobe#branch
 
-* operating point and headroom
+* operating point
+* Headroom reads devices, which the extraction renumbers, so it is printed
+* by the schematic bench ota_headroom instead.
 op
 let vint_err_mv = 1e3*(v(vint) - v(vcm))
-let pair_inn = v(xota.diode) - v(xota.tail) - @n.xota.xinn.nsg13_lv_nmos[vdss]
-let pair_inp = v(xota.first) - v(xota.tail) - @n.xota.xinp.nsg13_lv_nmos[vdss]
-let pair_headroom_mv = 1e3*pair_inn
-if pair_inp lt pair_inn
-  let pair_headroom_mv = 1e3*pair_inp
-end
-let tail_headroom_mv = 1e3*(v(xota.tail) - @n.xota.xtail.nsg13_lv_nmos[vdss])
 echo "vint_err_mv = $&vint_err_mv"
-echo "pair_headroom_mv = $&pair_headroom_mv"
-echo "tail_headroom_mv = $&tail_headroom_mv"
-
-* comparator pair and tail at the same operating point
-let cmp_inn = @n.xcmp.xinn.nsg13_lv_nmos[vds] - @n.xcmp.xinn.nsg13_lv_nmos[vdss]
-let cmp_inp = @n.xcmp.xinp.nsg13_lv_nmos[vds] - @n.xcmp.xinp.nsg13_lv_nmos[vdss]
-let cmp_pair_headroom_mv = 1e3*cmp_inn
-if cmp_inp lt cmp_inn
-  let cmp_pair_headroom_mv = 1e3*cmp_inp
-end
-let cmp_tail_headroom_mv = 1e3*(@n.xcmp.xtail.nsg13_lv_nmos[vds] - @n.xcmp.xtail.nsg13_lv_nmos[vdss])
-echo "cmp_pair_headroom_mv = $&cmp_pair_headroom_mv"
-echo "cmp_tail_headroom_mv = $&cmp_tail_headroom_mv"
 
 * loop gain, voltage then current injection
 ac dec 50 10 10g
