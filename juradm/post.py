@@ -23,13 +23,36 @@ def output_edges(plot, vdd, node="v(out)"):
     return edges.crossings(plot["time"].real, plot[node].real, vdd / 2, band=0.1 * vdd)
 
 
+def mean(plot, name, start, stop):
+    """Time average of one vector between start and stop."""
+    time = plot["time"].real
+    grid = np.concatenate([[start], time[(time > start) & (time < stop)], [stop]])
+    values = np.interp(grid, time, plot[name].real)
+    return np.trapezoid(values, grid) / (stop - start)
+
+
 def supply_power(plot, vdd, start, stop, source="i(vdd)"):
     """Average power drawn from the supply source between start and stop."""
-    time = plot["time"].real
-    current = -plot[source].real
-    grid = np.concatenate([[start], time[(time > start) & (time < stop)], [stop]])
-    drawn = np.interp(grid, time, current)
-    return vdd * np.trapezoid(drawn, grid) / (stop - start)
+    return -vdd * mean(plot, source, start, stop)
+
+
+def offset_terms(plot, vdd, duty, start, stop):
+    """Split the systematic offset into its sources, in volts.
+
+    With Rin = Rfb the loop balances the currents into X, so the mean of FB is 2X - VIN. The
+    offset then splits into twice the error of X (the OTA), the part of FB's mean that its duty
+    does not explain (its levels and edges), and the amount by which the duties of OUT and FB
+    fail to add to one (the OUT against FB path). What the three leave over comes from the
+    resistors' own mismatch and nonlinearity.
+    """
+    rises, falls = output_edges(plot, vdd, "v(xdut.fb)")
+    duty_fb, _ = edges.duty_frequency(rises, falls, SETTLE, IDLE_STOP)
+    feedback = mean(plot, "v(xdut.fb)", start, stop)
+    return {
+        "offset_ota_mv": 2 * (mean(plot, "v(xdut.x)", start, stop) - vdd / 2) * 1e3,
+        "offset_fb_mv": -(feedback - duty_fb * vdd) * 1e3,
+        "offset_path_mv": -(duty + duty_fb - 1) * vdd * 1e3,
+    }
 
 
 def idle_figures(plot, vdd):
@@ -42,6 +65,7 @@ def idle_figures(plot, vdd):
         "duty": duty,
         "offset_mv": -(2 * duty - 1) * full_scale * 1e3,
         "power_mw": supply_power(plot, vdd, first, last) * 1e3,
+        **offset_terms(plot, vdd, duty, first, last),
     }
 
 

@@ -24,8 +24,8 @@ xload out_buffered out vdd_dig 0 sg13g2_buf_1
 .ic v(vcm)={vdd/2} v(xdut.x)={vdd/2} v(xdut.vint)={vdd/2}
 .tran 20p 4u uic
 .control
-save v(out) i(vdd)
+save v(out) i(vdd) v(xdut.x) v(xdut.fb)
 run
-write loop_idle.raw v(out) i(vdd)
+write loop_idle.raw v(out) i(vdd) v(xdut.x) v(xdut.fb)
 .endc
 .end

@@ -14,14 +14,32 @@ def test_idle_figures(tmp_path, duty, offset):
     path = tmp_path / "loop_idle.raw"
     current = np.full_like(time, -0.5e-3)
     current[time < 2e-6] = -5e-3
-    rawfile.write(path, "Transient Analysis", {"time": time, "v(out)": square_wave(time, 25e-9, duty, 1.2, 0.3e-9),
-                                               "i(vdd)": current})
+    out = square_wave(time, 25e-9, duty, 1.2, 0.3e-9)
+    rawfile.write(path, "Transient Analysis", {"time": time, "v(out)": out, "i(vdd)": current,
+                                               "v(xdut.x)": np.full_like(time, 0.6), "v(xdut.fb)": 1.2 - out})
     figures = post.idle_figures(rawfile.read(path), 1.2)
     print(figures)
     assert figures["f0_mhz"] == pytest.approx(40.0, rel=1e-3)
     assert figures["duty"] == pytest.approx(duty, abs=1e-3)
     assert figures["offset_mv"] == pytest.approx(offset, abs=0.5)
     assert figures["power_mw"] == pytest.approx(0.6, rel=1e-3)
+
+
+@pytest.mark.parametrize("error", [-1e-3, 2e-3])
+def test_offset_terms(tmp_path, error):
+    # OUT high 50.2% of the time, FB high 49.5% and swinging 5 mV to 1.19 V, X off by error
+    time = np.arange(0, 4.2e-6, 5e-12)
+    out = square_wave(time, 25e-9, 0.502, 1.2, 0.3e-9)
+    feedback = 0.005 + square_wave(time, 25e-9, 0.495, 1.185, 0.3e-9 + 0.502 * 25e-9)
+    path = tmp_path / "loop_idle.raw"
+    rawfile.write(path, "Transient Analysis", {"time": time, "v(out)": out, "i(vdd)": np.full_like(time, -0.5e-3),
+                                               "v(xdut.x)": np.full_like(time, 0.6 + error), "v(xdut.fb)": feedback})
+    figures = post.idle_figures(rawfile.read(path), 1.2)
+    print(figures)
+    assert figures["offset_ota_mv"] == pytest.approx(2e3 * error, abs=0.01)
+    assert figures["offset_path_mv"] == pytest.approx(0.003 * 1.2e3, abs=0.05)
+    # mean of FB is 5 mV + 0.495 * 1.185 V against 0.495 * 1.2 V from its duty
+    assert figures["offset_fb_mv"] == pytest.approx(-(0.005 - 0.495 * 0.015) * 1e3, abs=0.05)
 
 
 def test_power_up_time(tmp_path):
