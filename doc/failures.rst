@@ -108,3 +108,122 @@ With the whole tail on one side, comp_step prints a tail headroom of -44 mV at s
 voltage near 0.8 V at 1.08 V, and at 85 C the tail's saturation voltage reaches 0.17 V
 (gmid_nmos_slow_hot, L = 1 um, 2 uA/um). The comparator still switches at every corner, but
 its tail current drops while it is unbalanced. No fix has been found yet that keeps the delay.
+
+comp_delay is still missed with three preamplifiers
+---------------------------------------------------
+
+The comparator was rebuilt as the chain of the plan's Comparator section: three rppd
+preamplifiers, the hysteresis current steered by Q and QB into one load of the first, a last
+pair with diode and cross-coupled loads (k = 0.33), a single-ended stage and inverters. The
+delay fell at every corner, but it still exceeds the 0.8 ns design target at tt, slow and
+slow_hot, and the 1.0 ns limit at slow and slow_hot.
+
+The waveforms at slow show where the time goes. The preamplifiers reach the last stage's
+switching point 0.4 to 0.5 ns after the step. Their gain at slow is 3.2, 2.3 and 2.0, because
+a switched stage leaves the next pair's gate near the top of its range, and that pair stays in
+saturation only while its own load drop stays below VGS - VDS,sat (about 0.4 V at slow_hot).
+With 10 mV of overdrive the last pair is then only partly steered, and the single-ended stage
+charges its 20 fF output with about 20 uA, well short of the current it carries once fully
+switched. The last stage, the single-ended stage and the inverters take about 0.55 ns at slow.
+A step of 50 mV instead of 10 mV shortened the delay by only 0.3 ns, so the back end is slow
+in itself as well.
+
+Attempts 1 to 8 ran ``signoff sim signoff/juradm.toml comp_step`` and ``cmp_headroom`` on the
+schematic at each corner listed. The other steps ran at slow, and some at tt, with ngspice on
+copies of the comp_step deck that signoff wrote, with only the comparator cell changed.
+Headroom is the least VDS - VDS,sat of any pair or tail in either state of Q.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 20
+
+   * - Attempt
+     - tt
+     - slow
+     - slow_hot
+     - fast
+     - Result
+   * - 1. First cut of the chain, last stage k = 0.67 with no bleed, 380 uA at tt
+     - 1.39
+     - 2.17
+     - 1.65
+     - 1.19
+     - Slower. The off side of the last stage rises to VDD and falls a whole VSG on the
+       next edge. Last pair 106 mV in triode once switched.
+   * - 2. Bleed of 20 uA on each last-stage load, k = 0.33, narrower first pair
+     - 1.12
+     - 1.63
+     - not run
+     - not run
+     - Faster, but the last stage gain is 0.7.
+   * - 3. Last stage at 60 uA with 30 uA bleeds, second and third stages at 100 and 80 uA
+     - 0.94
+     - 1.31
+     - 1.12
+     - 0.80
+     - The last pair is 108 mV and the third pair 64 mV in triode once switched, and the
+       first tail is 17 mV out at slow.
+   * - 4. Attempt 3 with bleeds on the second and third stage outputs
+     - 1.07
+     - 1.49
+     - 1.30
+     - 0.91
+     - Second pair 90 mV in triode, and slower.
+   * - 5. Bleeds on the third stage only, its loads cut to 3.7 kOhm, wider first pair
+     - 1.03
+     - 1.52
+     - 1.25
+     - 0.87
+     - Every pair and tail in saturation (least 11 mV at slow_hot). Third stage gain 1.3.
+   * - 6. Top resistors that drop each stage's tail current replace the bleeds, lower-density
+       tail for the second stage
+     - 0.98
+     - 1.32
+     - 1.16
+     - 0.85
+     - Least headroom 11 mV, 559 uA at tt.
+   * - 7. Attempt 6 with a 20 kOhm feedback resistor around the first inverter and
+       inverters of 3/6 um
+     - 0.88
+     - 1.13
+     - 1.06
+     - 0.77
+     - Least headroom 11 mV, 608 uA at tt.
+   * - 8. Attempt 7 with last-stage diodes and single-ended sources of 7.5 um instead of
+       9 um (final cell)
+     - 0.86
+     - 1.11
+     - 1.04
+     - 0.75
+     - Least headroom 11 mV, 606 uA at tt. Missed at tt, slow and slow_hot.
+
+Steps that gave no gain at slow: a cross-coupled NMOS pair with its own tail across the
+third stage's loads to raise its gain (1.33 to 1.35 ns, because the stage lost bandwidth),
+a single-ended ratio of 2 or 3 (no change or slower, because the source gates load the last
+stage), a third or a single inverter after the single-ended stage (1.36 to 1.39 ns), a first
+pair at L = 0.5 um (1.35 ns), low-density tails at L = 0.5 um (1.15 to 1.17 ns), a 12% larger
+hysteresis current (1.14 ns), an rppd between the last-stage loads in place of the bleeds
+(1.80 ns), and a last stage at 80 uA (1.31 ns, but its pair 27 mV in triode at slow_hot).
+Last-stage loads of 6.6 um gave 1.10 ns, but left the last pair only 5 mV in saturation at
+slow, so 7.5 um was kept.
+
+comp_step stopped on some mismatch samples
+------------------------------------------
+
+With the new comparator, 1 or 2 of 30 mismatch samples of comp_step at tt stopped with
+"timestep too small" at node inp, always on the slow ramp as Q flipped. The same sample ran
+to the end with a step limit of 1 ns, a smaller print step or a tighter abstol, so the stop
+was numerical.
+
+*Fix:* the slow ramp runs with a 1 ns step limit instead of 2 ns. All 30 samples of the final
+cell now finish (``signoff sim signoff/juradm.toml comp_step --corner tt --samples 30 -j 3``),
+and the worst sample gives ``delay_ns = 0.901``.
+
+Comparator headroom with three preamplifiers
+--------------------------------------------
+
+The tail that left saturation at the slow corners is gone with the revised cell. cmp_headroom
+reads VDS - VDS,sat of every pair device and tail with Q low and with Q high, and its least
+figure is 43.5 mV at tt, 14.2 mV at slow, 11.2 mV at slow_hot and 40.2 mV at fast (schematic,
+``signoff sim signoff/juradm.toml cmp_headroom --corner C --schematic``). The first tail
+(slow_hot) and the last pair once switched (slow) have the least margin.

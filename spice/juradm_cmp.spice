@@ -1,60 +1,133 @@
 * juradm hysteretic comparator
 .subckt juradm_cmp INP INN Q QB VBP VBN VDD VSS
 
-* input pair
-* 5 uA/um at L = 0.3 um with the tail shared: gm/ID 14.7, VGS 0.38 V, fT
-* 9.2 GHz (gmid_nmos_tt); 3.2 uA/um and VGS 0.44 V at slow (gmid_nmos_slow).
-* L = 0.3 um trades 40 mV of tail headroom at slow for a pair three times
-* faster than at L = 1 um.
-xinp left INP tail VSS sg13_lv_nmos w=20u l=0.3u ng=4
-xinn right INN tail VSS sg13_lv_nmos w=20u l=0.3u ng=4
+* low-density bias
+* One VBP unit (gmid_pmos_tt, L = 1 um, 1.0 uA/um) feeds a diode at
+* 1 uA/um. Its copies keep VDS,sat at 0.13 V at tt and 0.15 V at slow_hot
+* (gmid_nmos_tt, gmid_nmos_slow_hot, L = 1 um), which the first stage
+* needs at the mid-supply common mode.
+xlowsource low VBP VDD VDD sg13_lv_pmos w=10u l=1u ng=1
+xlowdiode low low VSS VSS sg13_lv_nmos w=10u l=1u ng=1
 
-* tail, twenty units
-xtail tail VBN VSS VSS sg13_lv_nmos w=100u l=1u ng=20
+* first preamplifier
+* gmid_nmos_tt, L = 0.3 um, VDS = 0.6 V: 2.0 uA/um, gm/ID 19.6, VGS 0.31 V;
+* 1.1 uA/um, VGS 0.38 V at slow (gmid_nmos_slow)
+xa1p a1n INP a1tail VSS sg13_lv_nmos w=36u l=0.3u ng=4
+xa1n a1p INN a1tail VSS sg13_lv_nmos w=36u l=0.3u ng=4
+* fourteen low-density units, 130 uA at tt
+xa1tail a1tail low VSS VSS sg13_lv_nmos w=140u l=1u ng=14
+* 3.2 kOhm loads, gain 3.4 and pole 1.5 GHz at tt
+xa1top VDD a1top VSS rppd w=1u l=3.3u
+xa1loadp a1top a1p VSS rppd w=1u l=12u
+xa1loadn a1top a1n VSS rppd w=1u l=12u
+
+* hysteresis current
+* Q and QB steer 32 uA into one load of the first stage, so the trip
+* points sit near +-I_h/gm1 and the current switches only after Q has.
+xhystail hystail low VSS VSS sg13_lv_nmos w=32u l=1u ng=4
+xhysp a1n Q hystail VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xhysn a1p QB hystail VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* second preamplifier
+* gmid_nmos_tt, L = 0.13 um: 8.9 uA/um, gm/ID 13.9, fT 61 GHz
+xa2p a2n a1p a2tail VSS sg13_lv_nmos w=6u l=0.13u ng=2
+xa2n a2p a1n a2tail VSS sg13_lv_nmos w=6u l=0.13u ng=2
+* ten low-density units, 100 uA at tt
+xa2tail a2tail low VSS VSS sg13_lv_nmos w=100u l=1u ng=10
+* 4.7 kOhm loads, gain 2.5 and pole 1.7 GHz at tt
+xa2top VDD a2top VSS rppd w=1u l=6u
+xa2loadp a2top a2p VSS rppd w=1u l=18u
+xa2loadn a2top a2n VSS rppd w=1u l=18u
+
+* third preamplifier
+* gmid_nmos_tt, L = 0.13 um: 6.6 uA/um, gm/ID 15.1, fT 54 GHz
+xa3p a3n a2p a3tail VSS sg13_lv_nmos w=6u l=0.13u ng=2
+xa3n a3p a2n a3tail VSS sg13_lv_nmos w=6u l=0.13u ng=2
+* eight VBN units (gmid_nmos_tt, L = 1 um, 2.1 uA/um), 80 uA at tt
+xa3tail a3tail VBN VSS VSS sg13_lv_nmos w=40u l=1u ng=8
+* 4.7 kOhm loads, gain 2.2 and pole 3.1 GHz at tt
+xa3top VDD a3top VSS rppd w=1u l=7.5u
+xa3loadp a3top a3p VSS rppd w=1u l=18u
+xa3loadn a3top a3n VSS rppd w=1u l=18u
+
+* The top resistors drop each stage's whole tail current, 0.15 to 0.17 V
+* at tt. A switched stage then leaves its off side that far below VDD,
+* so the on device of the next pair stays in saturation, and the equal
+* drops cancel between stages. A bleed current would do the same but adds
+* current and drain capacitance on the signal nodes.
+
+* last stage
+* gmid_nmos_tt, L = 0.13 um: 10 uA/um a side at balance, gm/ID 13.4
+xlastp left a3p tail VSS sg13_lv_nmos w=3u l=0.13u ng=2
+xlastn right a3n tail VSS sg13_lv_nmos w=3u l=0.13u ng=2
+* six low-density units, 60 uA at tt
+xtail tail low VSS VSS sg13_lv_nmos w=60u l=1u ng=6
 
 * diode and cross-coupled loads
-* 50 uA/um at L = 0.13 um with the whole tail on one side: VSG 0.86 V, fT
-* 58 GHz (gmid_pmos_tt). Minimum length keeps the node capacitance, and so
-* the delay, low. The cross-coupled width is 2.3 times the diode's, which
-* sets the hysteresis near 25 mV.
-xdiodel left left VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xdioder right right VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xcrossl left right VDD VDD sg13_lv_pmos w=4.6u l=0.13u ng=2
-xcrossr right left VDD VDD sg13_lv_pmos w=4.6u l=0.13u ng=2
+* The on side carries tail and bleed, 12 uA/um at tt: VSG 0.61 V, and
+* 0.66 V at slow_hot (gmid_pmos_tt, gmid_pmos_slow_hot, L = 0.13 um).
+* The cross-coupled width is a third of the diode's, so the stage never
+* latches.
+xdiodel left left VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=2
+xdioder right right VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=2
+xcrossl left right VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=2
+xcrossr right left VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=2
+* Three VBN units a side keep the off-side diode conducting. Without them
+* the off side rises to VDD and must fall a whole VSG on the next edge.
+xbleedl left VBN VSS VSS sg13_lv_nmos w=15u l=1u ng=3
+xbleedr right VBN VSS VSS sg13_lv_nmos w=15u l=1u ng=3
 
 * single-ended stage
-* Each source copies 0.75 of its diode's current, 150 uA at most at tt.
-* The NMOS mirror then runs at 100 uA/um, gm/ID 4.1 and fT 53 GHz at
-* L = 0.2 um (gmid_nmos_tt).
-xsourcel single left VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
-xsourcer mirror right VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
-xmirrord mirror mirror VSS VSS sg13_lv_nmos w=1.5u l=0.2u ng=1
-xmirrors single mirror VSS VSS sg13_lv_nmos w=1.5u l=0.2u ng=1
+* Each source copies its diode. The mirror runs near 36 uA/um at
+* L = 0.2 um, gm/ID 7.5 and fT 42 GHz (gmid_nmos_tt). Its output device
+* is 1.2 times the diode, which evens out the rise and fall of single.
+xsourcel single left VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=2
+xsourcer mirror right VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=2
+xmirrord mirror mirror VSS VSS sg13_lv_nmos w=2.5u l=0.2u ng=2
+xmirrors single mirror VSS VSS sg13_lv_nmos w=3u l=0.2u ng=2
 
 * inverter chain
-* Table rows 1/2 um at 10 fF (39 ps, 35 ps) and 2/4 um at 20 fF (37 ps,
-* 35 ps), inverter_tt. Q drives the output inverter and QB, QB drives the
-* feedback inverter.
-xinv1n middle single VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xinv1p middle single VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xinv2n Q middle VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xinv2p Q middle VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+* 1.5 times the table row 2/4 um, which gives 56 ps and 51 ps into 20 fF
+* (inverter_slow). Q drives the output inverter, QB and one hysteresis
+* switch, and QB drives the feedback inverter and the other.
+xinv1n middle single VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
+xinv1p middle single VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
+* The 20 kOhm feedback resistor holds single within about 0.25 V of the
+* first inverter's threshold at slow, so single no longer slews rail to
+* rail near the trip point. The stage current (32 to 67 uA) flows through
+* it, which keeps single far enough from the threshold that the inverter
+* draws at most 3 uA of crossover current once the stage has switched.
+xfeedback middle single VSS rppd w=0.5u l=38.7u
+xinv2n Q middle VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
+xinv2p Q middle VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 xinv3n QB Q VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xinv3p QB Q VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
 * wire loads
 xwinp INP VSS cparasitic c=4f
 xwinn INN VSS cparasitic c=4f
-xwtail tail VSS cparasitic c=4f
-xwleft left VSS cparasitic c=4f
-xwright right VSS cparasitic c=4f
+xwlow low VSS cparasitic c=4f
+xwa1tail a1tail VSS cparasitic c=4f
+xwa1top a1top VSS cparasitic c=2f
+xwa1p a1p VSS cparasitic c=3f
+xwa1n a1n VSS cparasitic c=3f
+xwhystail hystail VSS cparasitic c=2f
+xwa2tail a2tail VSS cparasitic c=2f
+xwa2top a2top VSS cparasitic c=2f
+xwa2p a2p VSS cparasitic c=3f
+xwa2n a2n VSS cparasitic c=3f
+xwa3tail a3tail VSS cparasitic c=2f
+xwa3top a3top VSS cparasitic c=2f
+xwa3p a3p VSS cparasitic c=3f
+xwa3n a3n VSS cparasitic c=3f
+xwtail tail VSS cparasitic c=3f
+xwleft left VSS cparasitic c=3f
+xwright right VSS cparasitic c=3f
 xwmirror mirror VSS cparasitic c=2f
 xwsingle single VSS cparasitic c=3f
 xwmiddle middle VSS cparasitic c=2f
 xwq Q VSS cparasitic c=3f
 xwqb QB VSS cparasitic c=3f
 xwvbn VBN VSS cparasitic c=4f
-* VBP has no load in this cell. The port keeps the bias pins of the
-* comparator and the OTA alike.
 xwvbp VBP VSS cparasitic c=2f
 .ends juradm_cmp

@@ -50,20 +50,12 @@ xwbuffered out_buffered 0 cparasitic c=2f
 .nodeset v(vbn)=0.35 v(vbp)={vdd-0.5} v(vcm)={vdd/2} v(q)=0 v(qb)={vdd}
 
 .control
-* headroom at the operating point, input below both trip points
+* operating point, input below both trip points
 echo "comp_step: operating point"
 op
 let half = v(vdd) / 2
-let vds_inp = @n.xdut.xinp.nsg13_lv_nmos[vds] - @n.xdut.xinp.nsg13_lv_nmos[vdss]
-let vds_inn = @n.xdut.xinn.nsg13_lv_nmos[vds] - @n.xdut.xinn.nsg13_lv_nmos[vdss]
-let vds_tail = @n.xdut.xtail.nsg13_lv_nmos[vds] - @n.xdut.xtail.nsg13_lv_nmos[vdss]
-let pair_headroom = 1e3 * vds_inp
-if vds_inn lt vds_inp
-  let pair_headroom = 1e3 * vds_inn
-end
-let tail_headroom = 1e3 * vds_tail
-set pair_headroom_mv = "$&pair_headroom"
-set tail_headroom_mv = "$&tail_headroom"
+let a1_cm = (v(xdut.a1p) + v(xdut.a1n)) / 2
+set a1_cm_v = "$&a1_cm"
 let vcm_dc = v(vcm)
 set vhalf = "$&half"
 set vcm_dc = "$&vcm_dc"
@@ -72,7 +64,9 @@ echo "comp_step: VCM $vcm_dc V, threshold for Q $vhalf V"
 * trip points from the slow ramp
 echo "comp_step: slow ramp at 0.1 mV/ns"
 save v(inp) v(q) i(vcmp_supply)
-tran 1n 3220n 0 2n
+* A 2 ns step limit stopped some mismatch samples with "timestep too small"
+* as Q flipped, so the limit is 1 ns.
+tran 1n 3220n 0 1n
 let inp_hi = 1e30
 let inp_lo = 1e30
 meas tran inp_hi find v(inp) when v(q)=$vhalf rise=1
@@ -150,8 +144,7 @@ else
 end
 
 * figures
-echo "pair_headroom_mv = $pair_headroom_mv"
-echo "tail_headroom_mv = $tail_headroom_mv"
+echo "a1_cm_v = $a1_cm_v"
 if $?vth_hi_mv
   echo "vth_hi_mv = $vth_hi_mv"
   echo "vth_lo_mv = $vth_lo_mv"
