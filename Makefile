@@ -6,7 +6,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.setup
 
-.PHONY: setup tables test signoff sim clean
+.PHONY: setup tables test signoff sim clean crossings crossing-runs headroom
 
 # patch plants the faults of the sign-off in a copy of the project
 $(STAMP): requirements.txt
@@ -22,7 +22,7 @@ tables: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -v tests
 
-signoff: $(STAMP)
+signoff: $(STAMP) layout
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
@@ -32,9 +32,70 @@ signoff: $(STAMP)
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
+# drawn blocks: build/gds/CELL.gds, and their pictures under doc/
+LAYOUT_CELLS := juradm_rc juradm_ota juradm_cmp
+.PHONY: layout layout-pictures
+layout: $(STAMP)
+	$(PYTHON) layout/juradm_layout.py $(LAYOUT_CELLS)
+
+layout-pictures: layout
+	$(PYTHON) layout/plot.py $(LAYOUT_CELLS)
+
 # one bench at one corner while designing: make sim BENCH=loop_idle CORNER=tt
 sim: $(STAMP)
 	signoff sim signoff/juradm.toml $(BENCH) --corner $(CORNER) --samples 0 -j 1 --out build/sim-$(BENCH)-$(CORNER)
+
+# crossings of the ranges and schematic headroom, outside CI
+# make crossings JOBS=N runs N benches at once (default 2)
+CROSSING_JOBS := $(if $(filter command line environment,$(origin JOBS)),$(JOBS),2)
+CROSSINGS := slow_cold_fastrc fast_hot_low fast_slowrc sf_cold fs_cold
+CROSSING_BENCHES := loop_idle comp_step ota_loop bias_up cmp_headroom ota_headroom
+HEADROOM_CORNERS := tt slow slow_hot fast
+HEADROOM_BENCHES := cmp_headroom ota_headroom
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log))
+HEADROOM_RUNS := $(foreach corner,$(HEADROOM_CORNERS),$(foreach bench,$(HEADROOM_BENCHES),build/headroom/$(bench).$(corner).log))
+
+# Every run starts afresh, and a failed simulation is recorded, not fatal,
+# so the report lists it as a failure.
+crossings: $(STAMP)
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	$(PYTHON) doc/crossings.py stamp build/crossings
+	$(MAKE) --no-print-directory -j $(CROSSING_JOBS) crossing-runs
+	$(PYTHON) doc/crossings.py report build/crossings doc/crossings.rst \
+	  --corners $(CROSSINGS) --benches $(CROSSING_BENCHES)
+
+crossing-runs: $(CROSSING_RUNS)
+
+headroom: $(STAMP)
+	rm -rf build/headroom
+	mkdir -p build/headroom
+	$(PYTHON) doc/crossings.py stamp build/headroom
+	$(MAKE) --no-print-directory -j $(CROSSING_JOBS) $(HEADROOM_RUNS)
+	$(PYTHON) doc/crossings.py headroom build/headroom doc/headroom.rst \
+	  --corners $(HEADROOM_CORNERS) --benches $(HEADROOM_BENCHES)
+
+# one bench at one corner into FOLDER/BENCH.CORNER.log, with its exit status
+# Every run reads the schematic, because the headroom benches read devices
+# and the drawn blocks' extraction is judged by the sign-off itself.
+define run_crossing
+@bench=$(basename $*); corner=$(patsubst .%,%,$(suffix $*)); \
+echo "== $$bench at $$corner"; \
+start=$$(date +%s); \
+signoff sim design/crossings.toml $$bench --corner $$corner --samples 0 -j 1 --schematic \
+  --out $(basename $@) > $@.part 2>&1; \
+status=$$?; \
+echo "exit = $$status" >> $@.part; \
+echo "seconds = $$(( $$(date +%s) - start ))" >> $@.part; \
+mv $@.part $@; \
+tail -n 3 $@
+endef
+
+build/crossings/%.log:
+	$(run_crossing)
+
+build/headroom/%.log:
+	$(run_crossing)
 
 clean:
 	rm -rf build

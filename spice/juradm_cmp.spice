@@ -102,32 +102,4 @@ xinv2n Q middle VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 xinv2p Q middle VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 xinv3n QB Q VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xinv3p QB Q VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
-
-* wire loads
-xwinp INP VSS cparasitic c=4f
-xwinn INN VSS cparasitic c=4f
-xwlow low VSS cparasitic c=4f
-xwa1tail a1tail VSS cparasitic c=4f
-xwa1top a1top VSS cparasitic c=2f
-xwa1p a1p VSS cparasitic c=3f
-xwa1n a1n VSS cparasitic c=3f
-xwhystail hystail VSS cparasitic c=2f
-xwa2tail a2tail VSS cparasitic c=2f
-xwa2top a2top VSS cparasitic c=2f
-xwa2p a2p VSS cparasitic c=3f
-xwa2n a2n VSS cparasitic c=3f
-xwa3tail a3tail VSS cparasitic c=2f
-xwa3top a3top VSS cparasitic c=2f
-xwa3p a3p VSS cparasitic c=3f
-xwa3n a3n VSS cparasitic c=3f
-xwtail tail VSS cparasitic c=3f
-xwleft left VSS cparasitic c=3f
-xwright right VSS cparasitic c=3f
-xwmirror mirror VSS cparasitic c=2f
-xwsingle single VSS cparasitic c=3f
-xwmiddle middle VSS cparasitic c=2f
-xwq Q VSS cparasitic c=3f
-xwqb QB VSS cparasitic c=3f
-xwvbn VBN VSS cparasitic c=4f
-xwvbp VBP VSS cparasitic c=2f
 .ends juradm_cmp

@@ -26,14 +26,4 @@ xsink OUT VBN VSS VSS sg13_lv_nmos w=50u l=1u ng=10
 * the left half plane.
 xcc OUT zero cap_cmim w=14u l=14u
 xrz zero first VSS rppd w=1u l=11u
-
-* wire loads
-xwtail tail VSS cparasitic c=4f
-xwdiode diode VSS cparasitic c=4f
-xwfirst first VSS cparasitic c=6f
-xwzero zero VSS cparasitic c=3f
-xwout OUT VSS cparasitic c=6f
-xwinn INN VSS cparasitic c=4f
-xwinp INP VSS cparasitic c=4f
-xwvbn VBN VSS cparasitic c=8f
 .ends juradm_ota

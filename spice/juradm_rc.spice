@@ -30,10 +30,4 @@ xdummy2 VSS VSS VSS rppd w=1u l=28.92u
 * Cint, 1.8 pF, top plate on X
 * 34.6 um square at 1.5 fF/um2 sets Rfb*Cint = 108 ns for f0 near 37 MHz.
 xcint X VINT cap_cmim w=34.6u l=34.6u
-
-* wire loads
-xwx X VSS cparasitic c=15f
-xwvint VINT VSS cparasitic c=10f
-xwfb FB VSS cparasitic c=5f
-xwvin VIN VSS cparasitic c=5f
 .ends juradm_rc

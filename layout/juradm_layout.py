@@ -1,0 +1,438 @@
+#!/usr/bin/env python3
+"""juradm block layout"""
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+PCELL = Path(__file__).resolve().parent / "pcell.py"
+DEVICES = ROOT / "build" / "gds" / "devices"
+
+# Placement: rows from bottom to top, caps to the left of the net spines.
+# XNAME.K is the K-th unit of XNAME, which is split into as many equal units
+# as the rows name (fingers of a MOS, series segments of a resistor). A dummy
+# copies the nearest MOS unit with every terminal on the row's rail, and a tie
+# is the row's body tap. A mirrored row has its gates below and its sources
+# and drains above.
+PLACEMENT = {
+    "juradm_rc": {
+        "rows": ["tie xdummy1 xrfb8 xrin8 xrfb7 xrin7 xrfb6 xrin6 xrfb5 xrin5"
+                 " xrfb4 xrin4 xrfb3 xrin3 xrfb2 xrin2 xrfb1 xrin1 xdummy2 tie"],
+        "caps": ["xcint"],
+    },
+    "juradm_ota": {
+        "rows": ["mirror xrz tie dummy xinp.1 xinn.1 xinn.2 xinp.2 xinp.3 xinn.3 xinn.4 xinp.4 dummy"
+                 " tie xtail xsink tie",
+                 "tie dummy xdiode.1 xmirror.1 xmirror.2 xdiode.2 dummy tie xdrive tie"],
+        "caps": ["xcc"],
+    },
+    "juradm_cmp": {
+        "rows": ["mirror tie dummy xa1p.1 xa1n.1 xa1n.2 xa1p.2 xa1p.3 xa1n.3 xa1n.4 xa1p.4 dummy"
+                 " tie xhysp xhysn xa1loadp.1 xa1loadp.2 xa1top xa1loadn.1 xa1loadn.2 tie xhystail xa1tail tie"
+                 " xlowdiode tie",
+                 "mirror tie xa2p xa2n xa2loadp.1 xa2loadp.2 xa2top xa2loadn.1 xa2loadn.2 tie xa2tail tie",
+                 "mirror tie xa3p xa3n xa3loadp.1 xa3loadp.2 xa3top xa3loadn.1 xa3loadn.2 tie xa3tail tie",
+                 "mirror tie xinv1n xinv2n xinv3n xfeedback.1 xfeedback.2 xfeedback.3 xfeedback.4"
+                 " xmirrord xmirrors tie xlastp xlastn xbleedl xbleedr tie xtail tie",
+                 "tie xinv1p xinv2p xinv3p xsourcel xsourcer tie xdiodel xcrossl xcrossr xdioder"
+                 " tie xlowsource tie"],
+        "caps": [],
+    },
+}
+
+# Layers (layer, datatype)
+GATPOLY, CONT, METAL1 = (5, 0), (6, 0), (8, 0)
+METAL2, METAL3, METAL4, METAL5, TOPMETAL1 = (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+NWELL = (31, 0)
+METAL4_TEXT = (50, 25)
+
+# Pitches and widths in um
+UNIT_GAP = 0.6
+STRAP = 0.2
+TRACK = 0.2
+TRACK_PITCH = 0.8
+SPINE = 0.3
+SPINE_PITCH = 1.5
+CHANNEL_CLEARANCE = 1.0
+ROW_GAP = 1.2
+
+SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
+
+
+def microns(text):
+    number, suffix = re.fullmatch(r"([-+0-9.e]+)([munp]?)", text.lower()).groups()
+    return float(number) * SCALE[suffix]
+
+
+def size(value):
+    return f"{round(value, 4):g}u"
+
+
+def read_netlist(path, cell):
+    """Ports and devices of one .subckt; wire loads are left out."""
+    ports, devices, inside = None, {}, False
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and fields[1] == cell:
+            ports, inside = fields[2:], True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            nodes = [field for field in fields[1:] if "=" not in field]
+            params = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+            model = nodes.pop()
+            if model == "cparasitic":
+                continue
+            devices[fields[0].lower()] = {"model": model, "nodes": nodes, "params": params}
+    if ports is None:
+        raise SystemExit(f"layout: {path} has no .subckt {cell}")
+    return ports, devices
+
+
+def pcell(name, params):
+    """One kit PCell as a flat gdstk cell, made by KLayout once and cached."""
+    tag = "_".join(f"{key}{value}" for key, value in sorted(params.items()))
+    tag = re.sub(r"[^A-Za-z0-9]+", "", tag.replace(".", "p"))
+    path = DEVICES / f"{name}_{tag}.gds"
+    if not path.exists():
+        DEVICES.mkdir(parents=True, exist_ok=True)
+        environment = dict(os.environ)
+        environment.setdefault("KLAYOUT_PATH",
+                               os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout"))
+        command = ["klayout", "-zz", "-r", str(PCELL), "-rd", f"name={name}",
+                   "-rd", f"params={json.dumps(params)}", "-rd", f"cell={path.stem}",
+                   "-rd", f"out={path.with_suffix('.part.gds')}"]
+        result = subprocess.run(command, env=environment, capture_output=True, text=True)
+        print(result.stdout.strip())
+        if result.returncode != 0 or not path.with_suffix(".part.gds").exists():
+            raise SystemExit(f"layout: KLayout failed on {name} {params}\n{result.stderr}")
+        os.replace(path.with_suffix(".part.gds"), path)
+    return gdstk.read_gds(str(path)).top_level()[0]
+
+
+def shapes(cell, layer):
+    boxes = {tuple(round(v, 3) for v in (*p.bounding_box()[0], *p.bounding_box()[1]))
+             for p in cell.polygons if (p.layer, p.datatype) == layer}
+    return sorted(boxes)
+
+
+def via(bottom, top, rotate=False):
+    cell = pcell("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": 1, "vn_rows": 1})
+    return cell, (math.pi / 2 if rotate else 0)
+
+
+class Unit:
+    """One placed device and its pins (x, y, side, net, turned via)."""
+
+    def __init__(self, cell, pins, extra=()):
+        self.cell, self.pins, self.extra, self.mirror = cell, pins, list(extra), False
+        (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
+        for shape in self.extra:
+            (x0, y0), (x1, y1) = shape[1]
+            self.x0, self.y0, self.x1, self.y1 = min(self.x0, x0), min(self.y0, y0), max(self.x1, x1), max(self.y1, y1)
+
+
+def mos_unit(model, w, l, ng, nets):
+    """A MOS with a poly bar over its gates; source and drain strips go down, the gate up."""
+    kind = "nmos" if model.endswith("nmos") else "pmos"
+    cell = pcell(kind, {"w": size(w), "l": size(l), "ng": ng})
+    drain, gate, source = nets[0], nets[1], nets[2]
+    strips = sorted({box[0] for box in shapes(cell, METAL1)})
+    height = max(box[3] for box in shapes(cell, METAL1))
+    fingers = [box for box in shapes(cell, GATPOLY) if box[3] > height]
+    centers = [(box[0] + box[2]) / 2 for box in fingers]
+
+    # Gate bar on poly and Metal1
+    left = min(min(box[0] for box in fingers), centers[0] - 0.15)
+    right = max(max(box[2] for box in fingers), centers[-1] + 0.15)
+    if right - left < 0.5:
+        middle = (left + right) / 2
+        left, right = middle - 0.25, middle + 0.25
+    bar = height + 0.18
+    extra = [(GATPOLY, ((left, bar), (right, bar + 0.36))),
+             (METAL1, ((left, bar + 0.05), (right, bar + 0.31)))]
+    extra += [(CONT, ((x - 0.08, bar + 0.1), (x + 0.08, bar + 0.26))) for x in centers]
+    pins = [((left + right) / 2, bar + 0.18, "up", gate, False)]
+
+    # Source and drain strips alternate from the left
+    for index, x0 in enumerate(strips):
+        net = source if index % 2 == 0 else drain
+        pins.append((x0 + 0.08, 0.2, "down", net, True))
+    return Unit(cell, pins, extra)
+
+
+def rppd_unit(w, l, nets, flip):
+    cell = pcell("rppd", {"w": size(w), "l": size(l), "b": 0, "Calculate": "R"})
+    pads = shapes(cell, METAL1)
+    low, high = pads[0], pads[-1]
+    bottom, top = (nets[1], nets[0]) if flip else (nets[0], nets[1])
+    pins = [((low[0] + low[2]) / 2, (low[1] + low[3]) / 2, "down", bottom, True),
+            ((high[0] + high[2]) / 2, (high[1] + high[3]) / 2, "up", top, True)]
+    return Unit(cell, pins)
+
+
+def tie_unit(kind, net):
+    cell = pcell(kind, {"w": "1u", "l": "1u"})
+    return Unit(cell, [(0.5, 0.5, "down", net, True)])
+
+
+def build_row(tokens, devices, rail, placed_sides):
+    """Units of one row, left to right, with the row's nets on each side."""
+    counts = {}
+    for token in tokens:
+        name = token.split(".")[0]
+        counts[name] = counts.get(name, 0) + 1
+    units = []
+    for position, token in enumerate(tokens):
+        name = token.split(".")[0]
+        if token == "tie":
+            units.append(tie_unit("ntap1" if rail == "VDD" else "ptap1", rail))
+            continue
+        if token == "dummy":
+            neighbours = [t.split(".")[0] for t in tokens[position + 1:] + tokens[:position][::-1]]
+            name = next(n for n in neighbours if n in devices and devices[n]["model"].startswith("sg13"))
+            device = devices[name]
+            nets = [rail] * 4
+        else:
+            device = devices[name]
+            nets = device["nodes"]
+        params = {key: microns(value) if key != "ng" else int(value) for key, value in device["params"].items()}
+        if device["model"].startswith("sg13_lv_"):
+            parts = counts[name]
+            ng = params.get("ng", 1)
+            if ng % parts:
+                raise SystemExit(f"layout: {name} has ng = {ng}, not divisible into {parts} units")
+            finger = params["w"] / ng
+            if finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
+                raise SystemExit(f"layout: {name} has a finger of {finger:g} um, which the kit's PCell cannot draw")
+            units.append(mos_unit(device["model"], params["w"] / parts, params["l"], ng // parts, nets))
+        elif device["model"] == "rppd":
+            if nets[2] != "VSS":
+                raise SystemExit(f"layout: {name} has its substrate on {nets[2]}, not VSS")
+            # Split a long resistor into equal segments in series, which LVS merges
+            parts = counts[name]
+            index = int(token.split(".")[1]) if "." in token else 1
+            ends = [nets[0]] + [f"{name}_{k}" for k in range(1, parts)] + [nets[1]]
+            segment = [ends[index - 1], ends[index], nets[2]]
+            flip = placed_sides.get(segment[0]) == "up" or placed_sides.get(segment[1]) == "down"
+            units.append(rppd_unit(params["w"], params["l"] / parts, segment, flip))
+        else:
+            raise SystemExit(f"layout: {name} ({device['model']}) cannot be placed in a row")
+        for pin in units[-1].pins:
+            placed_sides.setdefault(pin[3], pin[2])
+    return units
+
+
+def pack(intervals):
+    """Left-edge track assignment: intervals (net, left, right) -> {net: track}."""
+    ends, tracks = [], {}
+    for net, left, right in sorted(intervals, key=lambda item: item[1]):
+        for index, end in enumerate(ends):
+            if end + 0.6 < left:
+                ends[index] = right
+                tracks[net] = index
+                break
+        else:
+            tracks[net] = len(ends)
+            ends.append(right)
+    return tracks
+
+
+def draw(cell_name, netlist):
+    ports, devices = read_netlist(netlist, cell_name)
+    placement = PLACEMENT[cell_name]
+    top = gdstk.Cell(cell_name)
+
+    def box(layer, x0, y0, x1, y1):
+        top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def place(cell, x, y, rotation=0, mirror=False):
+        top.add(gdstk.Reference(cell, (x, y), rotation=rotation, x_reflection=mirror))
+
+    def stack(bottom, top_layer, x, y, rotate=False):
+        cell, rotation = via(bottom, top_layer, rotate)
+        place(cell, x, y, rotation)
+
+    # Check the table against the netlist
+    placed = {token.split(".")[0] for row in placement["rows"] for token in row.split()}
+    placed = (placed - {"tie", "dummy", "mirror"}) | set(placement["caps"])
+    if placed != set(devices):
+        raise SystemExit(f"layout: {cell_name}: devices not placed {sorted(set(devices) - placed)},"
+                         f" placed but not in the netlist {sorted(placed - set(devices))}")
+
+    # Build the rows
+    rows, sides = [], {}
+    for text in placement["rows"]:
+        tokens = text.split()
+        mirror = tokens[0] == "mirror"
+        tokens = tokens[1:] if mirror else tokens
+        names = [t.split(".")[0] for t in tokens if t not in ("tie", "dummy")]
+        pmos = any(devices[n]["model"] == "sg13_lv_pmos" for n in names)
+        units = build_row(tokens, devices, "VDD" if pmos else "VSS", sides)
+        if mirror:
+            for unit in units:
+                unit.mirror = True
+                unit.y0, unit.y1 = -unit.y1, -unit.y0
+                unit.pins = [(x, -y, "up" if side == "down" else "down", net, turn)
+                             for x, y, side, net, turn in unit.pins]
+                unit.extra = [(layer, ((x0, -y1), (x1, -y0))) for layer, ((x0, y0), (x1, y1)) in unit.extra]
+        rows.append((units, pmos))
+
+    # Place the units of each row left to right
+    channels = []
+    for units, pmos in rows:
+        x = 0.0
+        for unit in units:
+            unit.origin = x - unit.x0
+            unit.pins = [(unit.origin + px, py, side, net, turn) for px, py, side, net, turn in unit.pins]
+            x = unit.origin + unit.x1 + UNIT_GAP
+        for step in (-1, 1):
+            channels.append({"step": step, "pins": [pin for unit in units for pin in unit.pins
+                                                    if (pin[2] == "up") == (step > 0)]})
+
+    # Nets that leave a channel run on a vertical Metal4 spine
+    caps = [devices[name] for name in placement["caps"]]
+    seen = {}
+    for index, channel in enumerate(channels):
+        for pin in channel["pins"]:
+            seen.setdefault(pin[3], set()).add(index)
+    spine_nets = [net for cap in caps for net in cap["nodes"]]
+    spine_nets += [net for net in ports if net not in spine_nets]
+    spine_nets += [net for net, where in seen.items() if len(where) > 1 and net not in spine_nets]
+
+    # Each spine sits at the median of its pins, pushed right of its neighbour
+    pins_x = {}
+    for channel in channels:
+        for pin in channel["pins"]:
+            pins_x.setdefault(pin[3], []).append(pin[0])
+    wanted = {net: sorted(pins_x[net])[len(pins_x[net]) // 2] if net in pins_x else -2.0
+              for net in spine_nets}
+    spine_x, x = {}, -2.0 - len(spine_nets) * SPINE_PITCH
+    for net in sorted(spine_nets, key=lambda net: wanted[net]):
+        x = max(wanted[net], x + SPINE_PITCH)
+        spine_x[net] = x
+    spine_span = {net: [] for net in spine_nets}
+
+    # Share tracks between nets whose spans do not overlap
+    for channel in channels:
+        spans = {}
+        for px, py, side, net, turn in channel["pins"]:
+            left, right = spans.get(net, (px, px))
+            spans[net] = (min(left, px), max(right, px))
+        channel["intervals"] = [(net, min(left, spine_x.get(net, left)) - 0.4,
+                                 max(right, spine_x.get(net, right)) + 0.4)
+                                for net, (left, right) in spans.items()]
+        channel["tracks"] = pack(channel["intervals"])
+        channel["depth"] = (max(channel["tracks"].values()) + 1) * TRACK_PITCH if channel["tracks"] else 0.0
+
+    # Stack the rows with their channels
+    y = 0.0
+    for index, (units, pmos) in enumerate(rows):
+        below, above = channels[2 * index], channels[2 * index + 1]
+        low = min(unit.y0 for unit in units)
+        high = max(unit.y1 for unit in units)
+        y_base = y + below["depth"] + CHANNEL_CLEARANCE - low
+        below["edge"] = y_base + low - CHANNEL_CLEARANCE
+        above["edge"] = y_base + high + CHANNEL_CLEARANCE
+        y = above["edge"] + above["depth"] + ROW_GAP
+        print(f"layout: {cell_name}: row {index + 1}, {len(units)} units, tracks"
+              f" {below['depth'] / TRACK_PITCH:.0f} below and {above['depth'] / TRACK_PITCH:.0f} above")
+        for unit in units:
+            place(unit.cell, unit.origin, y_base, mirror=unit.mirror)
+            for layer, ((x0, y0), (x1, y1)) in unit.extra:
+                box(layer, unit.origin + x0, y_base + y0, unit.origin + x1, y_base + y1)
+            unit.pins = [(px, y_base + py, side, net, turn) for px, py, side, net, turn in unit.pins]
+        for channel in (below, above):
+            channel["pins"] = [pin for unit in units for pin in unit.pins
+                               if (pin[2] == "up") == (channel["step"] > 0)]
+
+        # Keep the well 1.5 um beyond every device, so that the buried layer that
+        # the DRC deck derives from it covers the ntap1's own (NBL.a)
+        if pmos:
+            box(NWELL, min(u.origin + u.x0 for u in units) - 1.5, y_base + low - 1.5,
+                max(u.origin + u.x1 for u in units) + 1.5, y_base + high + 1.5)
+
+    # Tracks, straps and vias in each channel
+    for channel in channels:
+        track_y = {net: channel["edge"] + channel["step"] * (0.3 + index * TRACK_PITCH)
+                   for net, index in channel["tracks"].items()}
+        for net, left, right in channel["intervals"]:
+            ty = track_y[net]
+            box(METAL3, left, ty - TRACK / 2, right, ty + TRACK / 2)
+            if net in spine_x:
+                stack("Metal3", "Metal4", spine_x[net], ty)
+                spine_span[net].append(ty)
+        for px, py, side, net, turn in channel["pins"]:
+            ty = track_y[net]
+            stack("Metal1", "Metal2", px, py, turn)
+            box(METAL2, px - STRAP / 2, min(py, ty), px + STRAP / 2, max(py, ty))
+            stack("Metal2", "Metal3", px, ty, True)
+
+    # Caps left of the spines: bottom plate on Metal5, top plate on TopMetal1
+    x_right = min(spine_x.values(), default=0.0) - 3.0
+    y_cap = 0.0
+    for cap in caps:
+        params = {key: microns(value) for key, value in cap["params"].items()}
+        cell = pcell("cmim", {"w": size(params["w"]), "l": size(params["l"]), "Calculate": "C"})
+        (cx0, cy0), (cx1, cy1) = cell.bounding_box()
+        origin = (x_right - cx1, y_cap - cy0)
+        place(cell, *origin)
+        topnet, bottomnet = cap["nodes"]
+        plate = [b for b in shapes(cell, TOPMETAL1)][0]
+        y_top = origin[1] + (plate[1] + plate[3]) / 2 + (plate[3] - plate[1]) / 4
+        y_bottom = origin[1] + (plate[1] + plate[3]) / 2 - (plate[3] - plate[1]) / 4
+        box(TOPMETAL1, origin[0] + plate[2] - 2.0, y_top - 0.82, spine_x[topnet] + 0.82, y_top + 0.82)
+        stack("Metal4", "TopMetal1", spine_x[topnet], y_top)
+        box(METAL5, origin[0] + cx1 - 1.0, y_bottom - 0.5, spine_x[bottomnet] + 0.3, y_bottom + 0.5)
+        stack("Metal4", "Metal5", spine_x[bottomnet], y_bottom)
+        spine_span[topnet].append(y_top)
+        spine_span[bottomnet].append(y_bottom)
+        x_right = origin[0] + cx0 - 3.0
+
+    # Spines and port labels; a port that no device uses keeps a short stub
+    for net, ys in spine_span.items():
+        if not ys:
+            if net not in ports:
+                raise SystemExit(f"layout: net {net} of {cell_name} reaches no device")
+            ys = [channels[0]["edge"] - 2.0, channels[0]["edge"]]
+        x = spine_x[net]
+        box(METAL4, x - SPINE / 2, min(ys) - 0.3, x + SPINE / 2, max(ys) + 0.3)
+        if net in ports:
+            top.add(gdstk.Label(net, (x, (min(ys) + max(ys)) / 2), layer=METAL4_TEXT[0],
+                                texttype=METAL4_TEXT[1]))
+
+    # Write one flat cell
+    top.flatten()
+    flat = gdstk.Library(unit=1e-6, precision=1e-9)
+    flat.add(top)
+    return flat, top
+
+
+def main():
+    parser = argparse.ArgumentParser(description="draw juradm blocks from their SPICE sizes")
+    parser.add_argument("cells", nargs="*", default=list(PLACEMENT))
+    parser.add_argument("--spice", default=str(ROOT / "spice"), help="folder of CELL.spice")
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    arguments = parser.parse_args()
+    for cell in arguments.cells:
+        library, top = draw(cell, Path(arguments.spice) / f"{cell}.spice")
+        Path(arguments.out).mkdir(parents=True, exist_ok=True)
+        path = Path(arguments.out) / f"{cell}.gds"
+        library.write_gds(str(path))
+        (x0, y0), (x1, y1) = top.bounding_box()
+        print(f"layout: {cell}: {x1 - x0:.1f} x {y1 - y0:.1f} um -> {path}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
