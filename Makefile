@@ -57,7 +57,7 @@ HEADROOM_RUNS := $(foreach corner,$(HEADROOM_CORNERS),$(foreach bench,$(HEADROOM
 
 # Every run starts afresh, and a failed simulation is recorded, not fatal,
 # so the report lists it as a failure.
-crossings: $(STAMP)
+crossings: $(STAMP) layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	$(PYTHON) doc/crossings.py stamp build/crossings
@@ -76,13 +76,14 @@ headroom: $(STAMP)
 	  --corners $(HEADROOM_CORNERS) --benches $(HEADROOM_BENCHES)
 
 # one bench at one corner into FOLDER/BENCH.CORNER.log, with its exit status
-# Every run reads the schematic, because the headroom benches read devices
-# and the drawn blocks' extraction is judged by the sign-off itself.
+# The headroom benches read devices, so they run on the schematic. The others
+# simulate the extraction of the drawn blocks, as the sign-off does.
 define run_crossing
 @bench=$(basename $*); corner=$(patsubst .%,%,$(suffix $*)); \
 echo "== $$bench at $$corner"; \
 start=$$(date +%s); \
-signoff sim design/crossings.toml $$bench --corner $$corner --samples 0 -j 1 --schematic \
+signoff sim design/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
+  $(if $(filter $(HEADROOM_BENCHES),$(basename $*)),--schematic) \
   --out $(basename $@) > $@.part 2>&1; \
 status=$$?; \
 echo "exit = $$status" >> $@.part; \

@@ -13,7 +13,9 @@ from pathlib import Path
 CONFIGURATION = Path("design/crossings.toml")
 TAIL_LINES = 12
 METHOD = (
-    "Every run is one simulation of the schematic with its wire loads and no mismatch. "
+    "Every run is one simulation with no mismatch. The headroom benches read devices, so "
+    "they run on the schematic. The other benches simulate the extracted juradm_cmp, "
+    "juradm_ota and juradm_rc, and the schematic with estimated wire loads of the other blocks. "
     "A limit is that of a row of the project's configuration, and met or missed is the "
     "verdict that signoff printed for that run. Given a corner, signoff judges every row "
     "there, also one that the project holds at fewer corners. A row that holds a sigma over "

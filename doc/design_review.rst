@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete
 case, and the plan carries its fix. Findings R1 to R9 came from the first review, and S1 from a
-second reading of the plan. The last column names the row, test or run that covers it. Rows
+second reading of the plan. Findings R10 to R16 came from the review of the revised comparator
+and of the drawn core, after the first comparator missed its delay. The last column names the row, test or run that covers it. Rows
 marked *pending* stand in ``signoff/pending`` until their part is built.
 
 .. list-table::
@@ -21,10 +22,10 @@ marked *pending* stand in ``signoff/pending`` until their part is built.
      - Breaks every row at the slow corner.
      - NMOS input pairs with L of 1 um or more over wide NMOS tails. The gm/ID tables at
        ss and -40 C (``gmid_nmos_slow``) confirm the choice.
-     - ``pair_headroom_mv`` and ``tail_headroom_mv`` printed at every corner by ota_loop (for
-       the comparator too, as ``cmp_pair_headroom_mv`` and ``cmp_tail_headroom_mv``) and by
-       comp_step. The OTA keeps at least 55 mV everywhere. The comparator's short pair leaves
-       its tail 52 mV out of saturation at slow_hot, which the failure log records.
+     - The headroom of every pair, tail and mirror, printed from the schematic at every corner
+       by ota_headroom and cmp_headroom (``make headroom``, written to doc/headroom.rst) and at
+       the crossings by ``make crossings``. The sign-off benches read nets only, because the
+       extraction renumbers the devices.
    * - R2
      - With a pair trip point that is PTAT and the integrator lag left out of the loop delay,
        Cint = 2 pF gives 72 to 74 MHz at the fast corner.
@@ -91,3 +92,54 @@ marked *pending* stand in ``signoff/pending`` until their part is built.
      - bias_start, and the project row bias_ramp_end (``ramp_end_err_pct`` of at most 10%) at
        every corner. With the start-up injector removed from a copy, bias_up at the slow
        corner prints ``ramp_end_err_pct = 61.9`` and no ``t_start_us``, so both rows fail.
+   * - R10
+     - The pair and tail of a hysteretic stage share VDD minus the source-gate voltage of the
+       conducting load, whatever the gates see. At the slow corner a 2 um diode carrying the
+       whole 132 uA tail leaves 0.28 V for both, against 0.13 V and 0.11 V needed.
+     - Breaks comp_delay and the hysteresis at slow and slow_hot.
+     - Each comparator stage is sized from its load's source-gate voltage at the slow corners,
+       so that its pair and tail keep their saturation voltage plus margin.
+     - cmp_headroom at every corner (doc/headroom.rst), and at the five crossings.
+   * - R11
+     - A preamplifier pole at 0.78 GHz (40 uA a side into 7 kOhm and a 25 fF gate) takes 0.28 ns
+       to cover 83% of the step, against a 0.15 ns share of the delay.
+     - Breaks comp_delay at slow, extracted.
+     - Each preamplifier keeps its pole above 1.5 GHz with its real load.
+     - comp_delay at every corner on the extracted comparator.
+   * - R12
+     - Holding the hysteresis with the latch ratio behind a gain of 4 needs k = 22, which grows
+       the load node from 40 to 72 fF for a net current only 3.1 times larger.
+     - Breaks comp_delay.
+     - A weak latch after the gain, and the input-referred hysteresis set by a current that Q
+       and QB steer into one load of the first preamplifier.
+     - ``vth_hi_mv``, ``vth_lo_mv`` and ``delay_ns`` of comp_step; f0_idle at every corner.
+   * - R13
+     - Once the OTA is drawn, the compensation fault that edits only its SPICE file leaves the
+       extraction unchanged, so ota_pm stays met and the fault is not caught.
+     - Breaks the faults check.
+     - The fault patches the SPICE file and the layout script's Cc route, and rebuilds with
+       ``make layout``.
+     - The planted fault ``ota_cc_diode`` on ota_pm.
+   * - R14
+     - A configuration of kind analog cannot include the locked limits of kind models, so the
+       rows of the drawn core could be eased unseen.
+     - Weakens the gates.
+     - The drawn core has its own locked limits (the four corners, comp_delay, ota_pm and
+       f0_idle on one block each), included by signoff/juradm_core.toml.
+     - The lock check of both configurations.
+   * - R15
+     - A latch that must flip at its fold within the 10 mV overdrive stays near 1.5 ns at the
+       slow corner (1.40 and 1.53 ns in two trials), because the net current at the fold is a
+       small part of the stage current.
+     - Breaks comp_delay.
+     - Three linear rppd-loaded preamplifiers, the hysteresis current into the first, and the
+       last stage's positive feedback kept below k = 1.
+     - comp_delay at every corner, extracted, and the project row comp_delay_mismatch on 30
+       mismatch samples at tt.
+   * - R16
+     - The headroom figures covered only the input pair, while a trial's last stage had its
+       tail 71 mV out of saturation at slow_hot and its pair in triode at slow.
+     - Hides a broken stage.
+     - cmp_headroom prints the headroom of every pair and tail of the comparator in both
+       states of Q.
+     - ``make headroom`` at every corner and ``make crossings`` at the five crossings.

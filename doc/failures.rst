@@ -227,3 +227,185 @@ reads VDS - VDS,sat of every pair device and tail with Q low and with Q high, an
 figure is 43.5 mV at tt, 14.2 mV at slow, 11.2 mV at slow_hot and 40.2 mV at fast (schematic,
 ``signoff sim signoff/juradm.toml cmp_headroom --corner C --schematic``). The first tail
 (slow_hot) and the last pair once switched (slow) have the least margin.
+
+comp_delay, second round on the three-preamplifier chain
+--------------------------------------------------------
+
+The chain of attempt 8 was taken as the starting point and changed one step at a time. The final
+cell (attempt 23) has a cross-coupled load of k = 0.13 instead of 0.33, narrower last-stage diodes,
+two bleed units a side instead of three, faster first and second stages, and a narrower third pair
+under a larger top resistor. It is faster at every corner than attempt 8, for 637 instead of 606 uA
+at tt, and every pair and tail keeps at least 10.8 mV of headroom. The slow corner is still 25 ps
+above the 1.0 ns limit on the schematic, and tt is 27 ps under the 0.8 ns design target.
+
+A step response at slow, rerun on a copy of the comp_step deck with the differential output of each
+stage saved, shows where the time goes in the cell of attempt 17. The differential outputs of the
+first three stages cross zero 0.20, 0.32 and 0.40 ns after the input and the last stage 0.50 ns
+after it. The
+single-ended node then crosses the first inverter's threshold 0.80 ns after the input and Q crosses
+VDD/2 at 1.06 ns. With Q low, single sits at 0.34 V, about 0.28 V below that inverter's threshold
+at slow, and the feedback resistor carries 35 uA that the single-ended stage must first take over.
+With 10 mV of overdrive, single rises at about 0.8 V/ns, which is about 20 uA into its node. The back
+end (last stage to Q) takes 0.56 ns of the 1.06 ns. No single change of the inverters, the
+single-ended stage or the feedback resistor gained more than 0.02 ns at slow, but narrower diodes
+on left and right did (attempts 20 to 23).
+
+Attempts 9 to 23 ran ``signoff sim CONFIG comp_step --corner C --samples 0 -j 1`` and
+``signoff sim CONFIG cmp_headroom --corner C --schematic --samples 0 -j 1`` on the schematic, with
+CONFIG a copy of signoff/juradm.toml whose schematic library points at the candidate cell. Where a
+stage was removed, cmp_headroom ran from a copy without the rows of that stage. Headroom is the least
+VDS - VDS,sat of any pair or tail in either state of Q, and the current is i_cmp_ua at tt. Delays
+are in ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 20
+
+   * - Attempt
+     - tt
+     - slow
+     - slow_hot
+     - fast
+     - Result
+   * - 9. No third preamplifier, the second drives the last pair
+     - 0.82
+     - 1.14
+     - 1.04
+     - not run
+     - 522 uA, least headroom 11 mV. The front end is 0.12 ns faster but the back end is slower by
+       as much, because the last pair is less steered.
+   * - 10. No second or third preamplifier
+     - 0.81
+     - 1.26
+     - 1.09
+     - not run
+     - 422 uA. Last tail 12 mV out of saturation at slow_hot, and trip points of +34 and -16 mV at
+       slow_hot.
+   * - 11. Attempt 9 with the whole back end (last stage, bleeds, single-ended stage) scaled by 4/3
+       at equal densities
+     - 0.83
+     - 1.13
+     - 1.04
+     - not run
+     - 592 uA, last pair 7 mV. The single-ended stage alone scaled by 4/3 gave 1.15 ns and the
+       inverters by 1.5 gave 1.14 ns at slow.
+   * - 12. Hysteresis switches driven by single and middle instead of Q and QB
+     - 0.97
+     - 1.30
+     - 1.22
+     - not run
+     - Trip points +11 and -1 mV at slow, hysteresis tail 34 mV out of saturation with Q high.
+       Driven by Q and middle: 1.32 ns at slow, trip point +11 mV.
+   * - 13. Cross-coupled load at k = 0.5
+     - 0.97
+     - no value
+     - 1.16
+     - not run
+     - Slower, and the slow run gave no delay.
+   * - 14. Cross-coupled load at k = 0.2, then 0.13
+     - 0.84, 0.83
+     - 1.09, 1.09
+     - 1.01, 0.99
+     - not run
+     - 622 and 632 uA, headroom unchanged. A smaller k raises the pole of the last stage more
+       than it lowers its gain.
+   * - 15. k = 0.13 with two bleed units a side instead of three
+     - 0.83
+     - 1.09
+     - 1.01
+     - not run
+     - 585 uA. The last pair now keeps 22 mV at slow, so the first and second tails (11 and
+       13 mV at slow_hot) set the least headroom.
+   * - 16. Attempt 15 with a first stage of 160 uA and 2.8 kOhm loads
+     - 0.80
+     - 1.05
+     - 0.97
+     - not run
+     - 604 uA, but trip points fall to +17 and -13 mV at slow and the first tail keeps 5 mV at
+       slow_hot.
+   * - 17. Attempt 16 with 36 uA of hysteresis current and a 40 um first pair
+     - 0.82
+     - 1.08
+     - 0.99
+     - 0.71
+     - 610 uA, least headroom 21.8, 10.1, 47.9 and 45.0 mV (slow, slow_hot, tt, fast).
+       loop_idle 35.9 MHz and 0.979 mW at tt, 24.8 MHz at slow_hot, 53.3 MHz at fast. All 30
+       mismatch samples at tt finished, the worst at 0.855 ns.
+   * - 18. Attempt 17 with a first stage of 180 uA, 45 um pair and 40 uA of hysteresis current,
+       and a second stage of 120 uA with a 7 um pair and 3.9 kOhm loads
+     - 0.81
+     - 1.06
+     - 0.97
+     - 0.70
+     - 654 uA, least headroom 7.8 mV (second tail, slow_hot). loop_idle 1.031 mW at tt, but
+       1 of 30 mismatch samples at tt stopped with "timestep too small" on the slow ramp, so
+       it was not kept.
+   * - 19. Mirror-loaded last stage driving the first inverter directly (no diode loads, no
+       single-ended stage), with a 10 uA cross-coupled NMOS pair across the third stage's loads
+     - 0.81
+     - 1.04
+     - 0.98
+     - not run
+     - 516 uA, but the last pair is 49 to 202 mV in triode with Q low, and the third pair 37 mV
+       at slow_hot. See below.
+
+   * - 20. Attempt 17 with last-stage diodes and single-ended sources of 6 um, then 5 um, and
+       cross-coupled devices scaled to keep k = 0.13
+     - 0.81, 0.80
+     - 1.06, 1.06
+     - 0.98, 0.97
+     - not run
+     - Last pair 6 mV in saturation at slow with 6 um, and 8 mV in triode with 5 um. The diode
+       capacitance on left and right sets the speed of the last stage.
+   * - 21. 6 um diodes with a last tail of 70 uA and a 3.5 um pair, and a third-stage top
+       resistor of 8.5 um instead of 7.5 um
+     - 0.80
+     - 1.04
+     - 0.98
+     - not run
+     - 622 uA, least headroom 7 mV (third pair, slow_hot). Without the larger top resistor the
+       last pair was 5 mV in triode.
+   * - 22. Attempt 21 with the second stage of attempt 18
+     - 0.79
+     - 1.03
+     - 0.97
+     - 0.69
+     - 641 uA, least headroom 7.5 mV. All 30 mismatch samples finished (worst 0.824 ns).
+       loop_idle 36.0 MHz and 1.015 mW at tt, 24.9 MHz at slow_hot, 53.5 MHz at fast.
+       With a last tail of 80 uA as well: 1.024 ns at slow and 3.7 mV, but 1 of 30 mismatch
+       samples stopped with "timestep too small".
+   * - 23. Attempt 22 with a 4 um third pair, a 10 um third-stage top resistor, and 5.5 um
+       diodes and sources (final cell)
+     - 0.77
+     - 1.03
+     - 0.95
+     - 0.67
+     - 637 uA, least headroom 16.5, 10.8, 30.3 and 40.0 mV (slow, slow_hot, tt, fast).
+       loop_idle 36.1 MHz and 1.011 mW at tt, 24.9 MHz at slow_hot, 53.7 MHz at fast.
+
+In attempt 19 the last pair's drain is the single-ended node itself. With Q low, single settles
+where the feedback resistor carries the whole tail current, 1.2 V below middle at tt, so the pair
+leaves saturation. A 6 to 10 kOhm feedback resistor still leaves the pair 7 to 35 mV in triode at
+tt, and middle then swings too little at slow, where the delay grows to 1.15 to 1.41 ns. A tail of
+30 to 50 uA gives 1.08 to 1.21 ns at slow and still leaves the pair in triode at tt. A lower common
+mode of the third stage would give the pair room, but the third pair is already at the edge of
+saturation at slow_hot.
+
+Steps that gave no gain at slow on the cell of attempt 17 were: a feedback resistor of 14, 16 or
+23 kOhm (1.11, 1.09 and 1.09 ns, although 14 kOhm gave 0.77 ns at tt and 0.96 ns at slow_hot), a
+first inverter of 3/4, 4/6 or 3/8 um (1.08 to 1.10 ns), a second inverter of 4.5/9 um (1.08 ns), a
+single-ended stage of ratio 1.5 (1.09 ns), mirror ratios of 1.1 and 1.3 instead of 1.2 (1.10 and
+1.09 ns), an NMOS mirror at L = 0.13 um (1.09 ns), a last tail of 40 uA with 30 uA bleeds
+(1.15 ns) and one of 80 uA with 10 uA bleeds (1.07 ns at slow, 1.02 ns at slow_hot).
+On the cell of attempt 8, a first inverter of 2/4 or 1.5/3 um gave 1.13 and 1.16 ns, a mirror ratio
+of 1.0 gave 1.15 ns, and a 12 or 30 kOhm feedback resistor gave 1.15 and 1.17 ns (0.81 and
+0.91 ns at tt).
+
+Two steps on the final cell were faster but were not kept. Diodes of 5 um gave 1.021 ns at slow
+and 0.944 ns at slow_hot, but the tt run stopped with "timestep too small". The same with the first
+stage of attempt 18 gave 1.013, 0.932, 0.760 and 0.660 ns (slow, slow_hot, tt, fast) at 661 uA with
+7.8 mV of headroom. Neither step got a mismatch run or a loop_idle run.
+
+The final cell ran 30 mismatch samples at tt
+(``signoff sim CONFIG comp_step --corner tt --samples 30 -j 3``). All 30 finished, and the worst
+gives ``delay_ns = 0.804``.

@@ -11,78 +11,89 @@ xlowdiode low low VSS VSS sg13_lv_nmos w=10u l=1u ng=1
 
 * first preamplifier
 * gmid_nmos_tt, L = 0.3 um, VDS = 0.6 V: 2.0 uA/um, gm/ID 19.6, VGS 0.31 V;
-* 1.1 uA/um, VGS 0.38 V at slow (gmid_nmos_slow)
-xa1p a1n INP a1tail VSS sg13_lv_nmos w=36u l=0.3u ng=4
-xa1n a1p INN a1tail VSS sg13_lv_nmos w=36u l=0.3u ng=4
-* fourteen low-density units, 130 uA at tt
-xa1tail a1tail low VSS VSS sg13_lv_nmos w=140u l=1u ng=14
-* 3.2 kOhm loads, gain 3.4 and pole 1.5 GHz at tt
-xa1top VDD a1top VSS rppd w=1u l=3.3u
-xa1loadp a1top a1p VSS rppd w=1u l=12u
-xa1loadn a1top a1n VSS rppd w=1u l=12u
+* 1.1 uA/um, VGS 0.38 V at slow (gmid_nmos_slow). The pair grew with its
+* tail to stay at this density, so its VGS and the tail's headroom do not
+* change with the current.
+xa1p a1n INP a1tail VSS sg13_lv_nmos w=40u l=0.3u ng=4
+xa1n a1p INN a1tail VSS sg13_lv_nmos w=40u l=0.3u ng=4
+* sixteen low-density units, 160 uA at tt
+xa1tail a1tail low VSS VSS sg13_lv_nmos w=160u l=1u ng=16
+* 2.8 kOhm loads, gm R of 4.4 from the table row above
+xa1top VDD a1top VSS rppd w=1u l=2.9u
+xa1loadp a1top a1p VSS rppd w=1u l=10.5u
+xa1loadn a1top a1n VSS rppd w=1u l=10.5u
 
 * hysteresis current
-* Q and QB steer 32 uA into one load of the first stage, so the trip
-* points sit near +-I_h/gm1 and the current switches only after Q has.
-xhystail hystail low VSS VSS sg13_lv_nmos w=32u l=1u ng=4
+* Q and QB steer 36 uA (low-density units, 1.0 uA/um) into one load of
+* the first stage, so the trip points sit near +-I_h/gm1 and the current
+* switches only after Q has.
+xhystail hystail low VSS VSS sg13_lv_nmos w=36u l=1u ng=4
 xhysp a1n Q hystail VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xhysn a1p QB hystail VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * second preamplifier
-* gmid_nmos_tt, L = 0.13 um: 8.9 uA/um, gm/ID 13.9, fT 61 GHz
-xa2p a2n a1p a2tail VSS sg13_lv_nmos w=6u l=0.13u ng=2
-xa2n a2p a1n a2tail VSS sg13_lv_nmos w=6u l=0.13u ng=2
-* ten low-density units, 100 uA at tt
-xa2tail a2tail low VSS VSS sg13_lv_nmos w=100u l=1u ng=10
-* 4.7 kOhm loads, gain 2.5 and pole 1.7 GHz at tt
-xa2top VDD a2top VSS rppd w=1u l=6u
-xa2loadp a2top a2p VSS rppd w=1u l=18u
-xa2loadn a2top a2n VSS rppd w=1u l=18u
+* gmid_nmos_tt, L = 0.13 um: 8.9 uA/um, gm/ID 13.9, fT 61 GHz. The 7 um
+* pair keeps its tail in saturation at slow_hot with the larger current.
+xa2p a2n a1p a2tail VSS sg13_lv_nmos w=7u l=0.13u ng=2
+xa2n a2p a1n a2tail VSS sg13_lv_nmos w=7u l=0.13u ng=2
+* twelve low-density units, 120 uA at tt
+xa2tail a2tail low VSS VSS sg13_lv_nmos w=120u l=1u ng=12
+* 3.9 kOhm loads, gm R of 3.2 from the table row above
+xa2top VDD a2top VSS rppd w=1u l=5u
+xa2loadp a2top a2p VSS rppd w=1u l=15u
+xa2loadn a2top a2n VSS rppd w=1u l=15u
 
 * third preamplifier
-* gmid_nmos_tt, L = 0.13 um: 6.6 uA/um, gm/ID 15.1, fT 54 GHz
-xa3p a3n a2p a3tail VSS sg13_lv_nmos w=6u l=0.13u ng=2
-xa3n a3p a2n a3tail VSS sg13_lv_nmos w=6u l=0.13u ng=2
+* gmid_nmos_tt, L = 0.13 um: 10 uA/um, gm/ID 13.1, fT 70 GHz. The narrow
+* pair's larger VGS keeps it in saturation below the lowered outputs.
+xa3p a3n a2p a3tail VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xa3n a3p a2n a3tail VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * eight VBN units (gmid_nmos_tt, L = 1 um, 2.1 uA/um), 80 uA at tt
 xa3tail a3tail VBN VSS VSS sg13_lv_nmos w=40u l=1u ng=8
-* 4.7 kOhm loads, gain 2.2 and pole 3.1 GHz at tt
-xa3top VDD a3top VSS rppd w=1u l=7.5u
+* 4.7 kOhm loads, gm R of 2.5 from the table row above. The top resistor
+* drops the most of the three, which lowers the last pair's sources and
+* gives that pair its headroom at slow.
+xa3top VDD a3top VSS rppd w=1u l=10u
 xa3loadp a3top a3p VSS rppd w=1u l=18u
 xa3loadn a3top a3n VSS rppd w=1u l=18u
 
-* The top resistors drop each stage's whole tail current, 0.15 to 0.17 V
+* The top resistors drop each stage's whole tail current, 0.12 to 0.21 V
 * at tt. A switched stage then leaves its off side that far below VDD,
-* so the on device of the next pair stays in saturation, and the equal
-* drops cancel between stages. A bleed current would do the same but adds
-* current and drain capacitance on the signal nodes.
+* so the on device of the next pair stays in saturation. A bleed current
+* would do the same but adds current and drain capacitance on the signal
+* nodes.
 
 * last stage
-* gmid_nmos_tt, L = 0.13 um: 10 uA/um a side at balance, gm/ID 13.4
-xlastp left a3p tail VSS sg13_lv_nmos w=3u l=0.13u ng=2
-xlastn right a3n tail VSS sg13_lv_nmos w=3u l=0.13u ng=2
-* six low-density units, 60 uA at tt
-xtail tail low VSS VSS sg13_lv_nmos w=60u l=1u ng=6
+* gmid_nmos_tt, L = 0.13 um: 10 uA/um a side at balance, gm/ID 13.1
+xlastp left a3p tail VSS sg13_lv_nmos w=3.5u l=0.13u ng=2
+xlastn right a3n tail VSS sg13_lv_nmos w=3.5u l=0.13u ng=2
+* seven low-density units, 70 uA at tt
+xtail tail low VSS VSS sg13_lv_nmos w=70u l=1u ng=7
 
 * diode and cross-coupled loads
-* The on side carries tail and bleed, 12 uA/um at tt: VSG 0.61 V, and
+* The on side carries tail and bleed, near 15 uA/um at tt: VSG 0.62 V, and
 * 0.66 V at slow_hot (gmid_pmos_tt, gmid_pmos_slow_hot, L = 0.13 um).
-* The cross-coupled width is a third of the diode's, so the stage never
-* latches.
-xdiodel left left VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=2
-xdioder right right VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=2
-xcrossl left right VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=2
-xcrossr right left VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=2
-* Three VBN units a side keep the off-side diode conducting. Without them
-* the off side rises to VDD and must fall a whole VSG on the next edge.
-xbleedl left VBN VSS VSS sg13_lv_nmos w=15u l=1u ng=3
-xbleedr right VBN VSS VSS sg13_lv_nmos w=15u l=1u ng=3
+* The narrow diodes keep the capacitance of left and right low, which
+* sets the speed of this stage.
+* The cross-coupled devices run at the diode's density with 0.13 of its
+* width. k is kept this small because a larger k raises the stage's gain
+* only by lowering its pole.
+xdiodel left left VDD VDD sg13_lv_pmos w=5.5u l=0.13u ng=2
+xdioder right right VDD VDD sg13_lv_pmos w=5.5u l=0.13u ng=2
+xcrossl left right VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=2
+xcrossr right left VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=2
+* Two VBN units a side (gmid_nmos_tt, L = 1 um, 2.1 uA/um, 20 uA) keep
+* the off-side diode conducting. Without them the off side rises to VDD
+* and must fall a whole VSG on the next edge.
+xbleedl left VBN VSS VSS sg13_lv_nmos w=10u l=1u ng=2
+xbleedr right VBN VSS VSS sg13_lv_nmos w=10u l=1u ng=2
 
 * single-ended stage
 * Each source copies its diode. The mirror runs near 36 uA/um at
 * L = 0.2 um, gm/ID 7.5 and fT 42 GHz (gmid_nmos_tt). Its output device
 * is 1.2 times the diode, which evens out the rise and fall of single.
-xsourcel single left VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=2
-xsourcer mirror right VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=2
+xsourcel single left VDD VDD sg13_lv_pmos w=5.5u l=0.13u ng=2
+xsourcer mirror right VDD VDD sg13_lv_pmos w=5.5u l=0.13u ng=2
 xmirrord mirror mirror VSS VSS sg13_lv_nmos w=2.5u l=0.2u ng=2
 xmirrors single mirror VSS VSS sg13_lv_nmos w=3u l=0.2u ng=2
 
@@ -94,9 +105,9 @@ xinv1n middle single VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 xinv1p middle single VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 * The 20 kOhm feedback resistor holds single within about 0.25 V of the
 * first inverter's threshold at slow, so single no longer slews rail to
-* rail near the trip point. The stage current (32 to 67 uA) flows through
-* it, which keeps single far enough from the threshold that the inverter
-* draws at most 3 uA of crossover current once the stage has switched.
+* rail near the trip point. The stage current flows through it, which
+* keeps single far enough from the threshold that the inverter draws
+* little crossover current once the stage has switched.
 xfeedback middle single VSS rppd w=0.5u l=38.7u
 xinv2n Q middle VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 xinv2p Q middle VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
