@@ -14,14 +14,24 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 PCELL = Path(__file__).resolve().parent / "pcell.py"
-DEVICES = ROOT / "build" / "gds" / "devices"
+DEVICES = [ROOT / "build" / "gds" / "devices"]
 
 # Placement: rows from bottom to top, caps to the left of the net spines.
 # XNAME.K is the K-th unit of XNAME, which is split into as many equal units
 # as the rows name (fingers of a MOS, series segments of a resistor). A dummy
-# copies the nearest MOS unit with every terminal on the row's rail, and a tie
-# is the row's body tap. A mirrored row has its gates below and its sources
-# and drains above.
+# copies the nearest MOS unit with every terminal on that MOS's rail, and a
+# tie is the body tap of the nearest MOS (ntap1 beside a pmos, otherwise
+# ptap1). A row may mix nmos, pmos and resistors, and each run of pmos units
+# and their ties gets its own well. gap=N leaves N um empty. A mirrored row
+# has its gates below and its sources and drains above.
+#
+# The comparator keeps its signal path in the middle row, whose gates face
+# the loads above and whose drains face the tails and the first pair below.
+# The signal runs left to right from the first pair to the first inverter,
+# and the inverters that drive Q and QB sit at the left end beside the
+# hysteresis switches, so middle is the one net that spans the row. The
+# first pair is drawn in two-finger units, which share each drain strip and
+# so halve the junction area on a1p and a1n.
 PLACEMENT = {
     "juradm_rc": {
         "rows": ["tie xdummy1 xrfb8 xrin8 xrfb7 xrin7 xrfb6 xrin6 xrfb5 xrin5"
@@ -35,15 +45,13 @@ PLACEMENT = {
         "caps": ["xcc"],
     },
     "juradm_cmp": {
-        "rows": ["mirror tie dummy xa1p.1 xa1n.1 xa1n.2 xa1p.2 xa1p.3 xa1n.3 xa1n.4 xa1p.4 dummy"
-                 " tie xhysp xhysn xa1loadp.1 xa1loadp.2 xa1top xa1loadn.1 xa1loadn.2 tie xhystail xa1tail tie"
-                 " xlowdiode tie",
-                 "mirror tie xa2p xa2n xa2loadp.1 xa2loadp.2 xa2top xa2loadn.1 xa2loadn.2 tie xa2tail tie",
-                 "mirror tie xa3p xa3n xa3loadp.1 xa3loadp.2 xa3top xa3loadn.1 xa3loadn.2 tie xa3tail tie",
-                 "mirror tie xinv1n xinv2n xinv3n xfeedback.1 xfeedback.2 xfeedback.3 xfeedback.4"
-                 " xmirrord xmirrors tie xlastp xlastn xbleedl xbleedr tie xtail tie",
-                 "tie xinv1p xinv2p xinv3p xsourcel xsourcer tie xdiodel xcrossl xcrossr xdioder"
-                 " tie xlowsource tie"],
+        "rows": ["mirror tie xhystail tie dummy xa1p.1 xa1n.1 xa1n.2 xa1p.2 dummy"
+                 " tie xa1tail xa2tail xa3tail xtail tie xlowdiode tie tie xlowsource tie",
+                 "tie xinv3p xinv2p tie tie xinv3n xinv2n xhysp xhysn xa2p xa2n xa3p xa3n xlastp xlastn tie"
+                 " tie xdiodel xcrossl xcrossr xdioder xsourcer xsourcel xinv1p tie tie xinv1n xmirrors xmirrord tie",
+                 "gap=8 tie xa1loadp.1 xa1loadp.2 xa1top xa1loadn.1 xa1loadn.2 xa2loadp.1 xa2loadp.2 xa2top"
+                 " xa2loadn.1 xa2loadn.2 xa3loadp.1 xa3loadp.2 xa3top.1 xa3top.2 xa3loadn.1 xa3loadn.2 tie"
+                 " xbleedl xbleedr tie xfeedback.1 xfeedback.2 xfeedback.3 xfeedback.4 xfeedback.5 xfeedback.6 tie"],
         "caps": [],
     },
 }
@@ -56,6 +64,8 @@ METAL4_TEXT = (50, 25)
 
 # Pitches and widths in um
 UNIT_GAP = 0.6
+WELL_GAP = 2.0
+WELL_MARGIN = 1.5
 STRAP = 0.2
 TRACK = 0.2
 TRACK_PITCH = 0.8
@@ -104,9 +114,9 @@ def pcell(name, params):
     """One kit PCell as a flat gdstk cell, made by KLayout once and cached."""
     tag = "_".join(f"{key}{value}" for key, value in sorted(params.items()))
     tag = re.sub(r"[^A-Za-z0-9]+", "", tag.replace(".", "p"))
-    path = DEVICES / f"{name}_{tag}.gds"
+    path = DEVICES[0] / f"{name}_{tag}.gds"
     if not path.exists():
-        DEVICES.mkdir(parents=True, exist_ok=True)
+        DEVICES[0].mkdir(parents=True, exist_ok=True)
         environment = dict(os.environ)
         environment.setdefault("KLAYOUT_PATH",
                                os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout"))
@@ -135,9 +145,9 @@ def via(bottom, top, rotate=False):
 class Unit:
     """One placed device and its pins (x, y, side, net, turned via)."""
 
-    def __init__(self, cell, pins, extra=()):
-        self.cell, self.pins, self.extra, self.mirror = cell, pins, list(extra), False
-        (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
+    def __init__(self, cell, pins, extra=(), well=False):
+        self.cell, self.pins, self.extra, self.mirror, self.well = cell, pins, list(extra), False, well
+        (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box() or ((0, 0), (0, 0))
         for shape in self.extra:
             (x0, y0), (x1, y1) = shape[1]
             self.x0, self.y0, self.x1, self.y1 = min(self.x0, x0), min(self.y0, y0), max(self.x1, x1), max(self.y1, y1)
@@ -165,11 +175,16 @@ def mos_unit(model, w, l, ng, nets):
     extra += [(CONT, ((x - 0.08, bar + 0.1), (x + 0.08, bar + 0.26))) for x in centers]
     pins = [((left + right) / 2, bar + 0.18, "up", gate, False)]
 
+    # Lengthen short strips downwards to the minimum Metal1 area (M1.d)
+    for x0, y0, x1, y1 in shapes(cell, METAL1):
+        if (x1 - x0) * (y1 - y0) < 0.1:
+            extra.append((METAL1, ((x0, y1 - 0.1 / (x1 - x0)), (x1, y1))))
+
     # Source and drain strips alternate from the left
     for index, x0 in enumerate(strips):
         net = source if index % 2 == 0 else drain
         pins.append((x0 + 0.08, 0.2, "down", net, True))
-    return Unit(cell, pins, extra)
+    return Unit(cell, pins, extra, well=kind == "pmos")
 
 
 def rppd_unit(w, l, nets, flip):
@@ -184,24 +199,46 @@ def rppd_unit(w, l, nets, flip):
 
 def tie_unit(kind, net):
     cell = pcell(kind, {"w": "1u", "l": "1u"})
-    return Unit(cell, [(0.5, 0.5, "down", net, True)])
+    return Unit(cell, [(0.5, 0.5, "down", net, True)], well=kind == "ntap1")
 
 
-def build_row(tokens, devices, rail, placed_sides):
+def nearest_mos(tokens, position, devices):
+    """The MOS nearest to a token of a row, the right one first at equal distance."""
+    for distance in range(1, len(tokens)):
+        for index in (position + distance, position - distance):
+            if 0 <= index < len(tokens):
+                name = tokens[index].split(".")[0]
+                if name in devices and devices[name]["model"].startswith("sg13"):
+                    return name
+    return None
+
+
+def build_row(tokens, devices, placed_sides, mirror):
     """Units of one row, left to right, with the row's nets on each side."""
     counts = {}
     for token in tokens:
         name = token.split(".")[0]
         counts[name] = counts.get(name, 0) + 1
+
+    # Sides are kept as drawn, after a mirrored row has been turned over
+    def drawn(side):
+        return {"up": "down", "down": "up"}[side] if mirror else side
+
     units = []
     for position, token in enumerate(tokens):
         name = token.split(".")[0]
+        if token.startswith("gap="):
+            units.append(Unit(gdstk.Cell(f"gap{position}"), []))
+            units[-1].x1 = float(token[4:])
+            continue
+        neighbour = nearest_mos(tokens, position, devices)
+        pmos = neighbour is not None and devices[neighbour]["model"].endswith("pmos")
+        rail = "VDD" if pmos else "VSS"
         if token == "tie":
-            units.append(tie_unit("ntap1" if rail == "VDD" else "ptap1", rail))
+            units.append(tie_unit("ntap1" if pmos else "ptap1", rail))
             continue
         if token == "dummy":
-            neighbours = [t.split(".")[0] for t in tokens[position + 1:] + tokens[:position][::-1]]
-            name = next(n for n in neighbours if n in devices and devices[n]["model"].startswith("sg13"))
+            name = neighbour
             device = devices[name]
             nets = [rail] * 4
         else:
@@ -225,27 +262,32 @@ def build_row(tokens, devices, rail, placed_sides):
             index = int(token.split(".")[1]) if "." in token else 1
             ends = [nets[0]] + [f"{name}_{k}" for k in range(1, parts)] + [nets[1]]
             segment = [ends[index - 1], ends[index], nets[2]]
-            flip = placed_sides.get(segment[0]) == "up" or placed_sides.get(segment[1]) == "down"
+            flip = (placed_sides.get(segment[0]) == drawn("up")
+                    or placed_sides.get(segment[1]) == drawn("down"))
             units.append(rppd_unit(params["w"], params["l"] / parts, segment, flip))
         else:
             raise SystemExit(f"layout: {name} ({device['model']}) cannot be placed in a row")
         for pin in units[-1].pins:
-            placed_sides.setdefault(pin[3], pin[2])
+            placed_sides.setdefault(pin[3], drawn(pin[2]))
     return units
 
 
 def pack(intervals):
-    """Left-edge track assignment: intervals (net, left, right) -> {net: track}."""
-    ends, tracks = [], {}
-    for net, left, right in sorted(intervals, key=lambda item: item[1]):
-        for index, end in enumerate(ends):
-            if end + 0.6 < left:
-                ends[index] = right
+    """Track assignment, intervals (net, left, right) -> {net: track}.
+
+    Short nets take the tracks next to the row, so that the straps of signal
+    pins stay short and the long bias and supply tracks lie farther out.
+    """
+    used, tracks = [], {}
+    for net, left, right in sorted(intervals, key=lambda item: (item[2] - item[1], item[1])):
+        for index, spans in enumerate(used):
+            if all(right + 0.6 < other_left or other_right + 0.6 < left for other_left, other_right in spans):
+                spans.append((left, right))
                 tracks[net] = index
                 break
         else:
-            tracks[net] = len(ends)
-            ends.append(right)
+            tracks[net] = len(used)
+            used.append([(left, right)])
     return tracks
 
 
@@ -265,7 +307,8 @@ def draw(cell_name, netlist):
         place(cell, x, y, rotation)
 
     # Check the table against the netlist
-    placed = {token.split(".")[0] for row in placement["rows"] for token in row.split()}
+    placed = {token.split(".")[0] for row in placement["rows"] for token in row.split()
+              if not token.startswith("gap=")}
     placed = (placed - {"tie", "dummy", "mirror"}) | set(placement["caps"])
     if placed != set(devices):
         raise SystemExit(f"layout: {cell_name}: devices not placed {sorted(set(devices) - placed)},"
@@ -277,9 +320,7 @@ def draw(cell_name, netlist):
         tokens = text.split()
         mirror = tokens[0] == "mirror"
         tokens = tokens[1:] if mirror else tokens
-        names = [t.split(".")[0] for t in tokens if t not in ("tie", "dummy")]
-        pmos = any(devices[n]["model"] == "sg13_lv_pmos" for n in names)
-        units = build_row(tokens, devices, "VDD" if pmos else "VSS", sides)
+        units = build_row(tokens, devices, sides, mirror)
         if mirror:
             for unit in units:
                 unit.mirror = True
@@ -287,13 +328,15 @@ def draw(cell_name, netlist):
                 unit.pins = [(x, -y, "up" if side == "down" else "down", net, turn)
                              for x, y, side, net, turn in unit.pins]
                 unit.extra = [(layer, ((x0, -y1), (x1, -y0))) for layer, ((x0, y0), (x1, y1)) in unit.extra]
-        rows.append((units, pmos))
+        rows.append(units)
 
-    # Place the units of each row left to right
+    # Place the units of each row left to right, with room for the well's edge
     channels = []
-    for units, pmos in rows:
+    for units in rows:
         x = 0.0
-        for unit in units:
+        for index, unit in enumerate(units):
+            if index and unit.well != units[index - 1].well:
+                x += WELL_GAP
             unit.origin = x - unit.x0
             unit.pins = [(unit.origin + px, py, side, net, turn) for px, py, side, net, turn in unit.pins]
             x = unit.origin + unit.x1 + UNIT_GAP
@@ -311,16 +354,26 @@ def draw(cell_name, netlist):
     spine_nets += [net for net in ports if net not in spine_nets]
     spine_nets += [net for net, where in seen.items() if len(where) > 1 and net not in spine_nets]
 
-    # Each spine sits at the median of its pins, pushed right of its neighbour
+    # Each spine sits at the median of its pins, pushed right of any spine
+    # that shares one of its channels; cap nets reach the caps past every row
     pins_x = {}
     for channel in channels:
         for pin in channel["pins"]:
             pins_x.setdefault(pin[3], []).append(pin[0])
     wanted = {net: sorted(pins_x[net])[len(pins_x[net]) // 2] if net in pins_x else -2.0
               for net in spine_nets}
-    spine_x, x = {}, -2.0 - len(spine_nets) * SPINE_PITCH
+    cap_nets = {net for cap in caps for net in cap["nodes"]}
+    reach = {net: (0, len(channels)) if net in cap_nets or net not in seen
+             else (min(seen[net]), max(seen[net])) for net in spine_nets}
+    spine_x = {}
     for net in sorted(spine_nets, key=lambda net: wanted[net]):
-        x = max(wanted[net], x + SPINE_PITCH)
+        low, high = reach[net]
+        x, moved = wanted[net], True
+        while moved:
+            moved = False
+            for other, other_x in spine_x.items():
+                if reach[other][0] <= high and low <= reach[other][1] and abs(x - other_x) < SPINE_PITCH - 1e-6:
+                    x, moved = other_x + SPINE_PITCH, True
         spine_x[net] = x
     spine_span = {net: [] for net in spine_nets}
 
@@ -338,7 +391,7 @@ def draw(cell_name, netlist):
 
     # Stack the rows with their channels
     y = 0.0
-    for index, (units, pmos) in enumerate(rows):
+    for index, units in enumerate(rows):
         below, above = channels[2 * index], channels[2 * index + 1]
         low = min(unit.y0 for unit in units)
         high = max(unit.y1 for unit in units)
@@ -359,9 +412,18 @@ def draw(cell_name, netlist):
 
         # Keep the well 1.5 um beyond every device, so that the buried layer that
         # the DRC deck derives from it covers the ntap1's own (NBL.a)
-        if pmos:
-            box(NWELL, min(u.origin + u.x0 for u in units) - 1.5, y_base + low - 1.5,
-                max(u.origin + u.x1 for u in units) + 1.5, y_base + high + 1.5)
+        groups = []
+        for position, unit in enumerate(units):
+            if unit.well:
+                if position and units[position - 1].well:
+                    groups[-1].append(unit)
+                else:
+                    groups.append([unit])
+        for group in groups:
+            box(NWELL, min(u.origin + u.x0 for u in group) - WELL_MARGIN,
+                y_base + min(u.y0 for u in group) - WELL_MARGIN,
+                max(u.origin + u.x1 for u in group) + WELL_MARGIN,
+                y_base + max(u.y1 for u in group) + WELL_MARGIN)
 
     # Tracks, straps and vias in each channel
     for channel in channels:
@@ -425,6 +487,7 @@ def main():
     parser.add_argument("--spice", default=str(ROOT / "spice"), help="folder of CELL.spice")
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
     arguments = parser.parse_args()
+    DEVICES[0] = Path(arguments.out) / "devices"
     for cell in arguments.cells:
         library, top = draw(cell, Path(arguments.spice) / f"{cell}.spice")
         Path(arguments.out).mkdir(parents=True, exist_ok=True)
