@@ -409,3 +409,14 @@ stage of attempt 18 gave 1.013, 0.932, 0.760 and 0.660 ns (slow, slow_hot, tt, f
 The final cell ran 30 mismatch samples at tt
 (``signoff sim CONFIG comp_step --corner tt --samples 30 -j 3``). All 30 finished, and the worst
 gives ``delay_ns = 0.804``.
+
+comp_step stopped at slow_cold_fastrc
+-------------------------------------
+
+The first crossings run stopped comp_step at slow_cold_fastrc with "timestep too small" at node
+inp, 1.02 us into the slow ramp, as Q flipped on the extracted comparator. The same deck ran to
+the end with a step limit of 0.5 ns or 2 ns, or with a tighter abstol, so the stop was
+numerical, as for the mismatch samples above.
+
+*Fix:* the slow ramp runs with a 0.5 ns step limit. comp_step then finished at the four corners
+and the five crossings (``signoff sim design/crossings.toml comp_step --corner C``).

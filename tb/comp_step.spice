@@ -64,9 +64,9 @@ echo "comp_step: VCM $vcm_dc V, threshold for Q $vhalf V"
 * trip points from the slow ramp
 echo "comp_step: slow ramp at 0.1 mV/ns"
 save v(inp) v(q) i(vcmp_supply)
-* A 2 ns step limit stopped some mismatch samples with "timestep too small"
-* as Q flipped, so the limit is 1 ns.
-tran 1n 3220n 0 1n
+* Step limits of 1 and 2 ns each stopped a run with "timestep too small" as
+* Q flipped (a mismatch sample, and slow_cold_fastrc), so the limit is 0.5 ns.
+tran 1n 3220n 0 0.5n
 let inp_hi = 1e30
 let inp_lo = 1e30
 meas tran inp_hi find v(inp) when v(q)=$vhalf rise=1
