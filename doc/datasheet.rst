@@ -99,16 +99,20 @@ Operating conditions
 Performance
 -----------
 
-All figures are from the schematic with estimated wire loads, simulated by
-``signoff run signoff/juradm.toml`` at commit 7facdc3. The offset sigma is read from 30
-mismatch samples at tt. An empty cell was not simulated at that corner.
+The figures below come from ``.ci/run`` on a clean clone at commit d852f02, which ran
+``signoff run`` on signoff/juradm.toml and signoff/juradm_core.toml. "Extracted" means that
+juradm_cmp, juradm_ota and juradm_rc were simulated from the extraction of their layouts, with
+the bias and driver as schematics with estimated wire loads. The offset sigma and the
+comparator's mismatch figure come from 30 fixed-seed mismatch samples at tt. An empty cell was
+not simulated at that corner. No figure here comes from the model, which is not built yet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 8 9 9 9 9 22
+   :widths: 30 7 10 9 9 9 9 17
 
    * - Figure
      - Unit
+     - View
      - tt
      - slow
      - slow_hot
@@ -116,120 +120,178 @@ mismatch samples at tt. An empty cell was not simulated at that corner.
      - Limit
    * - Idle limit cycle f0
      - MHz
-     - 31.3
-     - 27.4
-     - 23.0
-     - 43.6
+     - extracted
+     - 35.7
+     - 31.8
+     - 24.7
+     - 52.8
      - 20 to 70
    * - Systematic offset at zero input
      - mV
-     - -2.0
-     - -2.2
-     - -2.6
-     - -1.9
+     - extracted
+     - -1.82
+     - -1.15
+     - -2.11
+     - -1.97
      - 
    * - Offset sigma, 30 mismatch samples
      - mV
-     - 3.04
+     - extracted
+     - 3.14
      - 
      - 
      - 
      - at most 4.0
-   * - SNDR, 1 MHz at -6 dBFS, 4 MHz band
+   * - SNDR, 1 MHz at -6 dBFS, 4 MHz band, transistor record
      - dB
-     - 68.6
-     - 66.0
-     - 65.6
-     - 69.7
+     - extracted
+     - 68.5
+     - 67.2
+     - 66.4
+     - 67.5
      - at least 46
-   * - Lowest limit cycle at -6 dBFS
-     - MHz
-     - 23.5
-     - 20.4
-     - 17.1
-     - 32.7
-     - 
    * - Power, idle
      - mW
-     - 0.50
-     - 0.27
-     - 0.42
-     - 0.56
+     - extracted
+     - 1.01
+     - 
+     - 
+     - 
      - at most 1.2 (tt)
    * - Oscillating after VDD crosses 1.08 V
      - us
+     - extracted
      - 0
-     - 0.10
+     - 0.20
      - 0
-     - 0.03
+     - 0.06
      - at most 2.0
    * - Comparator delay at 10 mV beyond the trip point
      - ns
-     - 1.17
-     - 1.60
-     - 1.45
-     - 0.99
-     - at most 1.0 (missed)
+     - extracted
+     - 0.88
+     - 1.14
+     - 1.08
+     - 0.75
+     - at most 1.0 (missed at slow and slow_hot)
+   * - Comparator delay, worst of 30 mismatch samples
+     - ns
+     - extracted
+     - 0.91
+     - 
+     - 
+     - 
+     - at most 1.0 (project row)
    * - Comparator delay on a 5 mV/ns ramp
      - ns
-     - 1.63
-     - 1.89
-     - 1.86
-     - 1.47
+     - extracted
+     - 0.90
+     - 1.34
+     - 1.10
+     - 0.77
      - 
-   * - Comparator hysteresis h
+   * - Comparator trip points
      - mV
-     - 25.4
-     - 20.5
-     - 26.4
-     - 23.6
+     - extracted
+     - +27.0 / -21.5
+     - +19.3 / -15.9
+     - +29.2 / -24.9
+     - +23.7 / -17.6
      - 
    * - Comparator supply current
      - uA
-     - 215
-     - 118
-     - 197
-     - 219
+     - extracted
+     - 635
+     - 371
+     - 586
+     - 672
      - 
    * - OTA phase margin, loaded integrator
      - deg
-     - 76.8
-     - 81.3
-     - 82.2
-     - 69.9
+     - extracted
+     - 67.8
+     - 73.3
+     - 73.8
+     - 59.5
      - at least 55
-   * - OTA unity-gain frequency, open loop
+   * - OTA gain-bandwidth, open loop
      - MHz
-     - 171
-     - 127
-     - 125
-     - 239
+     - extracted
+     - 173
+     - 130
+     - 129
+     - 240
      - 
    * - OTA DC gain
      - dB
+     - extracted
      - 51.2
      - 52.5
      - 48.9
      - 54.0
      - 
-   * - Bias unit current
-     - uA
-     - 9.95
-     - 6.61
-     - 10.2
-     - 9.40
-     - 
    * - Bias start-up after VDD crosses 1.08 V
      - us
+     - schematic
      - 0.14
      - 0.25
      - 0.19
      - 0.10
      - at most 1.0
 
-The systematic offset is the mean input offset of the nominal circuit, from the duty cycle of
-OUT at VIN = VDD/2. The offset row of the specification holds only the mismatch sigma. The start-up time is 0 where the loop already
-oscillated steadily before VDD reached 1.08 V (at 0.85 us and VDD = 1.02 V at tt).
+The comparator misses the specification's delay limit at slow and slow_hot, and at three of
+the crossings (1.01 to 1.02 ns). The row stays open in signoff/pending, and the failure log
+records the attempts and where the time goes. On the schematic without wire loads the same
+comparator takes 0.93 ns at slow, so the layout adds about 0.2 ns there.
+
+The start-up time is 0 where the loop already oscillated steadily before VDD reached 1.08 V.
+Figures at the five crossings of the ranges are on the generated page "Crossings of the
+ranges" (doc/crossings.rst), and the headroom of every pair, tail and mirror of the comparator
+and the OTA on the schematic is on the page "Headroom on the schematic" (doc/headroom.rst).
+Every pair and tail keeps at least 10.8 mV of headroom at the four corners.
+
+Systematic offset
+~~~~~~~~~~~~~~~~~
+
+With no mismatch the loop reads about -1 to -2 mV at zero input. loop_idle splits this into
+three terms, because with Rin = Rfb the mean of FB must equal 2 X - VIN:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term, mV (extracted, same run)
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - OTA: twice the mean error of X against VDD/2 (``offset_ota_mv``)
+     - -1.43
+     - -1.58
+     - -2.04
+     - -0.93
+   * - FB levels and edges (``offset_fb_mv``)
+     - 0.11
+     - 0.15
+     - 0.14
+     - -0.21
+   * - OUT against FB path (``offset_path_mv``)
+     - -0.50
+     - 0.30
+     - -0.20
+     - -0.83
+   * - Total (``offset_mv``)
+     - -1.82
+     - -1.15
+     - -2.11
+     - -1.97
+
+The largest part is the systematic offset of the two-stage OTA, whose X sits 0.5 to 1 mV
+below VCM (ota_headroom prints a follower error of -0.72 mV at tt on the schematic), and the
+loop doubles that error at the input. The rest is the difference
+between the delays of the OUT and FB paths (OUT is one inverter after Q, FB two), which moves
+the duty of OUT against the duty that the loop holds on FB. The specification's offset row
+holds only the mismatch sigma, and a fixed offset of 2 mV costs the 4 MHz band nothing once DC
+is removed.
 
 Blocks
 ------
@@ -249,10 +311,17 @@ Blocks
        stage with a 100 uA NMOS sink drives the integrator. The Miller capacitor is a
        cap_cmim in series with an rppd nulling resistor.
    * - juradm_cmp
-     - Continuous-time hysteretic comparator. An NMOS pair (20/0.3 um, 200 uA tail) works
-       into diode loads with cross-coupled PMOS devices 2.3 times wider, which set the
-       hysteresis. Two PMOS copies of the load currents and an NMOS mirror give a single-ended
-       node, and an inverter chain makes Q and QB.
+     - Continuous-time hysteretic comparator with no fold in its signal path. Three NMOS
+       preamplifiers with rppd loads amplify linearly. Their gm R is 4.4, 3.2 and 2.5 at tt by
+       the sizing tables. A shared rppd above each pair of loads lowers the stage's output common
+       mode, so the next pair stays in saturation once the chain has switched. The first works at the mid-supply common mode over a wide
+       low-density tail, and its pair (40/0.3 um) is common-centroid with dummies in the
+       layout. Q and QB steer a 36 uA current into one load of the first stage, so the trip
+       points sit at about +-I_h/gm1 and the current switches only after Q has. A last NMOS
+       pair works into PMOS diodes with cross-coupled devices of 0.13 times their width, which
+       raise its gain without storing a state, and two PMOS copies of its load currents and
+       an NMOS mirror give a single-ended node. A 20 kOhm rppd around the first inverter keeps
+       that node near the inverter's threshold, and two more inverters make Q and QB.
    * - juradm_drv
      - Feedback inverter QB to FB and output inverter Q to OUT, of equal size, so Q and QB carry
        equal loads and OUT follows FB's edges.
@@ -263,6 +332,51 @@ Blocks
 
 Every device size comes from the gm/ID and inverter delay tables in sizing/tables, and the
 SPICE file of each block names the entry it used.
+
+Layout
+------
+
+layout/juradm_layout.py draws juradm_rc, juradm_ota and juradm_cmp from the PDK's KLayout
+PCells, with every size and net read from the SPICE file of the block. The OTA's input pair is
+common-centroid (ABBAABBA) with dummies and its mirror interdigitated, the comparator's first
+pair is common-centroid in two-finger units with dummies, Rin and Rfb are interleaved unit
+segments with a dummy at each end, and Cint is one cap_cmim with its top plate on X. The bias
+and the driver are not drawn and are simulated as schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area, um2
+     - Extracted wiring, fF
+     - DRC, LVS
+   * - juradm_rc
+     - 2922
+     - 124
+     - pass
+   * - juradm_ota
+     - 2289
+     - 90
+     - pass
+   * - juradm_cmp
+     - 5911
+     - 295
+     - pass
+
+The figures come from the same run of signoff/juradm_core.toml. Density and antenna rules were
+not run.
+
+.. figure:: layout_juradm_rc.png
+
+   juradm_rc, drawn by layout/juradm_layout.py.
+
+.. figure:: layout_juradm_ota.png
+
+   juradm_ota, drawn by layout/juradm_layout.py.
+
+.. figure:: layout_juradm_cmp.png
+
+   juradm_cmp, drawn by layout/juradm_layout.py.
 
 Changes from the 3.3 V design
 -----------------------------
@@ -299,10 +413,10 @@ Curves
 
 .. figure:: spectrum.png
 
-   Spectrum of the reconstructed output with a 1 MHz tone at -6 dBFS. Schematic, tt, from the loop_sine run of the same sign-off.
+   Spectrum of the reconstructed output with a 1 MHz tone at -6 dBFS. Schematic with estimated wire loads, tt, from the loop_sine run of an earlier sign-off at commit 7facdc3, before the comparator was revised and the core drawn.
 
 .. figure:: waveform.png
 
-   OUT and its reconstruction over one tone period. Schematic, tt, from the loop_sine run of the same sign-off.
+   OUT and its reconstruction over one tone period. Schematic with estimated wire loads, tt, from the same earlier run at commit 7facdc3.
 
 The plots are made by ``doc/plots.py`` from the raw file of a loop_sine run.

@@ -29,30 +29,35 @@ curves.
 
 ## Results
 
-Every figure below is simulated on the schematic with estimated wire loads, because no layout
-has been drawn yet. None comes from the model, which is not built yet.
+Every figure comes from `.ci/run` on a clean clone at commit d852f02 (`signoff run` on
+signoff/juradm.toml and signoff/juradm_core.toml). "Extracted" means that juradm_cmp,
+juradm_ota and juradm_rc were simulated from the extraction of their layouts, with the bias
+and driver as schematics with estimated wire loads. None comes from the model, which is not
+built yet.
 
-| Row | Limit | tt | slow | slow_hot | fast | Status |
-|---|---|---|---|---|---|---|
-| Idle limit cycle f0 (MHz) | 20 to 70 | 31.3 | 27.4 | 23.0 | 43.6 | met |
-| Comparator delay at 10 mV (ns) | at most 1.0 | 1.17 | 1.60 | 1.45 | 0.99 | missed, pending |
-| Offset sigma, 30 mismatch samples (mV) | at most 4.0 | 3.04 | | | | met |
-| OTA phase margin (deg) | at least 55 | 76.8 | 81.3 | 82.2 | 69.9 | met |
-| Oscillating after VDD crosses 1.08 V (us) | at most 2.0 | 0 | 0.10 | 0 | 0.03 | met |
-| Power (mW) | at most 1.2 | 0.50 | | | | met |
-| SNDR, 1 MHz at -6 dBFS, transistors (dB) | at least 46 | 68.6 | 66.0 | 65.6 | 69.7 | met |
-| Bias start-up (us) | at most 1.0 | 0.14 | 0.25 | 0.19 | 0.10 | met |
-| Bias current at the end of each ramp (%) | at most 10 | 0.00 | 0.00 | 0.00 | 0.00 | met |
-| SNDR, model at the slow corners (dB) | at least 46 | | | | | model not built, pending |
-| Model f0 against transistors (%) | at most 10 | | | | | model not built, pending |
+| Row | Limit | View | tt | slow | slow_hot | fast | Status |
+|---|---|---|---|---|---|---|---|
+| Idle limit cycle f0 (MHz) | 20 to 70 | extracted | 35.7 | 31.8 | 24.7 | 52.8 | met |
+| Comparator delay at 10 mV (ns) | at most 1.0 | extracted | 0.88 | 1.14 | 1.08 | 0.75 | missed, pending |
+| Comparator delay, 30 mismatch samples (ns) | at most 1.0 | extracted | 0.91 | | | | met (project row) |
+| Offset sigma, 30 mismatch samples (mV) | at most 4.0 | extracted | 3.14 | | | | met |
+| OTA phase margin (deg) | at least 55 | extracted | 67.8 | 73.3 | 73.8 | 59.5 | met |
+| Oscillating after VDD crosses 1.08 V (us) | at most 2.0 | extracted | 0 | 0.20 | 0 | 0.06 | met |
+| Power (mW) | at most 1.2 | extracted | 1.01 | | | | met |
+| SNDR, 1 MHz at -6 dBFS, transistors (dB) | at least 46 | extracted | 68.5 | 67.2 | 66.4 | 67.5 | met |
+| Bias start-up (us) | at most 1.0 | schematic | 0.14 | 0.25 | 0.19 | 0.10 | met |
+| SNDR, model at the slow corners (dB) | at least 46 | model | | | | | model not built, pending |
+| Model f0 against transistors (%) | at most 10 | model | | | | | model not built, pending |
 
-The figures come from `signoff run signoff/juradm.toml` at commit 7facdc3. An empty cell
-is a corner at which the specification does not hold the row. A start-up time of 0 means that
-the loop was already oscillating steadily before VDD reached 1.08 V. The last row but two
-is the project's own and guards the bias start-up (see doc/design_review.rst).
+DRC and LVS pass on the three drawn cells. That CI run took 54 minutes on 8 cores, over its
+30-minute aim, because the loop transients on the extraction take about 400 s each. A print
+step of 100 ps instead of 20 ps in loop_idle gave 125 s at tt with f0 and offset within 0.2%
+and 0.02 mV (`signoff sim` at tt, not yet run in CI). Open rows stand in
+[signoff/pending](signoff/pending) with their figure and reason.
 
-Rows that are not met yet, and parts of the specification that are not built yet, stand in
-[signoff/pending](signoff/pending) with their figure and reason. The run prints them too.
+| juradm_rc | juradm_ota | juradm_cmp |
+|---|---|---|
+| ![juradm_rc](doc/layout_juradm_rc.png) | ![juradm_ota](doc/layout_juradm_ota.png) | ![juradm_cmp](doc/layout_juradm_cmp.png) |
 
 ## Running it
 
@@ -78,6 +83,16 @@ While you work on one block, run its bench at one corner without the mismatch sa
 
     make sim BENCH=ota_loop CORNER=slow
 
+`make layout` draws juradm_rc, juradm_ota and juradm_cmp into build/gds/CELL.gds with
+layout/juradm_layout.py, which makes every device from the PDK's KLayout PCells and reads
+every size and net from spice/. `make signoff` runs it first, because the sign-off simulates
+the extraction of those three cells. `make layout-pictures` redraws the pictures under doc/.
+
+Two runs stay outside CI and write generated pages under doc/. `make headroom` prints the
+headroom of every pair, tail and mirror of the comparator and the OTA on the schematic at the
+four corners (doc/headroom.rst). `make crossings` runs each block's shortest bench at the five
+crossings of the specification's ranges (doc/crossings.rst).
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -86,9 +101,11 @@ While you work on one block, run its bench at one corner without the mismatch sa
 | tb/ | ngspice testbenches, one for each bench of signoff/juradm.toml |
 | juradm/ | raw-file reader, edge times, duty, SNDR and the post scripts of the loop benches |
 | sizing/ | gm/ID and inverter delay sweeps, their generator and the generated tables |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the gdstk layout script, its KLayout PCell helper and the picture script |
+| design/ | the configuration of the crossings, which CI does not run |
+| signoff/ | the sign-off configurations (juradm, and juradm_core for the drawn blocks), the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | datasheet, design review and the log of design failures |
+| doc/ | datasheet, design review, the log of design failures, the crossings and headroom pages and the layout pictures |
 
 ## Sizing tables
 
