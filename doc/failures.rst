@@ -420,3 +420,17 @@ numerical, as for the mismatch samples above.
 
 *Fix:* the slow ramp runs with a 0.5 ns step limit. comp_step then finished at the four corners
 and the five crossings (``signoff sim design/crossings.toml comp_step --corner C``).
+
+CI took 54 minutes once the core was drawn
+------------------------------------------
+
+The first CI run with juradm_cmp, juradm_ota and juradm_rc extracted took 3222 s on 8 cores,
+against a 30-minute aim. Each loop_idle, loop_sine and power_up run took 400 to 750 s, three
+times as long as on the schematic, and loop_idle runs 34 times (30 of them mismatch samples).
+The 20 ps print step of those decks also caps ngspice's time step at 20 ps, so every step of
+the slow integrator ramps cost a solve of the larger extracted netlist.
+
+*Fix:* a 100 ps print step in loop_idle, loop_sine and power_up. The error control still
+shortens the step at each edge. loop_idle at tt on the extraction took 125 s instead of about
+400 s, and gave f0 = 35.73 MHz against 35.70 and offset_mv = -1.83 against -1.82
+(``signoff sim`` with a copy of the deck).

@@ -19,7 +19,8 @@ rsource vin_source vin 50
 xdut vin out vcm vdd 0 juradm
 xload out_buffered out vdd_dig 0 sg13g2_buf_1
 
-.tran 20p 4u uic
+* 100 ps print step, as in loop_idle
+.tran 100p 4u uic
 .control
 save v(out) v(vdd)
 run
