@@ -99,7 +99,7 @@ Operating conditions
 Performance
 -----------
 
-The figures below come from ``.ci/run`` on a clean clone at commit d852f02, which ran
+The figures below come from ``.ci/run`` on a clean clone at commit a780334, which ran
 ``signoff run`` on signoff/juradm.toml and signoff/juradm_core.toml. "Extracted" means that
 juradm_cmp, juradm_ota and juradm_rc were simulated from the extraction of their layouts, with
 the bias and driver as schematics with estimated wire loads. The offset sigma and the
@@ -121,23 +121,23 @@ not simulated at that corner. No figure here comes from the model, which is not 
    * - Idle limit cycle f0
      - MHz
      - extracted
-     - 35.7
+     - 35.8
      - 31.8
-     - 24.7
-     - 52.8
+     - 24.8
+     - 52.9
      - 20 to 70
    * - Systematic offset at zero input
      - mV
      - extracted
-     - -1.82
-     - -1.15
+     - -1.80
+     - -1.18
      - -2.11
-     - -1.97
+     - -1.98
      - 
    * - Offset sigma, 30 mismatch samples
      - mV
      - extracted
-     - 3.14
+     - 3.15
      - 
      - 
      - 
@@ -145,10 +145,10 @@ not simulated at that corner. No figure here comes from the model, which is not 
    * - SNDR, 1 MHz at -6 dBFS, 4 MHz band, transistor record
      - dB
      - extracted
-     - 68.5
-     - 67.2
-     - 66.4
-     - 67.5
+     - 69.3
+     - 67.7
+     - 66.7
+     - 66.6
      - at least 46
    * - Power, idle
      - mW
@@ -266,24 +266,24 @@ three terms, because with Rin = Rfb the mean of FB must equal 2 X - VIN:
      - fast
    * - OTA: twice the mean error of X against VDD/2 (``offset_ota_mv``)
      - -1.43
-     - -1.58
+     - -1.59
      - -2.04
-     - -0.93
+     - -0.94
    * - FB levels and edges (``offset_fb_mv``)
      - 0.11
-     - 0.15
+     - 0.16
      - 0.14
-     - -0.21
-   * - OUT against FB path (``offset_path_mv``)
-     - -0.50
-     - 0.30
      - -0.20
-     - -0.83
+   * - OUT against FB path (``offset_path_mv``)
+     - -0.49
+     - 0.26
+     - -0.20
+     - -0.84
    * - Total (``offset_mv``)
-     - -1.82
-     - -1.15
+     - -1.80
+     - -1.18
      - -2.11
-     - -1.97
+     - -1.98
 
 The largest part is the systematic offset of the two-stage OTA, whose X sits 0.5 to 1 mV
 below VCM (ota_headroom prints a follower error of -0.72 mV at tt on the schematic), and the

@@ -29,7 +29,7 @@ curves.
 
 ## Results
 
-Every figure comes from `.ci/run` on a clean clone at commit d852f02 (`signoff run` on
+Every figure comes from `.ci/run` on a clean clone at commit a780334 (`signoff run` on
 signoff/juradm.toml and signoff/juradm_core.toml). "Extracted" means that juradm_cmp,
 juradm_ota and juradm_rc were simulated from the extraction of their layouts, with the bias
 and driver as schematics with estimated wire loads. None comes from the model, which is not
@@ -37,22 +37,19 @@ built yet.
 
 | Row | Limit | View | tt | slow | slow_hot | fast | Status |
 |---|---|---|---|---|---|---|---|
-| Idle limit cycle f0 (MHz) | 20 to 70 | extracted | 35.7 | 31.8 | 24.7 | 52.8 | met |
+| Idle limit cycle f0 (MHz) | 20 to 70 | extracted | 35.8 | 31.8 | 24.8 | 52.9 | met |
 | Comparator delay at 10 mV (ns) | at most 1.0 | extracted | 0.88 | 1.14 | 1.08 | 0.75 | missed, pending |
 | Comparator delay, 30 mismatch samples (ns) | at most 1.0 | extracted | 0.91 | | | | met (project row) |
-| Offset sigma, 30 mismatch samples (mV) | at most 4.0 | extracted | 3.14 | | | | met |
+| Offset sigma, 30 mismatch samples (mV) | at most 4.0 | extracted | 3.15 | | | | met |
 | OTA phase margin (deg) | at least 55 | extracted | 67.8 | 73.3 | 73.8 | 59.5 | met |
 | Oscillating after VDD crosses 1.08 V (us) | at most 2.0 | extracted | 0 | 0.20 | 0 | 0.06 | met |
 | Power (mW) | at most 1.2 | extracted | 1.01 | | | | met |
-| SNDR, 1 MHz at -6 dBFS, transistors (dB) | at least 46 | extracted | 68.5 | 67.2 | 66.4 | 67.5 | met |
+| SNDR, 1 MHz at -6 dBFS, transistors (dB) | at least 46 | extracted | 69.3 | 67.7 | 66.7 | 66.6 | met |
 | Bias start-up (us) | at most 1.0 | schematic | 0.14 | 0.25 | 0.19 | 0.10 | met |
 | SNDR, model at the slow corners (dB) | at least 46 | model | | | | | model not built, pending |
 | Model f0 against transistors (%) | at most 10 | model | | | | | model not built, pending |
 
-DRC and LVS pass on the three drawn cells. That CI run took 54 minutes on 8 cores, over its
-30-minute aim, because the loop transients on the extraction take about 400 s each. A print
-step of 100 ps instead of 20 ps in loop_idle gave 125 s at tt with f0 and offset within 0.2%
-and 0.02 mV (`signoff sim` at tt, not yet run in CI). Open rows stand in
+DRC and LVS pass on the three drawn cells. That CI run took 19 minutes on 8 cores. Open rows stand in
 [signoff/pending](signoff/pending) with their figure and reason.
 
 | juradm_rc | juradm_ota | juradm_cmp |
