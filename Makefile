@@ -100,3 +100,81 @@ build/headroom/%.log:
 
 clean:
 	rm -rf build
+
+# datasheet runs, outside CI: long records, DC sweep and schematic corners
+# make long-records JOBS=N runs N at once (default 2); CONFIG must hold the model bench
+CONFIG ?= signoff/juradm.toml
+SIGNOFF_RUN ?= build/signoff/juradm
+LONG_DIR ?= build/long
+DC_DIR ?= build/dc
+SCHEMATIC_DIR ?= build/schematic
+SHEET_JOBS := $(if $(filter command line environment,$(origin JOBS)),$(JOBS),2)
+SHEET_CORNERS := tt slow slow_hot fast
+LONG_AMPLITUDES := 0.1 1
+DC_POINTS := -0.75 -0.5 -0.25 0 0.25 0.5 0.75
+SCHEMATIC_BENCHES := loop_idle comp_step
+LONG_RUNS := $(foreach corner,$(SHEET_CORNERS),$(LONG_DIR)/model-$(corner).log $(LONG_DIR)/sweep.$(corner).json) \
+  $(foreach amplitude,$(LONG_AMPLITUDES),$(LONG_DIR)/loop_sine.$(amplitude).log)
+DC_RUNS := $(foreach point,$(DC_POINTS),$(DC_DIR)/loop_idle.$(point).log)
+SCHEMATIC_RUNS := $(foreach corner,$(SHEET_CORNERS),$(foreach bench,$(SCHEMATIC_BENCHES),$(SCHEMATIC_DIR)/$(bench).$(corner).log))
+
+.PHONY: long-records long-runs dc-sweep dc-runs schematic-corners schematic-runs datasheet datasheet-plots
+
+long-records: $(STAMP) layout
+	rm -rf $(LONG_DIR)
+	$(PYTHON) doc/plots.py stamp $(LONG_DIR)
+	$(MAKE) --no-print-directory -j $(SHEET_JOBS) long-runs
+	$(PYTHON) doc/plots.py records $(LONG_DIR) doc/long_records.rst --amplitudes $(LONG_AMPLITUDES)
+
+long-runs: $(LONG_RUNS)
+
+# loop_idle at tt with a DC input, extracted as in CI
+dc-sweep: $(STAMP) layout
+	rm -rf $(DC_DIR)
+	$(PYTHON) doc/plots.py stamp $(DC_DIR)
+	$(MAKE) --no-print-directory -j $(SHEET_JOBS) dc-runs
+
+dc-runs: $(DC_RUNS)
+
+schematic-corners: $(STAMP)
+	rm -rf $(SCHEMATIC_DIR)
+	$(PYTHON) doc/plots.py stamp $(SCHEMATIC_DIR)
+	$(MAKE) --no-print-directory -j $(SHEET_JOBS) schematic-runs
+
+schematic-runs: $(SCHEMATIC_RUNS)
+
+# every datasheet run and curve after a sign-off: make datasheet SIGNOFF_RUN=FOLDER
+datasheet: long-records dc-sweep schematic-corners
+	$(MAKE) --no-print-directory datasheet-plots
+
+datasheet-plots: $(STAMP)
+	$(PYTHON) doc/plots.py curves --signoff $(SIGNOFF_RUN) --long $(LONG_DIR) --amplitudes $(LONG_AMPLITUDES) \
+	  --dc $(DC_DIR) --dc-points $(DC_POINTS) --schematic $(SCHEMATIC_DIR)
+
+# one signoff sim into FOLDER/NAME.log, its --out folder FOLDER/NAME
+# A failed run is recorded, not fatal, so the generated page lists it.
+define sheet_run
+@echo "== $(notdir $@)"; \
+start=$$(date +%s); \
+signoff sim $(CONFIG) $(1) --samples 0 -j 1 --out $(basename $@) > $@.part 2>&1; \
+status=$$?; \
+echo "exit = $$status" >> $@.part; \
+echo "seconds = $$(( $$(date +%s) - start ))" >> $@.part; \
+mv $@.part $@; \
+tail -n 3 $@
+endef
+
+$(LONG_DIR)/model-%.log:
+	$(call sheet_run,model --corner $*)
+
+$(LONG_DIR)/sweep.%.json: $(LONG_DIR)/model-%.log
+	$(PYTHON) doc/plots.py sweep $(LONG_DIR) $*
+
+$(LONG_DIR)/loop_sine.%.log:
+	$(call sheet_run,loop_sine --corner tt --at amplitude=$*)
+
+$(DC_DIR)/loop_idle.%.log:
+	$(call sheet_run,loop_idle --corner tt --at dc=$*)
+
+$(SCHEMATIC_DIR)/%.log:
+	$(call sheet_run,$(basename $*) --corner $(patsubst .%,%,$(suffix $*)) --schematic)

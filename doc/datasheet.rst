@@ -4,7 +4,8 @@ juradm datasheet
 juradm is an asynchronous delta modulator for one I or Q channel of a low-IF receiver in IHP
 SG13G2. It turns a baseband voltage into one clockless bit whose duty cycle follows the input.
 A low-pass filter of the bit stream (analog, or digital after a time-to-digital stage)
-recovers the signal. All devices are sg13_lv MOS, rppd resistors and cap_cmim capacitors.
+recovers the signal. All devices are sg13_lv MOS, rppd resistors and cap_cmim capacitors, and
+the IP runs from a 1.08 to 1.32 V supply over -40 to 85 C.
 
 Operation
 ---------
@@ -30,9 +31,9 @@ VDD. At zero input the loop idles at
 
 where td is the loop delay (comparator, driver and integrator lag). The instantaneous
 frequency falls as f0 (1 - x²) with the input x as a fraction of full scale, so at -6 dBFS the
-lowest limit cycle is 0.75 f0. The reconstruction filter must be flat to 4 MHz and well down
-at that frequency. The measurements below use an 8th-order Butterworth filter at 6 MHz, which
-is 64 dB down at 15 MHz.
+lowest limit cycle is 0.75 f0. Your reconstruction filter must be flat to 4 MHz and well down
+at that frequency. Every SNDR in this datasheet uses an 8th-order Butterworth filter at 6 MHz,
+which is 64 dB down at 15 MHz, applied to the exact edge times of OUT.
 
 Ports
 -----
@@ -62,10 +63,13 @@ Ports
      - supply
      - Ground.
 
-There is no enable, trim or clock.
+There is no enable, trim or clock, so every offset in this datasheet is untrimmed.
 
 Operating conditions
 --------------------
+
+Every figure below was simulated at one or more of these corners. Full scale is always the
+nominal VDD/2 of the corner.
 
 .. list-table::
    :header-rows: 1
@@ -99,156 +103,271 @@ Operating conditions
 Performance
 -----------
 
-The figures below come from ``.ci/run`` on a clean clone at commit a780334, which ran
-``signoff run`` on signoff/juradm.toml and signoff/juradm_core.toml. "Extracted" means that
-juradm_cmp, juradm_ota and juradm_rc were simulated from the extraction of their layouts, with
-the bias and driver as schematics with estimated wire loads. The offset sigma and the
-comparator's mismatch figure come from 30 fixed-seed mismatch samples at tt. An empty cell was
-not simulated at that corner. No figure here comes from the model, which is not built yet.
+Each figure names its view. "Extracted" means that juradm_cmp, juradm_ota and juradm_rc were
+simulated from the extraction of their layouts, with the bias and the driver as schematics with
+estimated wire loads. "Schematic" means the hand-written SPICE of every block with estimated
+wire loads. "Model" means the event-driven model of the loop, whose parameters the model bench
+measures on block decks of the same netlists at the same corner.
+
+The figures come from two runs. The transistor rows come from ``.ci/run`` on a clean clone at
+commit a780334, which ran ``signoff run`` on signoff/juradm.toml and signoff/juradm_core.toml
+(run "CI a780334" in the table). The model rows come from ``make long-records`` on commit
+d3ba786 with the model and its bench not yet committed (run "long records"). They are not final,
+and the generated page "Long records" names the commit of its last run. The offset
+sigma and the comparator's mismatch row come from 30 fixed-seed mismatch samples at tt. An
+empty cell was not simulated at that corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 7 10 9 9 9 9 17
+   :widths: 26 12 9 7 7 8 7 10 14
 
-   * - Figure
-     - Unit
+   * - Row
+     - Limit
      - View
      - tt
      - slow
      - slow_hot
      - fast
-     - Limit
-   * - Idle limit cycle f0
-     - MHz
+     - Run
+     - Status
+   * - Idle limit cycle f0, MHz
+     - 20 to 70
      - extracted
      - 35.8
      - 31.8
      - 24.8
      - 52.9
-     - 20 to 70
-   * - Systematic offset at zero input
-     - mV
-     - extracted
-     - -1.80
-     - -1.18
-     - -2.11
-     - -1.98
-     - 
-   * - Offset sigma, 30 mismatch samples
-     - mV
-     - extracted
-     - 3.15
-     - 
-     - 
-     - 
-     - at most 4.0
-   * - SNDR, 1 MHz at -6 dBFS, 4 MHz band, transistor record
-     - dB
-     - extracted
-     - 69.3
-     - 67.7
-     - 66.7
-     - 66.6
-     - at least 46
-   * - Power, idle
-     - mW
-     - extracted
-     - 1.01
-     - 
-     - 
-     - 
-     - at most 1.2 (tt)
-   * - Oscillating after VDD crosses 1.08 V
-     - us
-     - extracted
-     - 0
-     - 0.20
-     - 0
-     - 0.06
-     - at most 2.0
-   * - Comparator delay at 10 mV beyond the trip point
-     - ns
+     - CI a780334
+     - met
+   * - Comparator delay at 10 mV beyond the trip point, worse edge, ns
+     - at most 1.0
      - extracted
      - 0.88
      - 1.14
      - 1.08
      - 0.75
-     - at most 1.0 (missed at slow and slow_hot)
-   * - Comparator delay, worst of 30 mismatch samples
-     - ns
+     - CI a780334
+     - missed at slow and slow_hot, pending
+   * - Loop input-referred offset sigma, 30 samples, mV
+     - at most 4.0
      - extracted
-     - 0.91
-     - 
-     - 
-     - 
-     - at most 1.0 (project row)
-   * - Comparator delay on a 5 mV/ns ramp
-     - ns
-     - extracted
-     - 0.90
-     - 1.34
-     - 1.10
-     - 0.77
-     - 
-   * - Comparator trip points
-     - mV
-     - extracted
-     - +27.0 / -21.5
-     - +19.3 / -15.9
-     - +29.2 / -24.9
-     - +23.7 / -17.6
-     - 
-   * - Comparator supply current
-     - uA
-     - extracted
-     - 635
-     - 371
-     - 586
-     - 672
-     - 
-   * - OTA phase margin, loaded integrator
-     - deg
+     - 3.15
+     -
+     -
+     -
+     - CI a780334
+     - met
+   * - OTA phase margin in the loaded integrator, deg
+     - at least 55
      - extracted
      - 67.8
      - 73.3
      - 73.8
      - 59.5
-     - at least 55
-   * - OTA gain-bandwidth, open loop
-     - MHz
+     - CI a780334
+     - met
+   * - Oscillating after VDD crosses 1.08 V, us
+     - at most 2.0
      - extracted
-     - 173
-     - 130
-     - 129
-     - 240
-     - 
-   * - OTA DC gain
-     - dB
+     - 0
+     - 0.20
+     - 0
+     - 0.06
+     - CI a780334
+     - met
+   * - Total power, idle, mW
+     - at most 1.2
      - extracted
-     - 51.2
-     - 52.5
-     - 48.9
-     - 54.0
-     - 
-   * - Bias start-up after VDD crosses 1.08 V
-     - us
+     - 1.01
+     -
+     -
+     -
+     - CI a780334
+     - met
+   * - SNDR, 1 MHz at -6 dBFS, 4 MHz band, dB
+     - at least 46
+     - model
+     - 60.1
+     - 59.3
+     - 56.6
+     - 63.3
+     - long records
+     - met at slow and slow_hot, not final
+   * - Model f0 against the transistors' f0, %
+     - at most 10
+     - model
+     - 2.7
+     - 3.6
+     - 2.6
+     - 2.9
+     - long records
+     - met, not final
+   * - SNDR, transistor record with no device noise, dB
+     - at least 46
+     - extracted
+     - 69.3
+     - 67.7
+     - 66.7
+     - 66.6
+     - CI a780334
+     - met
+   * - Bias current within 10% after VDD crosses 1.08 V, us
+     - at most 1.0
      - schematic
      - 0.14
      - 0.25
      - 0.19
      - 0.10
+     - CI a780334
+     - met
+   * - Bias current at the end of a supply ramp against a started copy, %
+     - at most 10
+     - schematic
+     - 0.00004
+     - 0.00004
+     - 0.0005
+     - 0.00002
+     - CI a780334
+     - met
+   * - Comparator delay, worst of 30 mismatch samples, ns
      - at most 1.0
+     - extracted
+     - 0.91
+     -
+     -
+     -
+     - CI a780334
+     - met
+   * - SNDR, model, stretch, dB
+     - at least 52
+     - model
+     - 60.1
+     - 59.3
+     - 56.6
+     - 63.3
+     - long records
+     - met, not final
+   * - Comparator delay, stretch, ns
+     - at most 0.5
+     - extracted
+     - 0.88
+     - 1.14
+     - 1.08
+     - 0.75
+     - CI a780334
+     - missed
+
+The specification holds the model's SNDR at the slow corners only, and the power at tt only.
+The specification asks for the offset sigma and the phase margin on the schematic. The sign-off
+simulates the drawn OTA, comparator and passives from their extraction in every row where they
+appear, so both were judged on the extracted blocks.
 
 The comparator misses the specification's delay limit at slow and slow_hot, and at three of
-the crossings (1.01 to 1.02 ns). The row stays open in signoff/pending, and the failure log
-records the attempts and where the time goes. On the schematic without wire loads the same
-comparator takes 0.93 ns at slow, so the layout adds about 0.2 ns there.
+the crossings of the ranges (1.01 to 1.02 ns). The row stays open in signoff/pending, and the
+page "Design failures" records the attempts and where the time goes. On the schematic the
+same comparator takes 0.93 ns at slow, so the layout adds about 0.2 ns there (see
+`Schematic and extraction`_).
 
 The start-up time is 0 where the loop already oscillated steadily before VDD reached 1.08 V.
 Figures at the five crossings of the ranges are on the generated page "Crossings of the
-ranges" (doc/crossings.rst), and the headroom of every pair, tail and mirror of the comparator
-and the OTA on the schematic is on the page "Headroom on the schematic" (doc/headroom.rst).
-Every pair and tail keeps at least 10.8 mV of headroom at the four corners.
+ranges", and the headroom of every pair, tail and mirror of the comparator and the OTA on the
+schematic is on the generated page "Headroom on the schematic". Every pair and tail keeps at
+least 10.8 mV of headroom at the four corners.
+
+Further figures
+~~~~~~~~~~~~~~~
+
+These figures hold no limit. They come from the same CI run, on the extracted blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 13 13 13 13
+
+   * - Figure
+     - Unit
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - Systematic offset at zero input
+     - mV
+     - -1.80
+     - -1.18
+     - -2.11
+     - -1.98
+   * - Comparator delay on a 5 mV/ns ramp
+     - ns
+     - 0.90
+     - 1.34
+     - 1.10
+     - 0.77
+   * - Comparator trip points
+     - mV
+     - +27.0 / -21.5
+     - +19.3 / -15.9
+     - +29.2 / -24.9
+     - +23.7 / -17.6
+   * - Comparator supply current
+     - uA
+     - 635
+     - 371
+     - 586
+     - 672
+   * - OTA gain-bandwidth, open loop
+     - MHz
+     - 173
+     - 130
+     - 129
+     - 240
+   * - OTA DC gain
+     - dB
+     - 51.2
+     - 52.5
+     - 48.9
+     - 54.0
+
+Schematic and extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make schematic-corners`` runs loop_idle and comp_step on the schematic at the four corners,
+with no mismatch. The extracted figures are those of the CI run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - View
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - Idle limit cycle f0, MHz
+     - schematic
+     - 36.6
+     - 32.7
+     - 25.3
+     - 54.5
+   * - Idle limit cycle f0, MHz
+     - extracted
+     - 35.8
+     - 31.8
+     - 24.8
+     - 52.9
+   * - Comparator delay at 10 mV, ns
+     - schematic
+     - 0.70
+     - 0.93
+     - 0.85
+     - 0.61
+   * - Comparator delay at 10 mV, ns
+     - extracted
+     - 0.88
+     - 1.14
+     - 1.08
+     - 0.75
+
+The schematic figures come from commit d3ba786 with only the testbench parameters of loop_idle
+and loop_sine and the uncommitted model files changed.
 
 Systematic offset
 ~~~~~~~~~~~~~~~~~
@@ -259,7 +378,7 @@ three terms, because with Rin = Rfb the mean of FB must equal 2 X - VIN:
 .. list-table::
    :header-rows: 1
 
-   * - Term, mV (extracted, same run)
+   * - Term, mV (extracted, CI a780334)
      - tt
      - slow
      - slow_hot
@@ -287,11 +406,219 @@ three terms, because with Rin = Rfb the mean of FB must equal 2 X - VIN:
 
 The largest part is the systematic offset of the two-stage OTA, whose X sits 0.5 to 1 mV
 below VCM (ota_headroom prints a follower error of -0.72 mV at tt on the schematic), and the
-loop doubles that error at the input. The rest is the difference
-between the delays of the OUT and FB paths (OUT is one inverter after Q, FB two), which moves
-the duty of OUT against the duty that the loop holds on FB. The specification's offset row
-holds only the mismatch sigma, and a fixed offset of 2 mV costs the 4 MHz band nothing once DC
-is removed.
+loop doubles that error at the input. The rest is the difference between the delays of the
+OUT and FB paths (OUT is one inverter after Q, FB two), which moves the duty of OUT against the
+duty that the loop holds on FB. The specification's offset row holds only the mismatch sigma.
+A fixed offset of 2 mV costs the 4 MHz band nothing once you remove DC.
+
+DC transfer
+~~~~~~~~~~~
+
+``make dc-sweep`` runs loop_idle at tt with a DC input of -0.75 to 0.75 of full scale in 0.25
+steps, with the drawn blocks extracted as in CI. The error is the duty-cycle term of OUT against
+the ideal transfer, referred to the input in millivolts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DC input, fraction of full scale
+     - Duty of OUT
+     - 2α/T - 1
+     - Error, mV
+     - f0, MHz
+   * - -0.75
+     - 0.1246
+     - -0.7508
+     - -0.47
+     - 15.81
+   * - -0.50
+     - 0.2504
+     - -0.4992
+     - 0.46
+     - 27.08
+   * - -0.25
+     - 0.3760
+     - -0.2480
+     - 1.19
+     - 33.70
+   * - 0
+     - 0.5015
+     - 0.0030
+     - 1.80
+     - 35.76
+   * - 0.25
+     - 0.6270
+     - 0.2539
+     - 2.35
+     - 33.36
+   * - 0.50
+     - 0.7524
+     - 0.5048
+     - 2.88
+     - 26.50
+   * - 0.75
+     - 0.8779
+     - 0.7557
+     - 3.44
+     - 15.18
+
+Over ±0.75 of full scale the transfer has a gain 0.43% above one and bends by less than 1 mV.
+The limit cycle follows f0 (1 - x²) within 3% of f0. The model at tt gives a gain about 0.6%
+above one and a limit cycle about 1 MHz lower. These runs come from commit d3ba786 with the
+testbench parameters added.
+
+Dynamic range
+~~~~~~~~~~~~~
+
+The long records sweep a 1 MHz tone from -60 to 0 dBFS in the model at each corner. Every
+figure of that sweep is on the generated page "Long records".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model, long records
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - Peak SNDR, dB
+     - 60.8
+     - 59.4
+     - 56.6
+     - 64.0
+   * - Level of the peak, dBFS
+     - -3
+     - -3
+     - -6
+     - -3
+   * - Lowest level with SNDR of 46 dB or more, dBFS
+     - -21
+     - -18
+     - -15
+     - -24
+   * - SNDR at 0 dBFS, dB
+     - 28.5
+     - 27.2
+     - 22.9
+     - 32.5
+
+At 0 dBFS the input reaches the rails, and the limit cycle falls to 4 to 5 MHz at the peaks,
+where the reconstruction filter passes it, so the SNDR collapses. The extracted loop at tt gives 75.0 dB at
+-20 dBFS and 27.9 dB at 0 dBFS in the same long records, with no device noise.
+
+Noise
+-----
+
+ngspice devices are silent in transient, so no transistor record contains device noise. The
+transistor SNDR rows hold distortion and limit-cycle residue only. The model adds noise that
+the model bench estimates from .noise analyses of its block decks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate from .noise, uV rms (long records)
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - Input-referred noise over 4 MHz: Rin, Rfb, OTA and VCM (``noise_input_uv``)
+     - 147
+     - 137
+     - 178
+     - 117
+   * - Summing resistors alone (``noise_resistors_uv``)
+     - 90.7
+     - 83.7
+     - 104.8
+     - 75.2
+   * - Comparator, input-referred (``noise_comparator_uv``)
+     - 199
+     - 190
+     - 230
+     - 164
+
+The model adds the input noise to the reconstructed output unshaped, and applies the
+comparator noise as a seeded random error of each trip point, which the loop shapes. At
+-6 dBFS the input noise alone limits the SNR to about 61 dB at slow_hot, and with the
+comparator noise only the model gives 58.7 dB there. Because both are estimates, treat the
+model's SNDR as an estimate too.
+
+Curves
+------
+
+Each plot title names its view and the run that made it. ``make datasheet-plots`` redraws
+every curve below from the long records, the DC sweep, the schematic corners and a sign-off
+run folder (``SIGNOFF_RUN``, by default build/signoff/juradm). After a sign-off you rerun the
+long records, the DC sweep and the schematic corners and redraw every curve with one command::
+
+    make datasheet SIGNOFF_RUN=build/signoff/juradm
+
+``make datasheet-plots`` alone redraws the curves from the runs already in build/. Each run
+target takes ``JOBS`` (default 2) for the number of simulations at once.
+
+.. figure:: sndr_level.png
+
+   SNDR over 4 MHz against the level of a 1 MHz tone. The lines are the model at each corner
+   from the long records, and the dotted line is the model at tt with the comparator noise
+   only. The points are extracted transistor records at tt, at -20 and 0 dBFS from the long
+   records and at -6 dBFS from the sign-off run. They hold no device noise, so they lie above
+   the model.
+
+.. figure:: spectrum_model.png
+
+   Spectrum of the model's reconstructed output at slow_hot with a 1 MHz tone at -6 dBFS,
+   100 tone periods with the input noise estimate added, from the long records.
+
+.. figure:: spectrum.png
+
+   Spectrum of the reconstructed output of the extracted loop at tt with a 1 MHz tone at
+   -6 dBFS, from the loop_sine run of the sign-off. The record holds 5 tone periods and no
+   device noise.
+
+.. figure:: waveform.png
+
+   OUT and its reconstruction over one tone period, extracted, tt, from the same loop_sine run.
+
+.. figure:: dc_transfer.png
+
+   Error of the duty-cycle term referred to the input, and limit cycle of OUT, against a DC
+   input at tt. The lines are the model from the long records, and the points are the
+   extracted loop_idle runs of the DC sweep.
+
+.. figure:: mismatch.png
+
+   Input offset and comparator delay of the 30 mismatch samples at tt, extracted, from the
+   sign-off run.
+
+.. figure:: corners.png
+
+   Idle limit cycle and comparator delay at each corner, on the schematic from the schematic
+   corners and extracted from the sign-off run.
+
+What was not simulated
+----------------------
+
+- Device noise in a transient. The noise figures are .noise estimates, as described above.
+- A real supply. Every bench feeds VDD from an ideal source, so the coupling of the
+  comparator's supply step (about 65 uA between the states of Q at tt) through a supply
+  impedance is not simulated.
+- Mismatch at a corner other than tt. The 30 samples run at tt only.
+- Tones other than 1 MHz, and a transistor record longer than 5 tone periods. The long records
+  use the model for both.
+- A layout of the bias and the driver. They are simulated as schematics with estimated wire
+  loads.
+- Density and antenna rules of the drawn cells.
+- The Q channel and I/Q gain matching, which are later work.
+
+Open items
+----------
+
+The comparator delay row is missed at slow and slow_hot on the extracted comparator (1.14 and
+1.08 ns against 1.0 ns). It stands in signoff/pending with its figures and the attempts made.
+
+The model rows were met in the long records run named above, but that run used the model and
+its bench before they were committed. Their final figures come from the next CI run, after
+which you should run ``make datasheet`` with that run's folder.
 
 Blocks
 ------
@@ -313,15 +640,16 @@ Blocks
    * - juradm_cmp
      - Continuous-time hysteretic comparator with no fold in its signal path. Three NMOS
        preamplifiers with rppd loads amplify linearly. Their gm R is 4.4, 3.2 and 2.5 at tt by
-       the sizing tables. A shared rppd above each pair of loads lowers the stage's output common
-       mode, so the next pair stays in saturation once the chain has switched. The first works at the mid-supply common mode over a wide
-       low-density tail, and its pair (40/0.3 um) is common-centroid with dummies in the
-       layout. Q and QB steer a 36 uA current into one load of the first stage, so the trip
-       points sit at about +-I_h/gm1 and the current switches only after Q has. A last NMOS
-       pair works into PMOS diodes with cross-coupled devices of 0.13 times their width, which
-       raise its gain without storing a state, and two PMOS copies of its load currents and
-       an NMOS mirror give a single-ended node. A 20 kOhm rppd around the first inverter keeps
-       that node near the inverter's threshold, and two more inverters make Q and QB.
+       the sizing tables. A shared rppd above each pair of loads lowers the stage's output
+       common mode, so the next pair stays in saturation once the chain has switched. The
+       first works at the mid-supply common mode over a wide low-density tail, and its pair
+       (40/0.3 um) is common-centroid with dummies in the layout. Q and QB steer a 36 uA
+       current into one load of the first stage, so the trip points sit at about ±I_h/gm1
+       and the current switches only after Q has. A last NMOS pair works into PMOS diodes
+       with cross-coupled devices of 0.13 times their width, which raise its gain without
+       storing a state, and two PMOS copies of its load currents and an NMOS mirror give a
+       single-ended node. A 20 kOhm rppd around the first inverter keeps that node near the
+       inverter's threshold, and two more inverters make Q and QB.
    * - juradm_drv
      - Feedback inverter QB to FB and output inverter Q to OUT, of equal size, so Q and QB carry
        equal loads and OUT follows FB's edges.
@@ -338,10 +666,10 @@ Layout
 
 layout/juradm_layout.py draws juradm_rc, juradm_ota and juradm_cmp from the PDK's KLayout
 PCells, with every size and net read from the SPICE file of the block. The OTA's input pair is
-common-centroid (ABBAABBA) with dummies and its mirror interdigitated, the comparator's first
-pair is common-centroid in two-finger units with dummies, Rin and Rfb are interleaved unit
+common-centroid (ABBAABBA) with dummies and its mirror interdigitated. The comparator's first
+pair is common-centroid in two-finger units with dummies. Rin and Rfb are interleaved unit
 segments with a dummy at each end, and Cint is one cap_cmim with its top plate on X. The bias
-and the driver are not drawn and are simulated as schematics with estimated wire loads.
+and the driver are not drawn.
 
 .. list-table::
    :header-rows: 1
@@ -363,8 +691,8 @@ and the driver are not drawn and are simulated as schematics with estimated wire
      - 295
      - pass
 
-The figures come from the same run of signoff/juradm_core.toml. Density and antenna rules were
-not run.
+The figures come from the run of signoff/juradm_core.toml in CI a780334. Density and antenna
+rules were not run.
 
 .. figure:: layout_juradm_rc.png
 
@@ -381,10 +709,11 @@ not run.
 Changes from the 3.3 V design
 -----------------------------
 
-The loop follows the asynchronous delta modulator of W. Hussain, "Providing Bi-Directional,
-Analog, and Differential Signal Transmission Capability to an Electronic Prototyping
-Platform" (PhD thesis, Polytechnique Montréal, 2015), chapter 6, which was built in 0.13 um
-CMOS on 3.3 V thick-oxide devices with a 2 MHz band. juradm changes it as follows.
+The loop descends from the asynchronous delta modulator of W. Hussain, "Providing
+Bi-Directional, Analog, and Differential Signal Transmission Capability to an Electronic
+Prototyping Platform" (PhD thesis, Polytechnique Montréal, 2015), chapter 6. That design was
+built in 0.13 um CMOS on 3.3 V thick-oxide devices for a 2 MHz band, and its output was sent
+through the digital interconnect of a prototyping platform. juradm changes it as follows.
 
 .. list-table::
    :header-rows: 1
@@ -392,31 +721,42 @@ CMOS on 3.3 V thick-oxide devices with a 2 MHz band. juradm changes it as follow
 
    * - Change
      - Reason
-   * - 1.2 V thin-oxide sg13_lv devices
-     - The receiver's baseband runs on the core supply. The input pairs then see a
-       common mode of only 0.54 V at the slow corner, so both pairs are NMOS.
-   * - 4 MHz band and a 20 to 70 MHz limit cycle
-     - The band is twice as wide. The limit cycle must stay far enough above it for the
-       reconstruction filter at every corner.
+   * - 1.2 V thin-oxide sg13_lv devices in place of 3.3 V I/O devices (section 6.4.2)
+     - The receiver's baseband runs on the core supply, so no level shifter is needed after
+       the modulator. The input pairs then see a common mode of only 0.54 V at the slow
+       corner, so both pairs are NMOS.
+   * - An active-RC integrator around a virtual ground at VCM, in place of an amplifier
+       that compares the input with an RC low-pass of the output (sections 6.3.1 and 6.4.2)
+     - In the thesis the amplifier's inputs follow the signal, so it needs complementary
+       input pairs for a rail-to-rail range, and the change of its gain and pole over the
+       common mode cost 6 to 10 dB of SNDR at large inputs (section 6.4.3). Complementary
+       pairs do not fit in 1.08 V. Here the OTA's inputs stay at VCM whatever the input, and
+       the input range is set by the ratio of Rin to Rfb.
+   * - A hysteretic comparator in place of a digital buffer as the quantizer
+     - The thesis sets the oscillation by the phase of its loop filter and the buffer's delay
+       (section 6.3.2). A hysteresis sets f0 by a threshold, so the limit cycle can be
+       budgeted over the corners by T0 above, and a constant loop delay only widens the
+       effective hysteresis.
+   * - A 4 MHz band and a 20 to 70 MHz limit cycle, against a 2 MHz band and about 100 MHz
+       (section 6.3.3)
+     - The band is twice as wide. The thesis kept its limit cycle below what its interconnect
+       could carry. Here OUT drives one standard-cell input, and the window is set by the
+       comparator's delay at the slow corners and by the reconstruction filter at the lowest
+       limit cycle.
    * - cap_cmim for Cint, the compensation and the VCM filter
-     - The thesis's nMOS varactors were its main source of distortion at large input
-       (chapter 6, post-layout SNDR against input power). MIM capacitors are linear.
+     - The thesis used nMOS varactors because its upper metals carried the interconnect
+       (section 6.4.2), and their nonlinearity was its main source of distortion at large
+       inputs (section 6.4.3). MIM capacitors are linear.
+   * - No pulse-width-preserving transmission stage
+     - The thesis turned both edges into one-shot pulses and rebuilt the bit stream with a
+       toggle flip-flop so that a long chain of buffers kept the pulse widths (section
+       6.4.1). juradm drives one cell on the same chip. The only path difference left is
+       that between OUT and FB, which the datasheet reports as part of the offset.
    * - VCM from a ratiometric divider with capacitors to both rails
      - The feedback swings rail to rail, so full scale follows VDD. A VCM that follows VDD/2
-       at high frequency as well makes supply ripple cancel.
+       at high frequency as well makes supply ripple cancel. The thesis traced its measured
+       loss of SNDR to supply noise from a shared output buffer (section 6.5.1), which the
+       benches here do not simulate.
    * - Beta-multiplier bias with start-up
      - Every pair's gm tracks one rppd resistor over the corners, and the loop must start
        on a slow supply ramp.
-
-Curves
-------
-
-.. figure:: spectrum.png
-
-   Spectrum of the reconstructed output with a 1 MHz tone at -6 dBFS. Schematic with estimated wire loads, tt, from the loop_sine run of an earlier sign-off at commit 7facdc3, before the comparator was revised and the core drawn.
-
-.. figure:: waveform.png
-
-   OUT and its reconstruction over one tone period. Schematic with estimated wire loads, tt, from the same earlier run at commit 7facdc3.
-
-The plots are made by ``doc/plots.py`` from the raw file of a loop_sine run.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete
 case, and the plan carries its fix. Findings R1 to R9 came from the first review, and S1 from a
 second reading of the plan. Findings R10 to R16 came from the review of the revised comparator
-and of the drawn core, after the first comparator missed its delay. The last column names the row, test or run that covers it. Rows
+and of the drawn core, after the first comparator missed its delay. R17 to R19 were found while
+the model and its bench were built. The last column names the row, test or run that covers it. Rows
 marked *pending* stand in ``signoff/pending`` until their part is built.
 
 .. list-table::
@@ -143,3 +144,26 @@ marked *pending* stand in ``signoff/pending`` until their part is built.
      - cmp_headroom prints the headroom of every pair and tail of the comparator in both
        states of Q.
      - ``make headroom`` at every corner and ``make crossings`` at the five crossings.
+   * - R17
+     - The open-loop copy of ota_loop leaves the X plate of Cint floating, so its GBW (175 MHz
+       at tt) is about twice that of the OTA driving Cint into a held X (92 MHz). A model fed
+       with it read f0 10.5% above the transistors.
+     - Breaks f0_model_agree.
+     - The model bench measures A0 and GBW with the X plate at AC ground. ota_loop keeps its
+       own method, because its phase margin is taken in the closed loop.
+     - f0_model_agree at every corner.
+   * - R18
+     - The plan budgets the integrator lag as 1/(2 pi beta GBW). With a single-pole OTA the
+       exact lag is 1/(wu + G/C), with G = 1/Rin + 1/Rfb, and the ramp is also slowed by
+       1 + G/(C wu).
+     - Budget wording only.
+     - The model solves the integrator exactly between events.
+     - tests/test_model.py, exact periods with a finite OTA.
+   * - R19
+     - A comparator operating point that ngspice reaches only through its transient fallback
+       can leave the latch metastable, while refusing every fallback stopped the model bench
+       under the Rin fault instead of showing its SNDR.
+     - Breaks the summing-resistor fault.
+     - The comparator deck prints Q at every operating point, and the bench accepts a fallback
+       only with Q low at each.
+     - tests/test_blocks.py, and the fault summing_resistor on sndr_model.

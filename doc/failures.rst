@@ -434,3 +434,34 @@ the slow integrator ramps cost a solve of the larger extracted netlist.
 shortens the step at each edge. loop_idle at tt on the extraction took 125 s instead of about
 400 s, and gave f0 = 35.73 MHz against 35.70 and offset_mv = -1.83 against -1.82
 (``signoff sim`` with a copy of the deck).
+
+The model's f0 read 10.5% above the transistors at tt
+-----------------------------------------------------
+
+The first model bench took the OTA's gain-bandwidth from a copy of the open-loop measurement
+of ota_loop, which gives 175 MHz at tt. With it the model gave f0 = 39.5 MHz against 35.8 MHz
+for the transistor loop, outside the 10% of f0_model_agree. In that copy the X plate of Cint
+floats behind Rin and Rfb, so Cint loads VINT only through about 30 kOhm. In the loop the
+virtual ground holds X, and each FB edge moves X by about 17 mV and VINT by about 19 mV
+through Cint (probed in the transistor loop at tt). The model's OTA is an ideal single-pole
+source, so its pole must be measured with the load that it drives in the loop.
+
+*Fix:* tb/model/integrator.spice measures A0 and GBW with the X plate of Cint at AC ground
+(92 MHz at tt, printed as ota_gbw_mhz, with the light-load figure beside it as
+ota_gbw_light_mhz). f0_err_pct fell to 2.7% at tt, and to 2.6 to 3.6% at the other locked
+corners (``signoff sim`` of the model bench, one corner at a time). No parameter was scaled.
+
+The model bench stopped on the comparator's operating point under the Rin fault
+-------------------------------------------------------------------------------
+
+The first model bench refused any operating point that ngspice reached only through its
+transient fallback, because that fallback can leave a latch metastable. With Rin at half
+length at slow, gmin and source stepping failed on the comparator deck, although that deck
+uses juradm_rc only for Rfb and its trip points and delays came out equal to the nominal run.
+The fault then ended in a bench error instead of a low SNDR.
+
+*Fix:* the comparator deck prints Q after each operating point and at the start of each
+transient, and the bench accepts the fallback only while every one of them is within a tenth
+of VDD of ground. The fault at slow then gave r_in_kohm = 32.97 and sndr_db = 26.9 dB
+(``signoff sim`` of the model bench on a copy with the patch applied and ``make layout``
+rerun).

@@ -90,6 +90,33 @@ def sndr_db(samples, sample_rate, tone_hz, band_hz=BAND_HZ):
     return 10 * np.log10(power[tone_bin] / noise)
 
 
+def harmonic_db(samples, sample_rate, tone_hz, order=3):
+    """Power of one harmonic against the tone, in dBc, from the same rectangular FFT as sndr_db."""
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    cycles = tone_hz * count / sample_rate
+    if count < 16 or abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles):
+        raise SpectrumError(f"the record holds {cycles:.6f} tone periods, not a whole number")
+    tone_bin = int(round(cycles))
+    if tone_bin < 1 or order < 2 or order * tone_bin >= count // 2:
+        raise SpectrumError("the harmonic lies at or beyond half the sample rate")
+    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    if power[tone_bin] <= 0:
+        raise SpectrumError("no tone in the record")
+    return 10 * np.log10(power[order * tone_bin] / power[tone_bin])
+
+
+def band_power(samples, sample_rate, band_hz=BAND_HZ):
+    """Mean square of the record over (0, band], from the same rectangular FFT as sndr_db."""
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    band_bin = int(np.floor(band_hz * count / sample_rate + 1e-9))
+    if count < 16 or not 1 <= band_bin < count // 2:
+        raise SpectrumError("the band lies beyond half the sample rate, or the record is too short")
+    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    return 2 * power[1:band_bin + 1].sum() / count ** 2
+
+
 def sndr_of_edges(rises, falls, tone_hz, start, periods, settle=1.5e-6, sample_rate=SAMPLE_RATE_HZ, band_hz=BAND_HZ):
     """SNDR of an edge stream over whole tone periods from start, after the filter has settled.
 

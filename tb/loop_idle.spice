@@ -12,8 +12,9 @@ juradm loop at zero input
 vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd_dig}
 
-* input at VDD/2 through the source resistance
-vin vin_source 0 {vdd/2}
+* input at VDD/2 plus dc, a fraction of the VDD/2 full scale
+.param dc=0
+vin vin_source 0 {(1+dc)*vdd/2}
 rsource vin_source vin 50
 
 xdut vin out vcm vdd 0 juradm

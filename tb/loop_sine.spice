@@ -12,8 +12,9 @@ juradm loop with a 1 MHz tone at -6 dBFS
 vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd_dig}
 
-* tone at half of the VDD/2 full scale
-vin vin_source 0 sin({vdd/2} {vdd/4} 1meg)
+* tone peak as a fraction of the VDD/2 full scale
+.param amplitude=0.5
+vin vin_source 0 sin({vdd/2} {amplitude*vdd/2} 1meg)
 rsource vin_source vin 50
 
 xdut vin out vcm vdd 0 juradm

@@ -71,3 +71,28 @@ def test_broken_record_fails():
         spectrum.sndr_db(np.ones(300), rate, TONE)
     with pytest.raises(spectrum.SpectrumError, match="end before"):
         spectrum.sndr_of_edges([1e-6], [2e-6], TONE, 2e-6, 5)
+
+
+def test_known_harmonics():
+    rate, count = 64e6, 640
+    time = np.arange(count) / rate
+    samples = np.sin(2 * np.pi * TONE * time) + 0.003 * np.sin(2 * np.pi * 2 * TONE * time)
+    samples += 0.01 * np.cos(2 * np.pi * 3 * TONE * time) + 0.2
+    print("HD3 at -40 dBc and HD2 at -50.5 dBc")
+    assert spectrum.harmonic_db(samples, rate, TONE) == pytest.approx(-40.0, abs=1e-6)
+    assert spectrum.harmonic_db(samples, rate, TONE, order=2) == pytest.approx(20 * np.log10(0.003), abs=1e-6)
+    with pytest.raises(spectrum.SpectrumError, match="whole number"):
+        spectrum.harmonic_db(samples[:-7], rate, TONE)
+    with pytest.raises(spectrum.SpectrumError, match="half the sample rate"):
+        spectrum.harmonic_db(samples, rate, 12e6)
+
+
+def test_band_power_of_known_tones():
+    rate, count = 64e6, 640
+    time = np.arange(count) / rate
+    inside = 0.5 * np.sin(2 * np.pi * TONE * time) + 0.2 * np.sin(2 * np.pi * 3 * TONE * time)
+    outside = 0.7 * np.sin(2 * np.pi * 9 * TONE * time)
+    print("two tones in band, one above it")
+    assert spectrum.band_power(inside + outside + 0.1, rate) == pytest.approx((0.25 + 0.04) / 2, rel=1e-9)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.band_power(inside, rate, band_hz=40e6)
