@@ -79,12 +79,16 @@ headroom: $(STAMP)
 # The headroom benches read devices, so they run on the schematic. The others
 # simulate the extraction of the drawn blocks, as the sign-off does.
 define run_crossing
-@bench=$(basename $*); corner=$(patsubst .%,%,$(suffix $*)); \
-echo "== $$bench at $$corner"; \
+$(call logged_sim,design/crossings.toml,$(basename $*) --corner $(patsubst .%,%,$(suffix $*)) \
+  $(if $(filter $(HEADROOM_BENCHES),$(basename $*)),--schematic))
+endef
+
+# one signoff sim: CONFIG and arguments, into $@ with its exit status and time, --out beside it
+# A failed run is recorded, not fatal, so the generated page lists it.
+define logged_sim
+@echo "== $(notdir $@)"; \
 start=$$(date +%s); \
-signoff sim design/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
-  $(if $(filter $(HEADROOM_BENCHES),$(basename $*)),--schematic) \
-  --out $(basename $@) > $@.part 2>&1; \
+signoff sim $(1) $(2) --samples 0 -j 1 --out $(basename $@) > $@.part 2>&1; \
 status=$$?; \
 echo "exit = $$status" >> $@.part; \
 echo "seconds = $$(( $$(date +%s) - start ))" >> $@.part; \
@@ -151,17 +155,8 @@ datasheet-plots: $(STAMP)
 	$(PYTHON) doc/plots.py curves --signoff $(SIGNOFF_RUN) --long $(LONG_DIR) --amplitudes $(LONG_AMPLITUDES) \
 	  --dc $(DC_DIR) --dc-points $(DC_POINTS) --schematic $(SCHEMATIC_DIR)
 
-# one signoff sim into FOLDER/NAME.log, its --out folder FOLDER/NAME
-# A failed run is recorded, not fatal, so the generated page lists it.
 define sheet_run
-@echo "== $(notdir $@)"; \
-start=$$(date +%s); \
-signoff sim $(CONFIG) $(1) --samples 0 -j 1 --out $(basename $@) > $@.part 2>&1; \
-status=$$?; \
-echo "exit = $$status" >> $@.part; \
-echo "seconds = $$(( $$(date +%s) - start ))" >> $@.part; \
-mv $@.part $@; \
-tail -n 3 $@
+$(call logged_sim,$(CONFIG),$(1))
 endef
 
 $(LONG_DIR)/model-%.log:

@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from juradm import post, rawfile, spectrum  # noqa: E402
+from crossings import table  # noqa: E402
 
 CORNERS = ("tt", "slow", "slow_hot", "fast")
 LEVELS_DBFS = [float(level) for level in range(-60, 1, 3)]
@@ -262,12 +263,22 @@ def number(value, digits=4):
     return f"{value:.{digits}g}" if isinstance(value, (int, float)) and math.isfinite(value) else "none"
 
 
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines.append("   * - " + str(row[0]))
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
+def sweep_rows(sweeps, part, key, points, label, failures, cell):
+    """One table row a point of a model sweep, one cell a corner; failed points join failures."""
+    rows = []
+    for point in points:
+        cells = [f"{point:g}"]
+        for corner in CORNERS:
+            entry = next((entry for entry in sweeps[corner][part] if entry[key] == point), None)
+            if sweeps[corner]["failure"] or entry is None:
+                cells.append("failed" if sweeps[corner]["failure"] else "not run")
+            elif "failure" in entry:
+                cells.append("failed")
+                failures.append((f"model at {corner}, {label.format(point)}", {"failure": entry["failure"], "tail": ""}))
+            else:
+                cells.append(cell(entry))
+        rows.append(cells)
+    return rows
 
 
 def literal(text):
@@ -326,19 +337,8 @@ def records(folder, output, amplitudes):
             failures.append((f"model sweep at {corner}", {"failure": sweeps[corner]["failure"], "tail": ""}))
     lines += ["Model, SNDR against input level", "-------------------------------", "",
               "SNDR over 4 MHz in dB, and in parentheses the lowest limit cycle in the record in MHz.", ""]
-    rows = []
-    for level in LEVELS_DBFS:
-        cells = [f"{level:g}"]
-        for corner in CORNERS:
-            entry = next((entry for entry in sweeps[corner]["levels"] if entry["level_dbfs"] == level), None)
-            if sweeps[corner]["failure"] or entry is None:
-                cells.append("failed" if sweeps[corner]["failure"] else "not run")
-            elif "failure" in entry:
-                cells.append("failed")
-                failures.append((f"model at {corner}, {level:g} dBFS", {"failure": entry["failure"], "tail": ""}))
-            else:
-                cells.append(f"{number(entry.get('sndr_db'), 3)} ({number(entry.get('lc_min_mhz'), 3)})")
-        rows.append(cells)
+    rows = sweep_rows(sweeps, "levels", "level_dbfs", LEVELS_DBFS, "{:g} dBFS", failures,
+                      lambda entry: f"{number(entry.get('sndr_db'), 3)} ({number(entry.get('lc_min_mhz'), 3)})")
     lines += table(["Level, dBFS", *CORNERS], rows)
 
     # Figures of the datasheet level
@@ -362,19 +362,8 @@ def records(folder, output, amplitudes):
     lines += ["Model, DC input", "---------------", "",
               "Duty of OUT and, in parentheses, its frequency in MHz, with a DC input given as a "
               "fraction of full scale. The curves of the datasheet read the tt column.", ""]
-    rows = []
-    for fraction in MODEL_DC:
-        cells = [f"{fraction:g}"]
-        for corner in CORNERS:
-            entry = next((entry for entry in sweeps[corner]["dc"] if entry["dc"] == fraction), None)
-            if sweeps[corner]["failure"] or entry is None:
-                cells.append("failed" if sweeps[corner]["failure"] else "not run")
-            elif "failure" in entry:
-                cells.append("failed")
-                failures.append((f"model at {corner}, DC input {fraction:g}", {"failure": entry["failure"], "tail": ""}))
-            else:
-                cells.append(f"{entry['duty']:.4f} ({entry['f0_mhz']:.3g})")
-        rows.append(cells)
+    rows = sweep_rows(sweeps, "dc", "dc", MODEL_DC, "DC input {:g}", failures,
+                      lambda entry: f"{entry['duty']:.4f} ({entry['f0_mhz']:.3g})")
     lines += table(["DC input", *CORNERS], rows)
 
     # Transistor records

@@ -68,22 +68,27 @@ def reconstruct(edge_times, edge_kinds, sample_times, level_before=-1.0):
     return output
 
 
+def _tone_spectrum(samples, sample_rate, tone_hz):
+    """Power of each rectangular FFT bin of the record less its mean, and the tone's bin."""
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    cycles = tone_hz * count / sample_rate
+    if count < 16 or abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles):
+        raise SpectrumError(f"the record holds {cycles:.6f} tone periods, not a whole number")
+    return np.abs(np.fft.rfft(samples - samples.mean())) ** 2, int(round(cycles))
+
+
 def sndr_db(samples, sample_rate, tone_hz, band_hz=BAND_HZ):
     """SNDR over (0, band]: the tone bin against every other bin above DC, from a rectangular FFT.
 
     The record must hold a whole number of tone periods, so that the tone and its harmonics sit
     on bins and the mean can be removed without leaking into the band.
     """
-    samples = np.asarray(samples, dtype=float)
-    count = samples.size
-    cycles = tone_hz * count / sample_rate
-    if count < 16 or abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles):
-        raise SpectrumError(f"the record holds {cycles:.6f} tone periods, not a whole number")
-    tone_bin = int(round(cycles))
+    power, tone_bin = _tone_spectrum(samples, sample_rate, tone_hz)
+    count = np.asarray(samples).size
     band_bin = int(np.floor(band_hz * count / sample_rate + 1e-9))
     if not 1 <= tone_bin <= band_bin < count // 2:
         raise SpectrumError("the tone lies outside the band, or the band beyond half the sample rate")
-    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
     noise = power[1:band_bin + 1].sum() - power[tone_bin]
     if noise <= 0:
         raise SpectrumError("no noise or distortion at all in the band")
@@ -92,15 +97,9 @@ def sndr_db(samples, sample_rate, tone_hz, band_hz=BAND_HZ):
 
 def harmonic_db(samples, sample_rate, tone_hz, order=3):
     """Power of one harmonic against the tone, in dBc, from the same rectangular FFT as sndr_db."""
-    samples = np.asarray(samples, dtype=float)
-    count = samples.size
-    cycles = tone_hz * count / sample_rate
-    if count < 16 or abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles):
-        raise SpectrumError(f"the record holds {cycles:.6f} tone periods, not a whole number")
-    tone_bin = int(round(cycles))
-    if tone_bin < 1 or order < 2 or order * tone_bin >= count // 2:
+    power, tone_bin = _tone_spectrum(samples, sample_rate, tone_hz)
+    if tone_bin < 1 or order < 2 or order * tone_bin >= np.asarray(samples).size // 2:
         raise SpectrumError("the harmonic lies at or beyond half the sample rate")
-    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
     if power[tone_bin] <= 0:
         raise SpectrumError("no tone in the record")
     return 10 * np.log10(power[order * tone_bin] / power[tone_bin])
