@@ -109,11 +109,9 @@ estimated wire loads. "Schematic" means the hand-written SPICE of every block wi
 wire loads. "Model" means the event-driven model of the loop, whose parameters the model bench
 measures on block decks of the same netlists at the same corner.
 
-The figures come from two runs. The transistor rows come from ``.ci/run`` on a clean clone at
-commit a780334, which ran ``signoff run`` on signoff/juradm.toml and signoff/juradm_core.toml
-(run "CI a780334" in the table). The model rows come from ``make long-records`` on commit
-d3ba786 with the model and its bench not yet committed (run "long records"). They are not final,
-and the generated page "Long records" names the commit of its last run. The offset
+Every row comes from ``.ci/run`` on a clean clone at commit 96f9c76, which ran ``signoff run``
+on signoff/juradm.toml and signoff/juradm_core.toml (run "CI 96f9c76" in the table). The
+model rows come from the model bench of that run, at each corner. The offset
 sigma and the comparator's mismatch row come from 30 fixed-seed mismatch samples at tt. An
 empty cell was not simulated at that corner.
 
@@ -137,7 +135,7 @@ empty cell was not simulated at that corner.
      - 31.8
      - 24.8
      - 52.9
-     - CI a780334
+     - CI 96f9c76
      - met
    * - Comparator delay at 10 mV beyond the trip point, worse edge, ns
      - at most 1.0
@@ -146,7 +144,7 @@ empty cell was not simulated at that corner.
      - 1.14
      - 1.08
      - 0.75
-     - CI a780334
+     - CI 96f9c76
      - missed at slow and slow_hot, pending
    * - Loop input-referred offset sigma, 30 samples, mV
      - at most 4.0
@@ -155,7 +153,7 @@ empty cell was not simulated at that corner.
      -
      -
      -
-     - CI a780334
+     - CI 96f9c76
      - met
    * - OTA phase margin in the loaded integrator, deg
      - at least 55
@@ -164,7 +162,7 @@ empty cell was not simulated at that corner.
      - 73.3
      - 73.8
      - 59.5
-     - CI a780334
+     - CI 96f9c76
      - met
    * - Oscillating after VDD crosses 1.08 V, us
      - at most 2.0
@@ -173,7 +171,7 @@ empty cell was not simulated at that corner.
      - 0.20
      - 0
      - 0.06
-     - CI a780334
+     - CI 96f9c76
      - met
    * - Total power, idle, mW
      - at most 1.2
@@ -182,7 +180,7 @@ empty cell was not simulated at that corner.
      -
      -
      -
-     - CI a780334
+     - CI 96f9c76
      - met
    * - SNDR, 1 MHz at -6 dBFS, 4 MHz band, dB
      - at least 46
@@ -191,8 +189,8 @@ empty cell was not simulated at that corner.
      - 59.3
      - 56.6
      - 63.3
-     - long records
-     - met at slow and slow_hot, not final
+     - CI 96f9c76
+     - met at slow and slow_hot
    * - Model f0 against the transistors' f0, %
      - at most 10
      - model
@@ -200,8 +198,8 @@ empty cell was not simulated at that corner.
      - 3.6
      - 2.6
      - 2.9
-     - long records
-     - met, not final
+     - CI 96f9c76
+     - met
    * - SNDR, transistor record with no device noise, dB
      - at least 46
      - extracted
@@ -209,7 +207,7 @@ empty cell was not simulated at that corner.
      - 67.7
      - 66.7
      - 66.6
-     - CI a780334
+     - CI 96f9c76
      - met
    * - Bias current within 10% after VDD crosses 1.08 V, us
      - at most 1.0
@@ -218,7 +216,7 @@ empty cell was not simulated at that corner.
      - 0.25
      - 0.19
      - 0.10
-     - CI a780334
+     - CI 96f9c76
      - met
    * - Bias current at the end of a supply ramp against a started copy, %
      - at most 10
@@ -227,7 +225,7 @@ empty cell was not simulated at that corner.
      - 0.00004
      - 0.0005
      - 0.00002
-     - CI a780334
+     - CI 96f9c76
      - met
    * - Comparator delay, worst of 30 mismatch samples, ns
      - at most 1.0
@@ -236,7 +234,7 @@ empty cell was not simulated at that corner.
      -
      -
      -
-     - CI a780334
+     - CI 96f9c76
      - met
    * - SNDR, model, stretch, dB
      - at least 52
@@ -245,8 +243,8 @@ empty cell was not simulated at that corner.
      - 59.3
      - 56.6
      - 63.3
-     - long records
-     - met, not final
+     - CI 96f9c76
+     - met
    * - Comparator delay, stretch, ns
      - at most 0.5
      - extracted
@@ -254,7 +252,7 @@ empty cell was not simulated at that corner.
      - 1.14
      - 1.08
      - 0.75
-     - CI a780334
+     - CI 96f9c76
      - missed
 
 The specification holds the model's SNDR at the slow corners only, and the power at tt only.
@@ -277,7 +275,9 @@ least 10.8 mV of headroom at the four corners.
 Further figures
 ~~~~~~~~~~~~~~~
 
-These figures hold no limit. They come from the same CI run, on the extracted blocks.
+These figures hold no limit. They come from the same CI run, on the extracted blocks. The
+model uses the second gain-bandwidth, because in the loop the OTA drives all of Cint into the
+virtual ground, while the open-loop copy of ota_loop leaves the X plate of Cint floating.
 
 .. list-table::
    :header-rows: 1
@@ -313,12 +313,18 @@ These figures hold no limit. They come from the same CI run, on the extracted bl
      - 371
      - 586
      - 672
-   * - OTA gain-bandwidth, open loop
+   * - OTA gain-bandwidth, open loop, ota_loop
      - MHz
      - 173
      - 130
      - 129
      - 240
+   * - OTA gain-bandwidth driving Cint into a held X, model bench
+     - MHz
+     - 91.6
+     - 72.6
+     - 71.9
+     - 120.2
    * - OTA DC gain
      - dB
      - 51.2
@@ -366,8 +372,8 @@ with no mismatch. The extracted figures are those of the CI run above.
      - 1.08
      - 0.75
 
-The schematic figures come from commit d3ba786 with only the testbench parameters of loop_idle
-and loop_sine and the uncommitted model files changed.
+The schematic figures come from ``make datasheet`` on commit b0d3d62, whose tree differed only
+in README.md, so the plots name it b0d3d62-dirty.
 
 Systematic offset
 ~~~~~~~~~~~~~~~~~
@@ -378,7 +384,7 @@ three terms, because with Rin = Rfb the mean of FB must equal 2 X - VIN:
 .. list-table::
    :header-rows: 1
 
-   * - Term, mV (extracted, CI a780334)
+   * - Term, mV (extracted, CI 96f9c76)
      - tt
      - slow
      - slow_hot
@@ -464,8 +470,8 @@ the ideal transfer, referred to the input in millivolts.
 
 Over ±0.75 of full scale the transfer has a gain 0.43% above one and bends by less than 1 mV.
 The limit cycle follows f0 (1 - x²) within 3% of f0. The model at tt gives a gain about 0.6%
-above one and a limit cycle about 1 MHz lower. These runs come from commit d3ba786 with the
-testbench parameters added.
+above one and a limit cycle about 1 MHz lower. The DC sweep ran in ``make datasheet`` on commit
+b0d3d62 (b0d3d62-dirty in the plots, with only README.md changed).
 
 Dynamic range
 ~~~~~~~~~~~~~
@@ -476,7 +482,7 @@ figure of that sweep is on the generated page "Long records".
 .. list-table::
    :header-rows: 1
 
-   * - Model, long records
+   * - Model, long records on b0d3d62
      - tt
      - slow
      - slow_hot
@@ -516,7 +522,7 @@ the model bench estimates from .noise analyses of its block decks:
 .. list-table::
    :header-rows: 1
 
-   * - Estimate from .noise, uV rms (long records)
+   * - Estimate from .noise, uV rms (model bench, CI 96f9c76)
      - tt
      - slow
      - slow_hot
@@ -603,12 +609,12 @@ What was not simulated
   comparator's supply step (about 65 uA between the states of Q at tt) through a supply
   impedance is not simulated.
 - Mismatch at a corner other than tt. The 30 samples run at tt only.
-- Tones other than 1 MHz, and a transistor record longer than 5 tone periods. The long records
-  use the model for both.
+- Tones other than 1 MHz, in the model or on transistors. The transistor records hold 5 tone
+  periods, and the longer records of 100 periods use the model.
 - A layout of the bias and the driver. They are simulated as schematics with estimated wire
   loads.
 - Density and antenna rules of the drawn cells.
-- The Q channel and I/Q gain matching, which are later work.
+- Two instances as the I and Q channels, and their gain and phase matching.
 
 Open items
 ----------
@@ -616,9 +622,8 @@ Open items
 The comparator delay row is missed at slow and slow_hot on the extracted comparator (1.14 and
 1.08 ns against 1.0 ns). It stands in signoff/pending with its figures and the attempts made.
 
-The model rows were met in the long records run named above, but that run used the model and
-its bench before they were committed. Their final figures come from the next CI run, after
-which you should run ``make datasheet`` with that run's folder.
+The model rows are met at every corner in CI 96f9c76. The model's SNDR rests on the noise
+estimates from .noise, so it is an estimate as well.
 
 Blocks
 ------
@@ -691,7 +696,7 @@ and the driver are not drawn.
      - 295
      - pass
 
-The figures come from the run of signoff/juradm_core.toml in CI a780334. Density and antenna
+The figures come from the run of signoff/juradm_core.toml in CI 96f9c76. Density and antenna
 rules were not run.
 
 .. figure:: layout_juradm_rc.png

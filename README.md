@@ -29,11 +29,13 @@ curves.
 
 ## Results
 
-Every figure comes from `.ci/run` on a clean clone at commit a780334 (`signoff run` on
+Every figure comes from `.ci/run` on a clean clone at commit 96f9c76 (`signoff run` on
 signoff/juradm.toml and signoff/juradm_core.toml). "Extracted" means that juradm_cmp,
 juradm_ota and juradm_rc were simulated from the extraction of their layouts, with the bias
-and driver as schematics with estimated wire loads. None comes from the model, which is not
-built yet.
+and driver as schematics with estimated wire loads. signoff's own table calls such mixed runs
+"on the schematic". "Model" means the event-driven model of the loop, whose parameters the
+model bench measures at each corner on block decks of the same netlists. Its noise is an
+estimate from .noise.
 
 | Row | Limit | View | tt | slow | slow_hot | fast | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,10 +48,13 @@ built yet.
 | Power (mW) | at most 1.2 | extracted | 1.01 | | | | met |
 | SNDR, 1 MHz at -6 dBFS, transistors (dB) | at least 46 | extracted | 69.3 | 67.7 | 66.7 | 66.6 | met |
 | Bias start-up (us) | at most 1.0 | schematic | 0.14 | 0.25 | 0.19 | 0.10 | met |
-| SNDR, model at the slow corners (dB) | at least 46 | model | | | | | model not built, pending |
-| Model f0 against transistors (%) | at most 10 | model | | | | | model not built, pending |
+| SNDR, 1 MHz at -6 dBFS (dB) | at least 46 at the slow corners | model | 60.1 | 59.3 | 56.6 | 63.3 | met |
+| Model f0 against transistors (%) | at most 10 | model | 2.7 | 3.6 | 2.6 | 2.9 | met |
 
-DRC and LVS pass on the three drawn cells. That CI run took 19 minutes on 8 cores. Open rows stand in
+The planted faults are caught: Rin at half length drops the model's SNDR to 26.9 dB at slow
+and 22.4 dB at slow_hot, the Miller capacitor on the mirror diode fails the phase margin, and a
+crossed common-centroid unit fails LVS. DRC and LVS pass on the three drawn cells. That CI run took 20.5 minutes on 8 cores and
+about 120 minutes of simulation CPU time. Open rows stand in
 [signoff/pending](signoff/pending) with their figure and reason.
 
 | juradm_rc | juradm_ota | juradm_cmp |
@@ -85,7 +90,20 @@ layout/juradm_layout.py, which makes every device from the PDK's KLayout PCells 
 every size and net from spice/. `make signoff` runs it first, because the sign-off simulates
 the extraction of those three cells. `make layout-pictures` redraws the pictures under doc/.
 
-Two runs stay outside CI and write generated pages under doc/. `make headroom` prints the
+The model bench (`python3 -m juradm.model_bench`, bench model of signoff/juradm.toml) runs
+the block decks of tb/model/ at each corner through the header and netlist that signoff
+writes: the comparator's trip points and its delay at 2, 5 and 12 mV/ns, the driver delays,
+Rin, Rfb and Cint, the OTA's gain and bandwidth with Cint as its load, .noise of the input
+network and of the comparator, and an idle run of the whole loop. It then runs the model of
+juradm/model.py and prints f0 of both, their difference, and the model's SNDR and HD3.
+
+Runs outside CI write generated pages and pictures under doc/. `make datasheet
+SIGNOFF_RUN=FOLDER` reruns the long records (the model from -60 to 0 dBFS at each corner, and
+loop_sine at -20 and 0 dBFS at tt, in doc/long_records.rst), the DC sweep of loop_idle at tt,
+the schematic runs at the four corners, and redraws every curve of the datasheet from them and
+from the sign-off run in FOLDER.
+
+Two more runs stay outside CI and write generated pages under doc/. `make headroom` prints the
 headroom of every pair, tail and mirror of the comparator and the OTA on the schematic at the
 four corners (doc/headroom.rst). `make crossings` runs each block's shortest bench at the five
 crossings of the specification's ranges (doc/crossings.rst).
@@ -95,8 +113,8 @@ crossings of the specification's ranges (doc/crossings.rst).
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top cell juradm |
-| tb/ | ngspice testbenches, one for each bench of signoff/juradm.toml |
-| juradm/ | raw-file reader, edge times, duty, SNDR and the post scripts of the loop benches |
+| tb/ | ngspice testbenches, one for each deck bench of signoff/juradm.toml, and the model bench's block decks in tb/model/ |
+| juradm/ | raw-file reader, edge times, duty, SNDR, the post scripts of the loop benches, the event-driven model and its bench |
 | sizing/ | gm/ID and inverter delay sweeps, their generator and the generated tables |
 | layout/ | the gdstk layout script, its KLayout PCell helper and the picture script |
 | design/ | the configuration of the crossings, which CI does not run |
