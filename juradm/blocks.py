@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import edges, post, rawfile
+from .model import LoopParameters
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "tb" / "model"
@@ -161,8 +162,6 @@ def check_resistor_noise(figures, temp_c):
 
 def loop_parameters(figures, vdd):
     """LoopParameters of the model from the figures of the block decks."""
-    from .model import LoopParameters
-
     return LoopParameters(
         vdd=vdd,
         r_in=figures["r_in_kohm"] * 1e3,

@@ -6,6 +6,7 @@ import os
 import sys
 import time
 
+from . import model
 from .blocks import SLOPES, BlockError, Blocks
 
 
@@ -23,8 +24,6 @@ def block_figures(figures):
 
 
 def run(blocks, corner):
-    from . import model
-
     params, figures, f0_tran, seconds = blocks.measure()
 
     # Write the parameters beside the run
@@ -66,7 +65,7 @@ def main():
     try:
         blocks = Blocks.from_environment(progress=progress)
         results = run(blocks, os.environ.get("SIGNOFF_CORNER", ""))
-    except (BlockError, ValueError, OSError, ImportError) as error:
+    except (BlockError, ValueError, OSError) as error:
         print(f"Error: model bench: {error}", file=sys.stderr)
         return 1
     print("note: noise_input_uv and noise_comparator_uv are estimates from .noise, because ngspice devices "
