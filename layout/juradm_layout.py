@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -120,6 +121,12 @@ def pcell(name, params):
         environment = dict(os.environ)
         environment.setdefault("KLAYOUT_PATH",
                                os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout"))
+        # Give each KLayout run its own temporary folder, because the kit's PCell
+        # library writes and deletes fixed file names there and two layout runs
+        # at once break each other.
+        scratch = DEVICES[0] / "tmp"
+        scratch.mkdir(parents=True, exist_ok=True)
+        environment["TMPDIR"] = tempfile.mkdtemp(dir=scratch)
         command = ["klayout", "-zz", "-r", str(PCELL), "-rd", f"name={name}",
                    "-rd", f"params={json.dumps(params)}", "-rd", f"cell={path.stem}",
                    "-rd", f"out={path.with_suffix('.part.gds')}"]
