@@ -21,9 +21,10 @@ xdrive OUT first VDD VDD sg13_lv_pmos w=40u l=0.5u ng=10
 xsink OUT VBN VSS VSS sg13_lv_nmos w=50u l=1u ng=10
 
 * Miller compensation
-* 0.29 pF puts gm1/(2 pi Cc) near 210 MHz with the pair at 0.39 mS. The
-* 2.9 kOhm nulling resistor lies above 1/gm2 = 0.8 kOhm, so the zero sits in
-* the left half plane.
-xcc OUT zero cap_cmim w=14u l=14u
-xrz zero first VSS rppd w=1u l=11u
+* 0.33 pF puts gm1/(2 pi Cc) near 190 MHz with the pair at 0.39 mS. The
+* 3.4 kOhm nulling resistor lies above 1/gm2 = 0.8 kOhm, so the zero sits in
+* the left half plane. Both were set on the extracted OTA at fast, which
+* kept 8 deg less phase margin than the schematic with 0.29 pF and 2.9 kOhm.
+xcc OUT zero cap_cmim w=15u l=15u
+xrz zero first VSS rppd w=1u l=13u
 .ends juradm_ota
