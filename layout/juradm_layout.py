@@ -46,14 +46,17 @@ PLACEMENT = {
         "caps": ["xcc"],
     },
     "juradm_cmp": {
-        "rows": ["mirror tie xhystail tie dummy xa1p.1 xa1n.1 xa1n.2 xa1p.2 dummy"
-                 " tie xa1tail xa2tail xa3tail xtail tie xlowdiode tie tie xlowsource tie",
-                 "tie xinv3p xinv2p tie tie xinv3n xinv2n xhysp xhysn xa2p xa2n xa3p xa3n xlastp xlastn tie"
-                 " tie xdiodel xcrossl xcrossr xdioder xsourcer xsourcel xinv1p tie tie xinv1n xmirrors xmirrord tie",
-                 "gap=8 tie xa1loadp.1 xa1loadp.2 xa1top xa1loadn.1 xa1loadn.2 xa2loadp.1 xa2loadp.2 xa2top"
-                 " xa2loadn.1 xa2loadn.2 xa3loadp.1 xa3loadp.2 xa3top.1 xa3top.2 xa3loadn.1 xa3loadn.2 tie"
-                 " xbleedl xbleedr tie xfeedback.1 xfeedback.2 xfeedback.3 xfeedback.4 xfeedback.5 xfeedback.6 tie"],
+        "rows": ["mirror tie xhystail xa1tail xa2tail tie xa3tail xtail xlowdiode tie tie xlowsource tie",
+                 "mirror tie ^xa1loadp dummy xa1p.1 xa1n.1 xa1n.2 xa1p.2 dummy xa1loadn xa1top tie"
+                 " xa3loadp.1 xa3loadp.2 xa3top xa3loadn.2 xa3loadn.1",
+                 "gap=4 tie xhysn ^xa2p ^xa2n xhysp xa2loadn.3 xa2loadn.2 xa2loadn.1 xa2top"
+                 " xa2loadp.1 xa2loadp.2 xa2loadp.3 xa3n xa3p ^xlastp ^xlastn ^xbleedl ^xbleedr tie",
+                 "tie ^xinv3n xinv2n ^xinv1n xmirrors xmirrord tie tie ^xinv3p xinv2p ^xinv1p"
+                 " xsourcel xsourcer xdiodel xcrossl xcrossr xdioder tie",
+                 "gap=4 xfeedback.3 xfeedback.2 xfeedback.1 xfeedback.6 xfeedback.5 xfeedback.4"],
         "caps": [],
+        "shared": True,
+        "clearance": 0.5,
     },
 }
 
@@ -154,10 +157,20 @@ class Unit:
 
     def __init__(self, cell, pins, extra=(), well=False):
         self.cell, self.pins, self.extra, self.mirror, self.well = cell, pins, list(extra), False, well
+        self.shift = 0.0
         (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box() or ((0, 0), (0, 0))
         for shape in self.extra:
             (x0, y0), (x1, y1) = shape[1]
             self.x0, self.y0, self.x1, self.y1 = min(self.x0, x0), min(self.y0, y0), max(self.x1, x1), max(self.y1, y1)
+
+    def turn(self, middle):
+        """Reflect the unit about the height middle, swapping its up and down pins."""
+        self.mirror, self.shift = not self.mirror, 2 * middle - self.shift
+        self.y0, self.y1 = 2 * middle - self.y1, 2 * middle - self.y0
+        self.pins = [(x, 2 * middle - y, "up" if side == "down" else "down", net, rotate)
+                     for x, y, side, net, rotate in self.pins]
+        self.extra = [(layer, ((x0, 2 * middle - y1), (x1, 2 * middle - y0)))
+                      for layer, ((x0, y0), (x1, y1)) in self.extra]
 
 
 def mos_unit(model, w, l, ng, nets):
@@ -220,7 +233,7 @@ def nearest_mos(tokens, position, devices):
     return None
 
 
-def build_row(tokens, devices, placed_sides, mirror):
+def build_row(tokens, devices, placed_sides, mirror, turned=()):
     """Units of one row, left to right, with the row's nets on each side."""
     counts = {}
     for token in tokens:
@@ -261,6 +274,8 @@ def build_row(tokens, devices, placed_sides, mirror):
             if finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
                 raise SystemExit(f"layout: {name} has a finger of {finger:g} um, which the kit's PCell cannot draw")
             units.append(mos_unit(device["model"], params["w"] / parts, params["l"], ng // parts, nets))
+            if position in turned:
+                units[-1].turn((units[-1].y0 + units[-1].y1) / 2)
         elif device["model"] == "rppd":
             if nets[2] != "VSS":
                 raise SystemExit(f"layout: {name} has its substrate on {nets[2]}, not VSS")
@@ -271,6 +286,8 @@ def build_row(tokens, devices, placed_sides, mirror):
             segment = [ends[index - 1], ends[index], nets[2]]
             flip = (placed_sides.get(segment[0]) == drawn("up")
                     or placed_sides.get(segment[1]) == drawn("down"))
+            if position in turned:
+                flip = not flip
             units.append(rppd_unit(params["w"], params["l"] / parts, segment, flip))
         else:
             raise SystemExit(f"layout: {name} ({device['model']}) cannot be placed in a row")
@@ -298,6 +315,47 @@ def pack(intervals):
     return tracks
 
 
+def pack_between(intervals, lower, upper):
+    """Track assignment in a channel that two rows share, counted from the lower row.
+
+    A strap that rises from the lower row and one that falls from the upper row
+    at the same place would touch, so the lower one's net must take the lower
+    track (lower and upper are pins (x, net)).
+    """
+    below = {net: set() for net, _, _ in intervals}
+    for x_low, net_low in lower:
+        for x_high, net_high in upper:
+            if net_low != net_high and abs(x_low - x_high) < STRAP + 0.3:
+                below[net_high].add(net_low)
+    # Nets of the lower row alone go low, short ones first, and nets of the
+    # upper row alone go high, short ones last
+    lower_nets = {net for _, net in lower}
+    upper_nets = {net for _, net in upper}
+
+    def order(item):
+        net, left, right = item
+        group = (net not in lower_nets) - (net not in upper_nets)
+        return (group, (right - left) * (-1 if group > 0 else 1), left)
+
+    tracks, index = {}, 0
+    waiting = sorted(intervals, key=order)
+    while waiting:
+        spans, placed = [], []
+        for net, left, right in waiting:
+            if placed and order((net, left, right))[0] != order((placed[0], 0, 0))[0]:
+                break
+            if below[net] <= set(tracks) and all(right + 0.6 < other_left or other_right + 0.6 < left
+                                                 for other_left, other_right in spans):
+                spans.append((left, right))
+                placed.append(net)
+        if not placed:
+            raise SystemExit(f"layout: the straps of {sorted(net for net, _, _ in waiting)} cross in a shared channel")
+        tracks.update((net, index) for net in placed)
+        waiting = [item for item in waiting if item[0] not in tracks]
+        index += 1
+    return tracks
+
+
 def draw(cell_name, netlist):
     ports, devices = read_netlist(netlist, cell_name)
     placement = PLACEMENT[cell_name]
@@ -314,7 +372,7 @@ def draw(cell_name, netlist):
         place(cell, x, y, rotation)
 
     # Check the table against the netlist
-    placed = {token.split(".")[0] for row in placement["rows"] for token in row.split()
+    placed = {token.lstrip("^").split(".")[0] for row in placement["rows"] for token in row.split()
               if not token.startswith("gap=")}
     placed = (placed - {"tie", "dummy", "mirror"}) | set(placement["caps"])
     if placed != set(devices):
@@ -327,17 +385,26 @@ def draw(cell_name, netlist):
         tokens = text.split()
         mirror = tokens[0] == "mirror"
         tokens = tokens[1:] if mirror else tokens
-        units = build_row(tokens, devices, sides, mirror)
+        turned = {position for position, token in enumerate(tokens) if token.startswith("^")}
+        tokens = [token.lstrip("^") for token in tokens]
+        units = build_row(tokens, devices, sides, mirror, turned)
         if mirror:
             for unit in units:
-                unit.mirror = True
+                unit.mirror, unit.shift = not unit.mirror, -unit.shift
                 unit.y0, unit.y1 = -unit.y1, -unit.y0
                 unit.pins = [(x, -y, "up" if side == "down" else "down", net, turn)
                              for x, y, side, net, turn in unit.pins]
                 unit.extra = [(layer, ((x0, -y1), (x1, -y0))) for layer, ((x0, y0), (x1, y1)) in unit.extra]
         rows.append(units)
 
-    # Place the units of each row left to right, with room for the well's edge
+    # Place the units of each row left to right, with room for the well's edge.
+    # With shared channels, the rows above and below a channel both reach it.
+    shared = placement.get("shared", False)
+    clearance = placement.get("clearance", CHANNEL_CLEARANCE)
+
+    def row_channels(index):
+        return (channels[index], channels[index + 1]) if shared else (channels[2 * index], channels[2 * index + 1])
+
     channels = []
     for units in rows:
         x = 0.0
@@ -348,8 +415,13 @@ def draw(cell_name, netlist):
             unit.pins = [(unit.origin + px, py, side, net, turn) for px, py, side, net, turn in unit.pins]
             x = unit.origin + unit.x1 + UNIT_GAP
         for step in (-1, 1):
-            channels.append({"step": step, "pins": [pin for unit in units for pin in unit.pins
-                                                    if (pin[2] == "up") == (step > 0)]})
+            pins = [pin for unit in units for pin in unit.pins if (pin[2] == "up") == (step > 0)]
+            if shared and step < 0 and channels:
+                channels[-1]["lower"] = [(pin[0], pin[3]) for pin in channels[-1]["pins"]]
+                channels[-1]["upper"] = [(pin[0], pin[3]) for pin in pins]
+                channels[-1]["pins"] += pins
+            else:
+                channels.append({"step": step, "pins": pins})
 
     # Nets that leave a channel run on a vertical Metal4 spine
     caps = [devices[name] for name in placement["caps"]]
@@ -393,29 +465,32 @@ def draw(cell_name, netlist):
         channel["intervals"] = [(net, min(left, spine_x.get(net, left)) - 0.4,
                                  max(right, spine_x.get(net, right)) + 0.4)
                                 for net, (left, right) in spans.items()]
-        channel["tracks"] = pack(channel["intervals"])
+        if channel.get("lower"):
+            channel["tracks"] = pack_between(channel["intervals"], channel["lower"], channel["upper"])
+        else:
+            channel["tracks"] = pack(channel["intervals"])
         channel["depth"] = (max(channel["tracks"].values()) + 1) * TRACK_PITCH if channel["tracks"] else 0.0
 
     # Stack the rows with their channels
     y = 0.0
     for index, units in enumerate(rows):
-        below, above = channels[2 * index], channels[2 * index + 1]
+        below, above = row_channels(index)
         low = min(unit.y0 for unit in units)
         high = max(unit.y1 for unit in units)
-        y_base = y + below["depth"] + CHANNEL_CLEARANCE - low
-        below["edge"] = y_base + low - CHANNEL_CLEARANCE
-        above["edge"] = y_base + high + CHANNEL_CLEARANCE
+        if shared and index:
+            y_base = below["edge"] + below["depth"] + clearance - low
+        else:
+            y_base = y + below["depth"] + clearance - low
+            below["edge"] = y_base + low - clearance
+        above["edge"] = y_base + high + clearance
         y = above["edge"] + above["depth"] + ROW_GAP
         print(f"layout: {cell_name}: row {index + 1}, {len(units)} units, tracks"
               f" {below['depth'] / TRACK_PITCH:.0f} below and {above['depth'] / TRACK_PITCH:.0f} above")
         for unit in units:
-            place(unit.cell, unit.origin, y_base, mirror=unit.mirror)
+            place(unit.cell, unit.origin, y_base + unit.shift, mirror=unit.mirror)
             for layer, ((x0, y0), (x1, y1)) in unit.extra:
                 box(layer, unit.origin + x0, y_base + y0, unit.origin + x1, y_base + y1)
             unit.pins = [(px, y_base + py, side, net, turn) for px, py, side, net, turn in unit.pins]
-        for channel in (below, above):
-            channel["pins"] = [pin for unit in units for pin in unit.pins
-                               if (pin[2] == "up") == (channel["step"] > 0)]
 
         # Keep the well 1.5 um beyond every device, so that the buried layer that
         # the DRC deck derives from it covers the ntap1's own (NBL.a)
@@ -433,6 +508,13 @@ def draw(cell_name, netlist):
                 y_base + max(u.y1 for u in group) + WELL_MARGIN)
 
     # Tracks, straps and vias in each channel
+    for channel in channels:
+        channel["pins"] = []
+    for index, units in enumerate(rows):
+        below, above = row_channels(index)
+        for unit in units:
+            for pin in unit.pins:
+                (above if pin[2] == "up" else below)["pins"].append(pin)
     for channel in channels:
         track_y = {net: channel["edge"] + channel["step"] * (0.3 + index * TRACK_PITCH)
                    for net, index in channel["tracks"].items()}
