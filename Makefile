@@ -41,6 +41,12 @@ layout: $(STAMP)
 layout-pictures: layout
 	$(PYTHON) layout/plot.py $(LAYOUT_CELLS)
 
+# wire capacitance of the comparator's signal nets, from signoff's extraction
+.PHONY: net-capacitance
+net-capacitance: layout
+	signoff extract signoff/juradm_core.toml juradm_cmp
+	$(PYTHON) layout/net_capacitance.py build/extracted/juradm_cmp.spice
+
 # one bench at one corner while designing: make sim BENCH=loop_idle CORNER=tt
 sim: $(STAMP)
 	signoff sim signoff/juradm.toml $(BENCH) --corner $(CORNER) --samples 0 -j 1 --out build/sim-$(BENCH)-$(CORNER)
