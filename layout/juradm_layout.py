@@ -524,10 +524,18 @@ def draw(cell_name, netlist):
             if net in spine_x:
                 stack("Metal3", "Metal4", spine_x[net], ty)
                 spine_span[net].append(ty)
+        vias = {}
         for px, py, side, net, turn in channel["pins"]:
             ty = track_y[net]
             stack("Metal1", "Metal2", px, py, turn)
             box(METAL2, px - STRAP / 2, min(py, ty), px + STRAP / 2, max(py, ty))
+
+            # Join straps of one net that meet the track from both rows at one place
+            near = [x for x in vias.get(net, []) if abs(x - px) < 0.5]
+            if near:
+                box(METAL2, min(px, near[0]) - STRAP / 2, ty - 0.145, max(px, near[0]) + STRAP / 2, ty + 0.145)
+                continue
+            vias.setdefault(net, []).append(px)
             stack("Metal2", "Metal3", px, ty, True)
 
     # Caps left of the spines: bottom plate on Metal5, top plate on TopMetal1
