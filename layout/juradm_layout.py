@@ -48,7 +48,7 @@ PLACEMENT = {
     "juradm_cmp": {
         "rows": ["mirror tie xhystail xa1tail xa2tail tie xa3tail xtail xlowdiode tie tie xlowsource tie",
                  "mirror tie ^xa1loadp dummy xa1p.1 xa1n.1 xa1n.2 xa1p.2 dummy xa1loadn xa1top tie"
-                 " xa3loadp.1 xa3loadp.2 xa3top xa3loadn.2 xa3loadn.1",
+                 " xa3loadp.1 xa3loadp.2 xa3top ^xa3loadn.2 xa3loadn.1",
                  "gap=4 tie xhysn ^xa2p ^xa2n xhysp xa2loadn.3 xa2loadn.2 xa2loadn.1 xa2top"
                  " xa2loadp.1 xa2loadp.2 xa2loadp.3 xa3n xa3p ^xlastp ^xlastn ^xbleedl ^xbleedr tie",
                  "tie ^xinv3n xinv2n ^xinv1n xmirrors xmirrord tie tie ^xinv3p xinv2p ^xinv1p"
