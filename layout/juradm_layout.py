@@ -78,12 +78,20 @@ SPINE_PITCH = 1.5
 CHANNEL_CLEARANCE = 1.0
 ROW_GAP = 1.2
 
+GRID = 0.005
+
 SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
 
 
 def microns(text):
     number, suffix = re.fullmatch(r"([-+0-9.e]+)([munp]?)", text.lower()).groups()
     return float(number) * SCALE[suffix]
+
+
+def on_grid(value):
+    """The nearest point of the kit's 5 nm drawing grid, so that a device of odd size keeps its neighbours on it."""
+    snapped = round(round(value / GRID) * GRID, 4)
+    return value if abs(value - snapped) < 1e-6 else snapped
 
 
 def size(value):
@@ -165,11 +173,12 @@ class Unit:
 
     def turn(self, middle):
         """Reflect the unit about the height middle, swapping its up and down pins."""
-        self.mirror, self.shift = not self.mirror, 2 * middle - self.shift
-        self.y0, self.y1 = 2 * middle - self.y1, 2 * middle - self.y0
-        self.pins = [(x, 2 * middle - y, "up" if side == "down" else "down", net, rotate)
+        twice = on_grid(2 * middle)
+        self.mirror, self.shift = not self.mirror, twice - self.shift
+        self.y0, self.y1 = twice - self.y1, twice - self.y0
+        self.pins = [(x, twice - y, "up" if side == "down" else "down", net, rotate)
                      for x, y, side, net, rotate in self.pins]
-        self.extra = [(layer, ((x0, 2 * middle - y1), (x1, 2 * middle - y0)))
+        self.extra = [(layer, ((x0, twice - y1), (x1, twice - y0)))
                       for layer, ((x0, y0), (x1, y1)) in self.extra]
 
 
@@ -288,7 +297,12 @@ def build_row(tokens, devices, placed_sides, mirror, turned=()):
                     or placed_sides.get(segment[1]) == drawn("down"))
             if position in turned:
                 flip = not flip
-            units.append(rppd_unit(params["w"], params["l"] / parts, segment, flip))
+            # Round each segment to 10 nm, because the PCell draws an off-grid body otherwise
+            length = round(params["l"] / parts, 2)
+            if index == 1 and abs(length * parts - params["l"]) > 1e-6:
+                print(f"layout: {name} drawn as {parts} segments of {length:g} um,"
+                      f" {length * parts:g} um for {params['l']:g} um")
+            units.append(rppd_unit(params["w"], length, segment, flip))
         else:
             raise SystemExit(f"layout: {name} ({device['model']}) cannot be placed in a row")
         for pin in units[-1].pins:
@@ -411,7 +425,7 @@ def draw(cell_name, netlist):
         for index, unit in enumerate(units):
             if index and unit.well != units[index - 1].well:
                 x += WELL_GAP
-            unit.origin = x - unit.x0
+            unit.origin = on_grid(x - unit.x0)
             unit.pins = [(unit.origin + px, py, side, net, turn) for px, py, side, net, turn in unit.pins]
             x = unit.origin + unit.x1 + UNIT_GAP
         for step in (-1, 1):
@@ -478,9 +492,9 @@ def draw(cell_name, netlist):
         low = min(unit.y0 for unit in units)
         high = max(unit.y1 for unit in units)
         if shared and index:
-            y_base = below["edge"] + below["depth"] + clearance - low
+            y_base = on_grid(below["edge"] + below["depth"] + clearance - low)
         else:
-            y_base = y + below["depth"] + clearance - low
+            y_base = on_grid(y + below["depth"] + clearance - low)
             below["edge"] = y_base + low - clearance
         above["edge"] = y_base + high + clearance
         y = above["edge"] + above["depth"] + ROW_GAP
