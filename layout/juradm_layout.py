@@ -51,12 +51,12 @@ PLACEMENT = {
                  " xa3loadp.1 xa3loadp.2 xa3top ^xa3loadn.2 xa3loadn.1",
                  "gap=4 tie xhysn ^xa2p ^xa2n xhysp xa2loadn.3 xa2loadn.2 xa2loadn.1 xa2top"
                  " xa2loadp.1 xa2loadp.2 xa2loadp.3 xa3n xa3p ^xlastp ^xlastn ^xbleedl ^xbleedr tie",
-                 "tie ^xinv3n xinv2n ^xinv1n xmirrors xmirrord tie tie ^xinv3p xinv2p ^xinv1p"
-                 " xsourcel xsourcer xdiodel xcrossl xcrossr xdioder tie",
-                 "gap=4 xfeedback.3 xfeedback.2 xfeedback.1 xfeedback.6 xfeedback.5 xfeedback.4"],
+                 "tie ^xinv3n xinv2n xmirrord xmirrors ^xinv1n tie tie ^xinv1p xsourcel xsourcer xinv2p ^xinv3p"
+                 " xdiodel xcrossl xcrossr xdioder tie",
+                 "gap=9 xfeedback.3 xfeedback.2 xfeedback.1 xfeedback.6 xfeedback.5 xfeedback.4"],
         "caps": [],
         "shared": True,
-        "clearance": 0.5,
+        "clearance": 0.3,
     },
 }
 
