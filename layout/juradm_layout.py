@@ -24,15 +24,19 @@ DEVICES = [ROOT / "build" / "gds" / "devices"]
 # tie is the body tap of the nearest MOS (ntap1 beside a pmos, otherwise
 # ptap1). A row may mix nmos, pmos and resistors, and each run of pmos units
 # and their ties gets its own well. gap=N leaves N um empty. A mirrored row
-# has its gates below and its sources and drains above.
+# has its gates below and its sources and drains above. A leading ^ turns one
+# MOS over within its row, or swaps the ends of one resistor segment. With
+# "shared", the rows above and below a channel both reach its tracks, so a
+# net between neighbouring rows needs no spine.
 #
-# The comparator keeps its signal path in the middle row, whose gates face
-# the loads above and whose drains face the tails and the first pair below.
-# The signal runs left to right from the first pair to the first inverter,
-# and the inverters that drive Q and QB sit at the left end beside the
-# hysteresis switches, so middle is the one net that spans the row. The
-# first pair is drawn in two-finger units, which share each drain strip and
-# so halve the junction area on a1p and a1n.
+# The comparator runs its signal up through the rows and back. The first pair
+# (two-finger units, which share each drain strip and so halve the junction
+# area on a1p and a1n) sits with its loads above the tails. The row above
+# holds the hysteresis switches, A2, A3, the last pair and the bleeds, with
+# each pair turned against the one before it, so that every stage meets the
+# next in one channel. The diode and cross-coupled loads sit above the last
+# pair, and the single-ended stage and the inverters return to the left end,
+# above the hysteresis switches that Q and QB drive.
 PLACEMENT = {
     "juradm_rc": {
         "rows": ["tie xdummy1 xrfb8 xrin8 xrfb7 xrin7 xrfb6 xrin6 xrfb5 xrin5"
