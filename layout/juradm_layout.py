@@ -61,6 +61,7 @@ PLACEMENT = {
         "caps": [],
         "shared": True,
         "clearance": 0.3,
+        "diode_strap": True,
     },
 }
 
@@ -186,7 +187,7 @@ class Unit:
                       for layer, ((x0, y0), (x1, y1)) in self.extra]
 
 
-def mos_unit(model, w, l, ng, nets):
+def mos_unit(model, w, l, ng, nets, diode_strap=False):
     """A MOS with a poly bar over its gates; source and drain strips go down, the gate up."""
     kind = "nmos" if model.endswith("nmos") else "pmos"
     cell = pcell(kind, {"w": size(w), "l": size(l), "ng": ng})
@@ -207,6 +208,14 @@ def mos_unit(model, w, l, ng, nets):
              (METAL1, ((left, bar + 0.05), (right, bar + 0.31)))]
     extra += [(CONT, ((x - 0.08, bar + 0.1), (x + 0.08, bar + 0.26))) for x in centers]
     pins = [((left + right) / 2, bar + 0.18, "up", gate, False)]
+
+    # Join a diode's gate bar to its drain strips on Metal1, so that its gate needs no track
+    if diode_strap and gate == drain:
+        pins = []
+        for x0, y0, x1, y1 in shapes(cell, METAL1):
+            if strips.index(x0) % 2:
+                extra.append((METAL1, ((x0, y1 - 0.1), (x1, bar + 0.1))))
+                extra.append((METAL1, ((min(left, x0), bar + 0.05), (max(right, x1), bar + 0.31))))
 
     # Lengthen short strips downwards to the minimum Metal1 area (M1.d)
     for x0, y0, x1, y1 in shapes(cell, METAL1):
@@ -246,7 +255,7 @@ def nearest_mos(tokens, position, devices):
     return None
 
 
-def build_row(tokens, devices, placed_sides, mirror, turned=()):
+def build_row(tokens, devices, placed_sides, mirror, turned=(), diode_strap=False):
     """Units of one row, left to right, with the row's nets on each side."""
     counts = {}
     for token in tokens:
@@ -286,7 +295,8 @@ def build_row(tokens, devices, placed_sides, mirror, turned=()):
             finger = params["w"] / ng
             if finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
                 raise SystemExit(f"layout: {name} has a finger of {finger:g} um, which the kit's PCell cannot draw")
-            units.append(mos_unit(device["model"], params["w"] / parts, params["l"], ng // parts, nets))
+            units.append(mos_unit(device["model"], params["w"] / parts, params["l"], ng // parts, nets,
+                                  diode_strap))
             if position in turned:
                 units[-1].turn((units[-1].y0 + units[-1].y1) / 2)
         elif device["model"] == "rppd":
@@ -405,7 +415,7 @@ def draw(cell_name, netlist):
         tokens = tokens[1:] if mirror else tokens
         turned = {position for position, token in enumerate(tokens) if token.startswith("^")}
         tokens = [token.lstrip("^") for token in tokens]
-        units = build_row(tokens, devices, sides, mirror, turned)
+        units = build_row(tokens, devices, sides, mirror, turned, placement.get("diode_strap", False))
         if mirror:
             for unit in units:
                 unit.mirror, unit.shift = not unit.mirror, -unit.shift
