@@ -3,11 +3,13 @@
 
 * low-density bias
 * One VBP unit (gmid_pmos_tt, L = 1 um, 1.0 uA/um) feeds a diode at
-* 1 uA/um. Its copies keep VDS,sat at 0.13 V at tt and 0.15 V at slow_hot
-* (gmid_nmos_tt, gmid_nmos_slow_hot, L = 1 um), which the first stage
-* needs at the mid-supply common mode.
+* 0.77 uA/um. Its copies keep VDS,sat at 0.13 V at tt and 0.15 V at
+* slow_hot (gmid_nmos_tt, gmid_nmos_slow_hot, L = 1 um), which the first
+* stage needs at the mid-supply common mode. The comparator's bias holds
+* its current at the cold corner, so the diode and every copy are 1.3
+* units wide to keep that density there.
 xlowsource low VBP VDD VDD sg13_lv_pmos w=10u l=1u ng=1
-xlowdiode low low VSS VSS sg13_lv_nmos w=10u l=1u ng=1
+xlowdiode low low VSS VSS sg13_lv_nmos w=13u l=1u ng=1
 
 * first preamplifier
 * gmid_nmos_tt, L = 0.3 um, VDS = 0.6 V: 2.0 uA/um, gm/ID 19.6, VGS 0.31 V;
@@ -16,18 +18,18 @@ xlowdiode low low VSS VSS sg13_lv_nmos w=10u l=1u ng=1
 * change with the current.
 xa1p a1n INP a1tail VSS sg13_lv_nmos w=40u l=0.3u ng=4
 xa1n a1p INN a1tail VSS sg13_lv_nmos w=40u l=0.3u ng=4
-* sixteen low-density units, 160 uA at tt
-xa1tail a1tail low VSS VSS sg13_lv_nmos w=160u l=1u ng=16
+* sixteen low-density units of 13 um, 160 uA at tt
+xa1tail a1tail low VSS VSS sg13_lv_nmos w=208u l=1u ng=16
 * 2.8 kOhm loads, gm R of 4.4 from the table row above
-xa1top VDD a1top VSS rppd w=1u l=2.9u
+xa1top VDD a1top VSS rppd w=1u l=2.3u
 xa1loadp a1top a1p VSS rppd w=1u l=10.5u
 xa1loadn a1top a1n VSS rppd w=1u l=10.5u
 
 * hysteresis current
-* Q and QB steer 36 uA (low-density units, 1.0 uA/um) into one load of
+* Q and QB steer 36 uA (low-density units, 0.77 uA/um) into one load of
 * the first stage, so the trip points sit near +-I_h/gm1 and the current
 * switches only after Q has.
-xhystail hystail low VSS VSS sg13_lv_nmos w=36u l=1u ng=4
+xhystail hystail low VSS VSS sg13_lv_nmos w=46.8u l=1u ng=4
 xhysp a1n Q hystail VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xhysn a1p QB hystail VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
@@ -36,10 +38,10 @@ xhysn a1p QB hystail VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * pair keeps its tail in saturation at slow_hot with the larger current.
 xa2p a2n a1p a2tail VSS sg13_lv_nmos w=7u l=0.13u ng=2
 xa2n a2p a1n a2tail VSS sg13_lv_nmos w=7u l=0.13u ng=2
-* twelve low-density units, 120 uA at tt
-xa2tail a2tail low VSS VSS sg13_lv_nmos w=120u l=1u ng=12
+* twelve low-density units of 13 um, 120 uA at tt
+xa2tail a2tail low VSS VSS sg13_lv_nmos w=156u l=1u ng=12
 * 3.9 kOhm loads, gm R of 3.2 from the table row above
-xa2top VDD a2top VSS rppd w=1u l=5u
+xa2top VDD a2top VSS rppd w=1u l=4.5u
 xa2loadp a2top a2p VSS rppd w=1u l=15u
 xa2loadn a2top a2n VSS rppd w=1u l=15u
 
@@ -67,8 +69,8 @@ xa3loadn a3top a3n VSS rppd w=1u l=18u
 * gmid_nmos_tt, L = 0.13 um: 10 uA/um a side at balance, gm/ID 13.1
 xlastp left a3p tail VSS sg13_lv_nmos w=3.5u l=0.13u ng=2
 xlastn right a3n tail VSS sg13_lv_nmos w=3.5u l=0.13u ng=2
-* seven low-density units, 70 uA at tt
-xtail tail low VSS VSS sg13_lv_nmos w=70u l=1u ng=7
+* seven low-density units of 13 um, 70 uA at tt
+xtail tail low VSS VSS sg13_lv_nmos w=91u l=1u ng=7
 
 * diode and cross-coupled loads
 * The on side carries tail and bleed, near 15 uA/um at tt: VSG 0.62 V, and

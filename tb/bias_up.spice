@@ -7,13 +7,15 @@ juradm bias start-up on fast and slow supply ramps
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vbias_supply vdd vdd_bias 0
 
-xbias vbp vbn vcm vdd_bias 0 juradm_bias
+xbias vbp vbn vbpc vbnc vcm vdd_bias 0 juradm_bias
 
-* mirror loads of the OTA and comparator
-xload_n vdd vbn 0 0 sg13_lv_nmos w=80u l=1u ng=16
-xload_p 0 vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+* gate loads of the OTA and comparator
+xload_n vdd vbn 0 0 sg13_lv_nmos w=70u l=1u ng=14
+xload_nc vdd vbnc 0 0 sg13_lv_nmos w=60u l=1u ng=12
 xwvbn vbn 0 cparasitic c=10f
 xwvbp vbp 0 cparasitic c=10f
+xwvbpc vbpc 0 cparasitic c=10f
+xwvbnc vbnc 0 cparasitic c=10f
 xwvcm vcm 0 cparasitic c=15f
 
 * measured unit NMOS
@@ -23,36 +25,54 @@ edrain vbn_buffer 0 vbn 0 1
 vsense vbn_buffer drain 0
 xunit drain vbn 0 0 sg13_lv_nmos w=5u l=1u ng=1
 
+* comparator's low-density source into its diode
+vsense_cmp vdd source_cmp 0
+xsource_cmp low vbpc source_cmp source_cmp sg13_lv_pmos w=10u l=1u ng=1
+xdiode_cmp low low 0 0 sg13_lv_nmos w=13u l=1u ng=1
+
 * second copy released from its off state at full supply
 * A supply ramp from rest pulls VBP below VDD through its capacitance to
-* ground and can start the core without help. This copy starts with VBN
-* at ground and VBP at VDD, so only the start-up can turn it on.
+* ground and can start the core without help. This copy starts with both
+* bias loops off, so only their start-up devices can turn them on.
 vdd_held vdd_held 0 {vdd}
-xbias_held vbp_held vbn_held vcm_held vdd_held 0 juradm_bias
-xload_n_held vdd_held vbn_held 0 0 sg13_lv_nmos w=80u l=1u ng=16
-xload_p_held 0 vbp_held vdd_held vdd_held sg13_lv_pmos w=20u l=1u ng=2
+xbias_held vbp_held vbn_held vbpc_held vbnc_held vcm_held vdd_held 0 juradm_bias
+xload_n_held vdd_held vbn_held 0 0 sg13_lv_nmos w=70u l=1u ng=14
+xload_nc_held vdd_held vbnc_held 0 0 sg13_lv_nmos w=60u l=1u ng=12
 xwvbn_held vbn_held 0 cparasitic c=10f
 xwvbp_held vbp_held 0 cparasitic c=10f
+xwvbpc_held vbpc_held 0 cparasitic c=10f
+xwvbnc_held vbnc_held 0 cparasitic c=10f
 xwvcm_held vcm_held 0 cparasitic c=15f
 edrain_held vbn_buffer_held 0 vbn_held 0 1
 vsense_held vbn_buffer_held drain_held 0
 xunit_held drain_held vbn_held 0 0 sg13_lv_nmos w=5u l=1u ng=1
-.ic v(vbn_held)=0 v(vbp_held)={vdd}
+vsense_cmp_held vdd_held source_cmp_held 0
+xsource_cmp_held low_held vbpc_held source_cmp_held source_cmp_held sg13_lv_pmos w=10u l=1u ng=1
+xdiode_cmp_held low_held low_held 0 0 sg13_lv_nmos w=13u l=1u ng=1
+.ic v(vbn_held)=0 v(vbp_held)={vdd} v(vbnc_held)=0 v(vbpc_held)={vdd}
+.ic v(xbias_held.follow)=0 v(xbias_held.vgs)=0 v(xbias_held.cref)={vdd}
 
 * reference copy started in the conducting state
 * Its current at the end of each run is the settled value. A reference
 * taken from the ramped copy itself would be leakage if the core stayed off.
 vdd_reference vdd_reference 0 {vdd}
-xbias_reference vbp_reference vbn_reference vcm_reference vdd_reference 0 juradm_bias
-xload_n_reference vdd_reference vbn_reference 0 0 sg13_lv_nmos w=80u l=1u ng=16
-xload_p_reference 0 vbp_reference vdd_reference vdd_reference sg13_lv_pmos w=20u l=1u ng=2
+xbias_reference vbp_reference vbn_reference vbpc_reference vbnc_reference vcm_reference vdd_reference 0 juradm_bias
+xload_n_reference vdd_reference vbn_reference 0 0 sg13_lv_nmos w=70u l=1u ng=14
+xload_nc_reference vdd_reference vbnc_reference 0 0 sg13_lv_nmos w=60u l=1u ng=12
 xwvbn_reference vbn_reference 0 cparasitic c=10f
 xwvbp_reference vbp_reference 0 cparasitic c=10f
+xwvbpc_reference vbpc_reference 0 cparasitic c=10f
+xwvbnc_reference vbnc_reference 0 cparasitic c=10f
 xwvcm_reference vcm_reference 0 cparasitic c=15f
 edrain_reference vbn_buffer_reference 0 vbn_reference 0 1
 vsense_reference vbn_buffer_reference drain_reference 0
 xunit_reference drain_reference vbn_reference 0 0 sg13_lv_nmos w=5u l=1u ng=1
+vsense_cmp_reference vdd_reference source_cmp_reference 0
+xsource_cmp_reference low_reference vbpc_reference source_cmp_reference source_cmp_reference sg13_lv_pmos w=10u l=1u ng=1
+xdiode_cmp_reference low_reference low_reference 0 0 sg13_lv_nmos w=13u l=1u ng=1
 .ic v(vbn_reference)=0.4 v(vbp_reference)={vdd-0.55} v(vcm_reference)={vdd/2}
+.ic v(vbnc_reference)=0.4 v(vbpc_reference)={vdd-0.55} v(xbias_reference.cref)={vdd-0.45}
+.ic v(xbias_reference.follow)=0.75 v(xbias_reference.vgs)=0.35
 
 .control
 set bias_up_ok = 1
@@ -62,7 +82,8 @@ set worst_start = 0
 set worst_end_error = 0
 set worst_vcm = 0
 set restart = 0
-save v(vdd) v(vcm) i(vsense) v(vcm_held) i(vsense_held) i(vsense_reference) i(vbias_supply)
+save v(vdd) v(vcm) i(vsense) i(vsense_cmp) v(vcm_held) i(vsense_held) i(vsense_cmp_held)
+save i(vsense_reference) i(vsense_cmp_reference) i(vbias_supply)
 foreach ramp_now 1e-6 100e-6
   echo "bias_up: supply ramp of $ramp_now s from rest"
   alterparam ramp = $ramp_now
@@ -71,38 +92,63 @@ foreach ramp_now 1e-6 100e-6
   let step_now = $ramp_now / 1000
   tran $&step_now $&stop_now 0 $&step_now uic
 
-  * settled current of the conducting copy
+  * settled currents of the conducting copy
   let reference_now = i(vsense_reference)
   let reference_points = length(reference_now)
   let reference_end = reference_now[reference_points - 1]
+  let reference_cmp_now = i(vsense_cmp_reference)
+  let reference_cmp_end = reference_cmp_now[reference_points - 1]
   let supply_now = i(vbias_supply)
   let bias_supply_end = supply_now[reference_points - 1]
   let vdd_vector = v(vdd)
   let supply_end = vdd_vector[reference_points - 1]
   set reference = "$&reference_end"
+  set reference_cmp = "$&reference_cmp_end"
   set bias_supply = "$&bias_supply_end"
   set supply = "$&supply_end"
-  echo "bias_up: conducting copy settles at $reference A"
+  echo "bias_up: conducting copy settles at $reference A (OTA) and $reference_cmp A (comparator)"
 
-  * the ramped copy, and on the first run the held copy
-  let copies = 1
+  * A reference that never conducted would let a copy stuck at zero pass.
+  if $reference lt 1e-6 or $reference_cmp lt 1e-6
+    echo "bias_up: the conducting copy lost its current"
+    set bias_up_ok = 0
+  end
+
+  * OTA and comparator currents of the ramped copy, then of the held copy
+  let copies = 2
   if $ramp_now lt 2e-6
-    let copies = 2
+    let copies = 4
   end
   let copy = 0
   while copy lt copies
-    if copy eq 0
-      let i_ref = $reference
-      let current = i(vsense)
+    if copy lt 2
       let vcm_now = v(vcm)
       let vdd_now = v(vdd)
       let t_cross = $ramp_now * 1.08 / $supply
     else
-      let i_ref = $reference
-      let current = i(vsense_held)
       let vcm_now = v(vcm_held)
       let vdd_now = $supply + 0 * vcm_now
       let t_cross = 0
+    end
+    if copy eq 0
+      let i_ref = $reference
+      let current = i(vsense)
+      set copy_name = "OTA bias"
+    end
+    if copy eq 1
+      let i_ref = $reference_cmp
+      let current = i(vsense_cmp)
+      set copy_name = "comparator bias"
+    end
+    if copy eq 2
+      let i_ref = $reference
+      let current = i(vsense_held)
+      set copy_name = "held OTA bias"
+    end
+    if copy eq 3
+      let i_ref = $reference_cmp
+      let current = i(vsense_cmp_held)
+      set copy_name = "held comparator bias"
     end
 
     * last sample outside the 10 % band, then the band entry after it
@@ -111,7 +157,7 @@ foreach ramp_now 1e-6 100e-6
     let index = vector(points)
     let last = vecmax(outside * index)
     if last ge points - 1
-      echo "bias_up: the current never settled inside the band"
+      echo "bias_up: the $copy_name current never settled inside the band"
       set bias_up_ok = 0
       let t_settled = time[points - 1]
     else
@@ -129,14 +175,16 @@ foreach ramp_now 1e-6 100e-6
     if late lt 0
       let late = 0
     end
-    if copy eq 0
-      echo "bias_up: settled at $&t_settled s, supply crossed 1.08 V at $&t_cross s"
+    if copy lt 2
+      echo "bias_up: $copy_name settled at $&t_settled s, supply crossed 1.08 V at $&t_cross s"
     else
-      echo "bias_up: held copy settled at $&t_settled s after release"
-      set restart = "$&late"
+      echo "bias_up: $copy_name settled at $&t_settled s after release"
+      if late gt $restart
+        set restart = "$&late"
+      end
     end
 
-    * worst over every start
+    * worst over every start and both currents
     let end_error = abs(current[points - 1] - i_ref) / i_ref * 100
     let vcm_error = vcm_now[points - 1] - vdd_now[points - 1] / 2
     if late gt $worst_start
@@ -154,12 +202,14 @@ end
 
 * figures
 let i_ref_ua = $reference * 1e6
+let i_ref_cmp_ua = $reference_cmp * 1e6
 let i_bias_ua = $bias_supply * 1e6
 let t_start_us = $worst_start * 1e6
 let t_restart_us = $restart * 1e6
 let ramp_end_err_pct = $worst_end_error
 let vcm_err_mv = $worst_vcm * 1e3
 echo "i_ref_ua = $&i_ref_ua"
+echo "i_ref_cmp_ua = $&i_ref_cmp_ua"
 echo "i_bias_ua = $&i_bias_ua"
 echo "ramp_end_err_pct = $&ramp_end_err_pct"
 echo "vcm_err_mv = $&vcm_err_mv"

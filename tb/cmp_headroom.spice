@@ -8,14 +8,14 @@ juradm comparator headroom in both output states
 * supplies and bias
 vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd_dig}
-xbias vbp vbn vcm vdd 0 juradm_bias
+xbias vbp vbn vbpc vbnc vcm vdd 0 juradm_bias
 
 * input 80 mV below VCM, beyond the low trip point
 vsig source 0 {vdd/2-0.08}
 rsource source inp 50
 
 * comparator with its driver and output cell
-xdut inp vcm q qb vbp vbn vdd 0 juradm_cmp
+xdut inp vcm q qb vbpc vbnc vdd 0 juradm_cmp
 xdrv q qb fb out vdd 0 juradm_drv
 xload out_buffered out vdd_dig 0 sg13g2_buf_1
 vx x 0 {vdd/2}
@@ -26,6 +26,8 @@ xwinp inp 0 cparasitic c=8f
 xwvcm vcm 0 cparasitic c=15f
 xwvbp vbp 0 cparasitic c=10f
 xwvbn vbn 0 cparasitic c=10f
+xwvbpc vbpc 0 cparasitic c=10f
+xwvbnc vbnc 0 cparasitic c=10f
 
 .nodeset v(vbn)=0.35 v(vbp)={vdd-0.5} v(vcm)={vdd/2}
 

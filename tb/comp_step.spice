@@ -17,8 +17,8 @@ vsig source 0 pwl(0 {vdd/2-0.08} 20n {vdd/2-0.08} 1620n {vdd/2+0.08} 3220n {vdd/
 rsource source inp 50
 
 * comparator with its own bias and driver
-xbias vbp vbn vcm vdd 0 juradm_bias
-xdut inp vcm q qb vbp vbn vdd_cmp 0 juradm_cmp
+xbias vbp vbn vbpc vbnc vcm vdd 0 juradm_bias
+xdut inp vcm q qb vbpc vbnc vdd_cmp 0 juradm_cmp
 xdrv q qb fb out vdd 0 juradm_drv
 xload out_buffered out vdd_dig 0 sg13g2_buf_1
 
@@ -40,6 +40,8 @@ xwinp inp 0 cparasitic c=8f
 xwvcm vcm 0 cparasitic c=15f
 xwvbp vbp 0 cparasitic c=10f
 xwvbn vbn 0 cparasitic c=10f
+xwvbpc vbpc 0 cparasitic c=10f
+xwvbnc vbnc 0 cparasitic c=10f
 xwq q 0 cparasitic c=3f
 xwqb qb 0 cparasitic c=3f
 xwfb fb 0 cparasitic c=8f

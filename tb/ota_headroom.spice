@@ -5,9 +5,11 @@ juradm OTA headroom at the integrator operating point
 
 * supplies and bias
 vdd vdd 0 {vdd}
-xbias vbp vbn vcm vdd 0 juradm_bias
+xbias vbp vbn vbpc vbnc vcm vdd 0 juradm_bias
 xwvbp vbp 0 cparasitic c=10f
 xwvbn vbn 0 cparasitic c=10f
+xwvbpc vbpc 0 cparasitic c=10f
+xwvbnc vbnc 0 cparasitic c=10f
 xwvcm vcm 0 cparasitic c=15f
 
 * OTA as a follower

@@ -10,9 +10,11 @@ juradm OTA loop gain in the loaded integrator
 * supplies and bias
 vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd_dig}
-xbias vbp vbn vcm vdd 0 juradm_bias
+xbias vbp vbn vbpc vbnc vcm vdd 0 juradm_bias
 xwvbp vbp 0 cparasitic c=10f
 xwvbn vbn 0 cparasitic c=10f
+xwvbpc vbpc 0 cparasitic c=10f
+xwvbnc vbnc 0 cparasitic c=10f
 xwvcm vcm 0 cparasitic c=15f
 
 * hold VIN and FB at VCM through the source resistance
@@ -33,7 +35,7 @@ xwvint vint 0 cparasitic c=8f
 ldc vint x 1e6
 
 * comparator with its loop loads
-xcmp vint vcm q qb vbp vbn vdd 0 juradm_cmp
+xcmp vint vcm q qb vbpc vbnc vdd 0 juradm_cmp
 xdrv q qb fbd out vdd 0 juradm_drv
 xbuf out_buffered out vdd_dig 0 sg13g2_buf_1
 xwq q 0 cparasitic c=3f
@@ -51,7 +53,7 @@ cfeed drive x_open 1
 vdrive drive 0 dc 0 ac 0
 xwxo x_open 0 cparasitic c=5f
 xwvinto vint_open 0 cparasitic c=8f
-xcmpo vint_open vcm qo qbo vbp vbn vdd 0 juradm_cmp
+xcmpo vint_open vcm qo qbo vbpc vbnc vdd 0 juradm_cmp
 xdrvo qo qbo fbdo outo vdd 0 juradm_drv
 xbufo outo_buffered outo vdd_dig 0 sg13g2_buf_1
 xwqo qo 0 cparasitic c=3f

@@ -11,8 +11,8 @@ vsig source 0 ac 1 pwl(0 {vdd/2-0.06} 20n {vdd/2-0.06} 1220n {vdd/2+0.06} 2420n 
 rsource source inp 50
 
 * comparator with its bias, driver and output cell
-xbias vbp vbn vcm vdd 0 juradm_bias
-xdut inp vcm q qb vbp vbn vdd 0 juradm_cmp
+xbias vbp vbn vbpc vbnc vcm vdd 0 juradm_bias
+xdut inp vcm q qb vbpc vbnc vdd 0 juradm_cmp
 xdrv q qb fb out vdd 0 juradm_drv
 xload out_buffered out vdd_dig 0 sg13g2_buf_1
 

@@ -3,7 +3,7 @@ juradm model: passives and OTA in the loaded integrator
 * supplies and bias
 vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd_dig}
-xbias vbp vbn vcm vdd 0 juradm_bias
+xbias vbp vbn vbpc vbnc vcm vdd 0 juradm_bias
 xwvbp vbp 0 cparasitic c=10f
 xwvbn vbn 0 cparasitic c=10f
 xwvcm vcm 0 cparasitic c=15f
@@ -44,7 +44,7 @@ lhold_light vint_light x_light 1e6
 cfeed_light drive x_light 1
 xwx_light x_light 0 cparasitic c=5f
 xwvint_light vint_light 0 cparasitic c=8f
-xcmp_light vint_light vcm q_light qb_light vbp vbn vdd 0 juradm_cmp
+xcmp_light vint_light vcm q_light qb_light vbpc vbnc vdd 0 juradm_cmp
 xdrv_light q_light qb_light fbd_light out_light vdd 0 juradm_drv
 xbuf_light out_light_buffered out_light vdd_dig 0 sg13g2_buf_1
 xwq_light q_light 0 cparasitic c=3f
@@ -53,7 +53,7 @@ xwfbd_light fbd_light 0 cparasitic c=8f
 xwout_light out_light 0 cparasitic c=5f
 
 * comparator with its loop loads
-xcmp vint vcm q qb vbp vbn vdd 0 juradm_cmp
+xcmp vint vcm q qb vbpc vbnc vdd 0 juradm_cmp
 xdrv q qb fbd out vdd 0 juradm_drv
 xbuf out_buffered out vdd_dig 0 sg13g2_buf_1
 xwq q 0 cparasitic c=3f

@@ -6,7 +6,7 @@ juradm model: input-referred noise of the integrator
 * supplies and bias
 vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd_dig}
-xbias vbp vbn vcm vdd 0 juradm_bias
+xbias vbp vbn vbpc vbnc vcm vdd 0 juradm_bias
 xwvbp vbp 0 cparasitic c=10f
 xwvbn vbn 0 cparasitic c=10f
 xwvcm vcm 0 cparasitic c=15f
@@ -24,7 +24,7 @@ xota vcm x vint vbp vbn vdd 0 juradm_ota
 lhold vint x 1e6
 xwx x 0 cparasitic c=5f
 xwvint vint 0 cparasitic c=8f
-xcmp vint vcm q qb vbp vbn vdd 0 juradm_cmp
+xcmp vint vcm q qb vbpc vbnc vdd 0 juradm_cmp
 xdrv q qb fbd out vdd 0 juradm_drv
 xbuf out_buffered out vdd_dig 0 sg13g2_buf_1
 xwq q 0 cparasitic c=3f
