@@ -95,7 +95,7 @@ if $trips_found
   let middle = (low + high) / 2
   let ramp_low = inp_lo - 0.04
   let ramp_high = inp_hi + 0.04
-  let ramp_up_end = 60e-9 + (ramp_high - low) / 5e6
+  let ramp_up_end = 140e-9 + (ramp_high - low) / 5e6
   let ramp_down_start = ramp_up_end + 15e-9
   let ramp_down_end = ramp_down_start + (ramp_high - ramp_low) / 5e6
   let stop = ramp_down_end + 15e-9
@@ -103,7 +103,15 @@ if $trips_found
   set inp_hi = "$&inp_hi"
   set inp_lo = "$&inp_lo"
   set ramp_down_start = "$&ramp_down_start"
-  alter @vsig[pwl] = [ 0 $&low 20n $&low 20.1n $&high 40n $&high 40.1n $&low 60n $&low $&ramp_up_end $&ramp_high $&ramp_down_start $&ramp_high $&ramp_down_end $&ramp_low ]
+
+  * Start from the level of the first operating point and move to the low
+  * step after 3 ns. At 10 mV below the trip point the operating point
+  * search failed at the slow corner and fell back on a transient, which can
+  * leave the hysteretic stages undefined. The first step comes 95 ns later,
+  * because the comparator's kickback settles on VCM with a time constant
+  * near 40 ns.
+  let start = $vhalf - 0.08
+  alter @vsig[pwl] = [ 0 $&start 3n $&start 5n $&low 100n $&low 100.1n $&high 120n $&high 120.1n $&low 140n $&low $&ramp_up_end $&ramp_high $&ramp_down_start $&ramp_high $&ramp_down_end $&ramp_low ]
   echo "comp_step: steps between $&low V and $&high V, ramps at 5 mV/ns"
   tran 2p $&stop 0 20p
 
@@ -114,12 +122,12 @@ if $trips_found
   let ramp_fall = 1e30
   let current_low = 1e30
   let current_high = 1e30
-  meas tran step_rise trig v(inp) val=$middle rise=1 td=19n targ v(q) val=$vhalf rise=1 td=19n
-  meas tran step_fall trig v(inp) val=$middle fall=1 td=39n targ v(q) val=$vhalf fall=1 td=39n
-  meas tran ramp_rise trig v(inp) val=$inp_hi rise=1 td=59n targ v(q) val=$vhalf rise=1 td=59n
+  meas tran step_rise trig v(inp) val=$middle rise=1 td=99n targ v(q) val=$vhalf rise=1 td=99n
+  meas tran step_fall trig v(inp) val=$middle fall=1 td=119n targ v(q) val=$vhalf fall=1 td=119n
+  meas tran ramp_rise trig v(inp) val=$inp_hi rise=1 td=139n targ v(q) val=$vhalf rise=1 td=139n
   meas tran ramp_fall trig v(inp) val=$inp_lo fall=1 td=$ramp_down_start targ v(q) val=$vhalf fall=1 td=$ramp_down_start
-  meas tran current_low avg i(vcmp_supply) from=10n to=19n
-  meas tran current_high avg i(vcmp_supply) from=30n to=39n
+  meas tran current_low avg i(vcmp_supply) from=90n to=99n
+  meas tran current_high avg i(vcmp_supply) from=110n to=119n
   echo "comp_step: supply current $&current_low A with Q low, $&current_high A with Q high"
 
   * worse edges
