@@ -34,10 +34,11 @@ xhysp a1n Q hystail VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xhysn a1p QB hystail VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * second preamplifier
-* gmid_nmos_tt, L = 0.13 um: 8.9 uA/um, gm/ID 13.9, fT 61 GHz. The 7 um
-* pair keeps its tail in saturation at slow_hot with the larger current.
-xa2p a2n a1p a2tail VSS sg13_lv_nmos w=7u l=0.13u ng=2
-xa2n a2p a1n a2tail VSS sg13_lv_nmos w=7u l=0.13u ng=2
+* gmid_nmos_tt, L = 0.13 um: 10 uA/um, gm/ID 13.4, fT 65 GHz. The 6 um
+* pair loads A1 lightly, and its tail keeps about 30 mV of headroom at
+* slow_hot.
+xa2p a2n a1p a2tail VSS sg13_lv_nmos w=6u l=0.13u ng=2
+xa2n a2p a1n a2tail VSS sg13_lv_nmos w=6u l=0.13u ng=2
 * twelve low-density units of 13 um, 120 uA at tt
 xa2tail a2tail low VSS VSS sg13_lv_nmos w=156u l=1u ng=12
 * 3.9 kOhm loads, gm R of 3.2 from the table row above
@@ -105,12 +106,12 @@ xmirrors single mirror VSS VSS sg13_lv_nmos w=3u l=0.2u ng=2
 * switch, and QB drives the feedback inverter and the other.
 xinv1n middle single VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 xinv1p middle single VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
-* The 20 kOhm feedback resistor holds single within about 0.25 V of the
+* The 15.5 kOhm feedback resistor holds single within about 0.2 V of the
 * first inverter's threshold at slow, so single no longer slews rail to
 * rail near the trip point. The stage current flows through it, which
 * keeps single far enough from the threshold that the inverter draws
 * little crossover current once the stage has switched.
-xfeedback middle single VSS rppd w=0.5u l=38.7u
+xfeedback middle single VSS rppd w=0.5u l=30u
 xinv2n Q middle VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 xinv2p Q middle VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 xinv3n QB Q VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
