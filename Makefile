@@ -173,3 +173,9 @@ $(DC_DIR)/loop_idle.%.log:
 
 $(SCHEMATIC_DIR)/%.log:
 	$(call sheet_run,$(basename $*) --corner $(patsubst .%,%,$(suffix $*)) --schematic)
+
+# CPU time of each bench in two sign-off runs, into doc/ci_time.rst:
+# make ci-time LANDED="FOLDER COMMIT" NEW="FOLDER COMMIT" [CI_TIME_OPTIONS="--compare LABEL LONG SHORT --spread FINE COARSE"]
+.PHONY: ci-time
+ci-time: $(STAMP)
+	$(PYTHON) doc/ci_time.py --landed $(LANDED) --new $(NEW) $(CI_TIME_OPTIONS)

@@ -1,0 +1,315 @@
+#!/usr/bin/env python3
+"""CPU time of the sign-off benches"""
+
+import argparse
+import re
+import subprocess
+import sys
+from collections import defaultdict
+from dataclasses import dataclass
+from pathlib import Path
+
+PAGE = Path("doc/ci_time.rst")
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+SAMPLE = re.compile(r"_sample_\d+$")
+COMPARED = ["f0_mhz", "duty", "offset_mv", "power_mw", "sndr_db", "t_osc_us"]
+
+
+class TimeError(ValueError):
+    pass
+
+
+@dataclass
+class Run:
+    configuration: str
+    bench: str
+    origin: str
+    point: str
+    seconds: float
+    birth: float
+    end: float
+
+    @property
+    def kind(self):
+        if self.origin:
+            return "fault" if not self.origin.startswith("clean-") else "clean rerun"
+        return "sample" if SAMPLE.search(self.point) else "corner"
+
+
+def progress(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def times(paths):
+    """Birth and last change of each file, in seconds."""
+    if not paths:
+        return {}
+    done = subprocess.run(["stat", "-c", "%W %Y %n", "--", *map(str, paths)], capture_output=True, text=True)
+    if done.returncode:
+        raise TimeError(f"stat failed: {done.stderr.strip()[:300]}")
+    found = {}
+    for line in done.stdout.splitlines():
+        birth, change, name = line.split(" ", 2)
+        if birth in ("0", "-"):
+            raise TimeError(f"{name}: the file system keeps no birth time")
+        found[Path(name)] = (float(birth), float(change))
+    return found
+
+
+def read_log(path):
+    try:
+        return path.read_text(errors="replace")
+    except OSError as error:
+        raise TimeError(f"{path}: unreadable log: {error}") from None
+
+
+def configurations(folder):
+    """The run folders of the configurations inside a sign-off folder."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise TimeError(f"{folder}: no such folder")
+    found = sorted(path for path in folder.iterdir() if (path / ".signoff").exists())
+    if not found:
+        raise TimeError(f"{folder}: holds no sign-off run folder")
+    return found
+
+
+def bench_logs(folder):
+    """(log, bench, origin, point) of every simulation and fault build below one configuration's run folder.
+
+    A fault's run.log is the log of a nested sign-off run, whose own simulations are counted
+    below it in run/, so it is left out.
+    """
+    found = []
+    for log in sorted(folder.rglob("*.log")):
+        parts = log.relative_to(folder).parts
+        origin = ""
+        while len(parts) > 3 and parts[0] == "faults" and parts[2] == "run":
+            origin, parts = parts[1], parts[3:]
+        if log.name == "run.log" and (log.parent / "run" / ".signoff").exists():
+            continue
+        if parts[0] == "spec" and len(parts) == 4 and log.name in ("run.log", "command.log"):
+            found.append((log, parts[1], origin, parts[2]))
+        elif parts[0] == "faults" and len(parts) == 3 and log.name == "build.log":
+            found.append((log, "fault build", parts[1], ""))
+    return found
+
+
+def read_runs(folder):
+    """Every run of every configuration in a sign-off folder."""
+    runs = []
+    for configuration in configurations(folder):
+        logs = bench_logs(configuration)
+        if not logs:
+            raise TimeError(f"{configuration}: holds no run log")
+        extra = [log.parent / "post.log" for log, *_ in logs if (log.parent / "post.log").is_file()]
+        stamps = times([log for log, *_ in logs] + extra)
+        for log, bench, origin, point in logs:
+            read_log(log)
+            birth, end = stamps[log]
+            if log.parent / "post.log" in stamps:
+                end = max(end, stamps[log.parent / "post.log"][1])
+            if end < birth:
+                raise TimeError(f"{log}: changed before it was made")
+            runs.append(Run(configuration.name, bench, origin, point, end - birth, birth, end))
+    return runs
+
+
+def wall(runs):
+    return max(run.end for run in runs) - min(run.birth for run in runs)
+
+
+def cpu(runs):
+    return sum(run.seconds for run in runs)
+
+
+def total_line(runs):
+    return f"Total: {cpu(runs) / 60:.1f} CPU-min, {wall(runs) / 60:.1f} min wall"
+
+
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append("   * - " + str(row[0]))
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def breakdown(runs):
+    """{(configuration, bench): {kind: [runs]}}"""
+    groups = defaultdict(lambda: defaultdict(list))
+    for run in runs:
+        groups[(run.configuration, run.bench)][run.kind].append(run)
+    return groups
+
+
+def bench_rows(landed, new):
+    old_groups, new_groups = breakdown(landed), breakdown(new)
+    rows = []
+    for key in sorted(set(old_groups) | set(new_groups), key=lambda key: (key[0], -cpu(sum(old_groups[key].values(), [])))):
+        old_runs, new_runs = sum(old_groups[key].values(), []), sum(new_groups[key].values(), [])
+        kinds = ", ".join(f"{len(group)} {kind}" for kind, group in sorted(new_groups[key].items()))
+        ratio = f"{cpu(new_runs) / cpu(old_runs):.2f}" if old_runs and cpu(old_runs) > 0 else "new"
+        rows.append([key[0], key[1], len(old_runs), f"{cpu(old_runs) / 60:.1f}", len(new_runs), kinds or "none",
+                     f"{cpu(new_runs) / 60:.1f}", ratio])
+    return rows
+
+
+def configuration_rows(runs):
+    rows = []
+    for name in sorted({run.configuration for run in runs}):
+        chosen = [run for run in runs if run.configuration == name]
+        rows.append([name, len(chosen), f"{cpu(chosen) / 60:.1f}", f"{wall(chosen) / 60:.1f}"])
+    return rows
+
+
+# Comparison of a long and a short record
+
+def point_folders(folder):
+    """{(bench, point): folder} of one signoff sim output folder."""
+    spec = Path(folder) / "spec"
+    if not spec.is_dir():
+        raise TimeError(f"{folder}: no spec folder of a signoff sim run")
+    found = {(path.parent.name, path.name): path for path in spec.glob("*/*") if (path / "run.log").is_file()}
+    if not found:
+        raise TimeError(f"{folder}: holds no run")
+    return found
+
+
+def figures_of(folder):
+    text = read_log(folder / "run.log")
+    if (folder / "post.log").is_file():
+        text += "\n" + read_log(folder / "post.log")
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def only_bench(folder):
+    """{point: folder} of a signoff sim output folder that ran one bench."""
+    points = point_folders(folder)
+    benches = {bench for bench, _ in points}
+    if len(benches) != 1:
+        raise TimeError(f"{folder}: holds runs of {len(benches)} benches, not one")
+    return benches.pop(), {point: path for (_, point), path in points.items()}
+
+
+def run_seconds(folder):
+    stamps = times([folder / "run.log"] + ([folder / "post.log"] if (folder / "post.log").is_file() else []))
+    birth = stamps[folder / "run.log"][0]
+    return max(change for _, change in stamps.values()) - birth
+
+
+def compare_rows(long_folder, short_folder):
+    """Figures and CPU seconds of two records of one bench, point by point."""
+    bench, long_points = only_bench(long_folder)
+    _, short_points = only_bench(short_folder)
+    rows = []
+    for point in sorted(set(long_points) & set(short_points)):
+        old, new = figures_of(long_points[point]), figures_of(short_points[point])
+        old_seconds, new_seconds = run_seconds(long_points[point]), run_seconds(short_points[point])
+        for name in [name for name in COMPARED if name in old and name in new]:
+            rows.append([point, name, f"{old[name]:.6g}", f"{new[name]:.6g}", f"{new[name] - old[name]:+.3g}",
+                         f"{old_seconds:.0f}", f"{new_seconds:.0f}"])
+    if not rows:
+        raise TimeError(f"{long_folder} and {short_folder} share no figure of {bench}")
+    return rows
+
+
+def spreads(pairs):
+    """Largest change of each figure over the spread comparisons."""
+    largest = defaultdict(float)
+    for long_folder, short_folder in pairs:
+        for _, name, _, _, change, _, _ in compare_rows(long_folder, short_folder):
+            largest[name] = max(largest[name], abs(float(change)))
+    return largest
+
+
+ABOUT = """\
+The sign-off runs each simulation as one ngspice process with one thread, so the CPU time
+of a run is the time from the birth of its run.log to the last change of that log or of
+the post.log beside it (``stat -c '%W %Y'``). The model bench writes command.log in place
+of run.log and is read the same way. A configuration's run folder holds
+spec/BENCH/POINT for each corner and mismatch sample, and faults/NAME for each planted
+fault, with the fault's build.log and a nested run folder in faults/NAME/run. The nested
+simulations are counted, and the nested run.log around them is not. The times are wall
+seconds of single-thread runs on a loaded machine, so compare them only as a ratio of two
+runs made on one machine in one session. The wall time spans the first and last log of the
+sign-off runs alone, without the tables, tests and layout that CI builds before them.
+"""
+
+COMPARISON = """\
+Each shortened record was run beside the landed one at the same corners and on the same
+mismatch samples, on the extraction of the drawn cells, two runs at a time on three cores.
+The landed side ran in an export of the landed commit
+(``git archive COMMIT | tar -x -C build/landed`` with build/gds copied in) and the new side
+in the project, each as ``signoff sim signoff/juradm.toml BENCH --corner CORNER -j 1
+--out build/sim-NAME``, with ``--samples 4`` for the mismatch samples (which runs tt as well).
+The spread is the largest change of each figure when the print step of the new record goes
+from 100 ps to 50 ps at tt, slow_hot and fast, which is how closely the simulator fixes the
+figure at all. A change within the spread is marked as such. CPU seconds are those of each
+run.log as above.
+"""
+
+
+def write_page(path, landed, new, comparisons, spread_pairs):
+    old_runs, new_runs = read_runs(landed[0]), read_runs(new[0])
+    ratio = cpu(new_runs) / cpu(old_runs)
+    lines = [f".. Generated by doc/ci_time.py (make ci-time). Do not edit this file by hand.", "",
+             "CI time", "=======", "", *ABOUT.strip().split("\n"), ""]
+
+    # Totals of both runs
+    for title, (folder, commit), runs in (("Landed run", landed, old_runs), ("New run", new, new_runs)):
+        lines += [title, "-" * len(title), "", f"Commit {commit}, run folder {folder}, {len(runs)} runs.", "",
+                  total_line(runs), ""]
+        lines += table(["Configuration", "Runs", "CPU-min", "Wall min"], configuration_rows(runs))
+    lines += ["Ratio", "-----", "", f"The new run takes {ratio:.2f} of the landed run's CPU time.", ""]
+
+    # Each bench
+    lines += ["Benches", "-------", "",
+              "A fault reruns its row at every corner of the row, and a clean rerun repeats a check without "
+              "the fault where the copy of the project lacks some built files.", ""]
+    lines += table(["Configuration", "Bench", "Landed runs", "Landed CPU-min", "New runs", "New runs by kind",
+                    "New CPU-min", "New/landed"], bench_rows(old_runs, new_runs))
+
+    # Long against short records
+    if comparisons:
+        largest = spreads(spread_pairs)
+        lines += ["Shortened records", "-----------------", "", *COMPARISON.strip().split("\n"), ""]
+        if largest:
+            lines += table(["Figure", "Spread"], [[name, f"{value:.3g}"] for name, value in sorted(largest.items())])
+        for label, long_folder, short_folder in comparisons:
+            rows = compare_rows(long_folder, short_folder)
+            for row in rows:
+                row.append("yes" if row[1] in largest and abs(float(row[4])) <= largest[row[1]] else
+                           ("no" if row[1] in largest else "no spread"))
+            lines += [label, "~" * len(label), "", f"Long record in {long_folder}, short in {short_folder}.", ""]
+            lines += table(["Point", "Figure", "Long", "Short", "Change", "Long s", "Short s", "Within spread"], rows)
+    Path(path).write_text("\n".join(lines).rstrip() + "\n")
+    return old_runs, new_runs, ratio
+
+
+def main():
+    parser = argparse.ArgumentParser(description="CPU time of two sign-off runs")
+    parser.add_argument("--landed", nargs=2, metavar=("FOLDER", "COMMIT"), required=True,
+                        help="the landed run's build/signoff folder and commit")
+    parser.add_argument("--new", nargs=2, metavar=("FOLDER", "COMMIT"), required=True)
+    parser.add_argument("--compare", nargs=3, action="append", default=[], metavar=("LABEL", "LONG", "SHORT"),
+                        help="signoff sim folders of a long and a short record of one bench")
+    parser.add_argument("--spread", nargs=2, action="append", default=[], metavar=("FINE", "COARSE"),
+                        help="signoff sim folders of one record at two print steps")
+    parser.add_argument("--out", type=Path, default=PAGE)
+    arguments = parser.parse_args()
+    try:
+        progress(f"ci_time: reading {arguments.landed[0]} and {arguments.new[0]}")
+        old_runs, new_runs, ratio = write_page(arguments.out, arguments.landed, arguments.new,
+                                               arguments.compare, arguments.spread)
+    except (TimeError, OSError, ValueError) as error:
+        print(f"Error: ci_time: {error}", file=sys.stderr)
+        return 1
+    progress(f"ci_time: landed {total_line(old_runs)}")
+    progress(f"ci_time: new {total_line(new_runs)}")
+    progress(f"ci_time: new/landed CPU time {ratio:.2f}, written to {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
