@@ -9,11 +9,12 @@ import numpy as np
 
 from . import edges, rawfile, spectrum
 
-SETTLE = 2e-6
+SETTLE = 1.5e-6
+IDLE_SETTLE = 0.8e-6
+F0_SETTLE = 0.5e-6
 SUPPLY_MIN = 1.08
 STEADY_WINDOW = 1e-6
 STEADY_BAND = 0.1
-IDLE_STOP = 4e-6
 TONE_HZ = 1e6
 TONE_PERIODS = 5
 
@@ -36,7 +37,7 @@ def supply_power(plot, vdd, start, stop, source="i(vdd)"):
     return -vdd * mean(plot, source, start, stop)
 
 
-def offset_terms(plot, vdd, duty, start, stop):
+def offset_terms(plot, vdd, duty, start, stop, settle=IDLE_SETTLE):
     """Split the systematic offset into its sources, in volts.
 
     With Rin = Rfb the loop balances the currents into X, so the mean of FB is 2X - VIN. The
@@ -46,7 +47,7 @@ def offset_terms(plot, vdd, duty, start, stop):
     resistors' own mismatch and nonlinearity.
     """
     rises, falls = output_edges(plot, vdd, "v(xdut.fb)")
-    duty_fb, _ = edges.duty_frequency(rises, falls, SETTLE, IDLE_STOP)
+    duty_fb, _ = edges.duty_frequency(rises, falls, settle)
     feedback = mean(plot, "v(xdut.fb)", start, stop)
     return {
         "offset_ota_mv": 2 * (mean(plot, "v(xdut.x)", start, stop) - vdd / 2) * 1e3,
@@ -55,26 +56,34 @@ def offset_terms(plot, vdd, duty, start, stop):
     }
 
 
-def idle_figures(plot, vdd):
+def idle_figures(plot, vdd, settle=IDLE_SETTLE):
+    """Figures over the whole periods from settle to the end of the record."""
     rises, falls = output_edges(plot, vdd)
-    duty, frequency = edges.duty_frequency(rises, falls, SETTLE, IDLE_STOP)
-    first, last = edges.period_window(rises, falls, SETTLE, IDLE_STOP)
+    duty, frequency = edges.duty_frequency(rises, falls, settle)
+    first, last = edges.period_window(rises, falls, settle)
     full_scale = vdd / 2
     return {
         "f0_mhz": frequency / 1e6,
         "duty": duty,
         "offset_mv": -(2 * duty - 1) * full_scale * 1e3,
         "power_mw": supply_power(plot, vdd, first, last) * 1e3,
-        **offset_terms(plot, vdd, duty, first, last),
+        **offset_terms(plot, vdd, duty, first, last, settle),
     }
 
 
-def sine_figures(plot, vdd):
+def f0_figures(plot, vdd, settle=F0_SETTLE):
+    """Limit-cycle frequency and duty alone, over the whole periods from settle to the end."""
     rises, falls = output_edges(plot, vdd)
-    sndr, _ = spectrum.sndr_of_edges(rises, falls, TONE_HZ, SETTLE, TONE_PERIODS)
+    duty, frequency = edges.duty_frequency(rises, falls, settle)
+    return {"f0_mhz": frequency / 1e6, "duty": duty}
+
+
+def sine_figures(plot, vdd, settle=SETTLE):
+    rises, falls = output_edges(plot, vdd)
+    sndr, _ = spectrum.sndr_of_edges(rises, falls, TONE_HZ, settle, TONE_PERIODS)
 
     # Lowest limit cycle inside the record, from rise to rise
-    inside = rises[(rises >= SETTLE) & (rises <= SETTLE + TONE_PERIODS / TONE_HZ)]
+    inside = rises[(rises >= settle) & (rises <= settle + TONE_PERIODS / TONE_HZ)]
     if inside.size < 2:
         raise edges.EdgeError("fewer than two rising edges in the record")
     lowest = 1 / np.max(np.diff(inside))
@@ -113,9 +122,10 @@ def power_up_figures(plot, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description="figures of a loop bench")
-    parser.add_argument("bench", choices=("idle", "sine", "power_up"))
+    parser.add_argument("bench", choices=("idle", "f0", "sine", "power_up"))
     parser.add_argument("--raw", type=Path, help="raw file (default: the bench's own in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--settle", type=float, default=None, help="start of the measured window, in seconds")
     arguments = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     name = "power_up" if arguments.bench == "power_up" else f"loop_{arguments.bench}"
@@ -124,7 +134,9 @@ def main():
 
     try:
         plot = rawfile.read(raw)
-        figures = {"idle": idle_figures, "sine": sine_figures, "power_up": power_up_figures}[arguments.bench](plot, vdd)
+        measure = {"idle": idle_figures, "f0": f0_figures, "sine": sine_figures, "power_up": power_up_figures}[arguments.bench]
+        settle = {} if arguments.settle is None or arguments.bench == "power_up" else {"settle": arguments.settle}
+        figures = measure(plot, vdd, **settle)
     except (OSError, ValueError) as error:
         print(f"Error: {name}: {error}", file=sys.stderr)
         sys.exit(1)

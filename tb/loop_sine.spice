@@ -23,8 +23,9 @@ xload out_buffered out vdd_dig 0 sg13g2_buf_1
 * Start from rest with the loop nets at mid-supply. The loop has no stable
 * operating point, and the search for one fails at some corners.
 .ic v(vcm)={vdd/2} v(xdut.x)={vdd/2} v(xdut.vint)={vdd/2}
-* 100 ps print step, as in loop_idle
-.tran 100p 7.1u uic
+* 1.5 us settles the loop and the filter, then 5 tone periods. Keep the print
+* step at 100 ps, because at 200 ps the time step collapses at VIN.
+.tran 100p 6.6u uic
 .control
 save v(out) i(vdd)
 run

@@ -10,11 +10,12 @@ def square_wave(time, period, duty, swing, phase=0.0):
 
 @pytest.mark.parametrize("duty,offset", [(0.52, -24.0), (0.45, 60.0)])
 def test_idle_figures(tmp_path, duty, offset):
-    time = np.arange(0, 4.2e-6, 5e-12)
+    # Ten times the current and another duty before the loop has settled
+    time = np.arange(0, 1.4e-6, 5e-12)
     path = tmp_path / "loop_idle.raw"
     current = np.full_like(time, -0.5e-3)
-    current[time < 2e-6] = -5e-3
-    out = square_wave(time, 25e-9, duty, 1.2, 0.3e-9)
+    current[time < post.IDLE_SETTLE] = -5e-3
+    out = np.where(time < post.IDLE_SETTLE, square_wave(time, 25e-9, 0.3, 1.2, 0.3e-9), square_wave(time, 25e-9, duty, 1.2, 0.3e-9))
     rawfile.write(path, "Transient Analysis", {"time": time, "v(out)": out, "i(vdd)": current,
                                                "v(xdut.x)": np.full_like(time, 0.6), "v(xdut.fb)": 1.2 - out})
     figures = post.idle_figures(rawfile.read(path), 1.2)
@@ -28,7 +29,7 @@ def test_idle_figures(tmp_path, duty, offset):
 @pytest.mark.parametrize("error", [-1e-3, 2e-3])
 def test_offset_terms(tmp_path, error):
     # OUT high 50.2% of the time, FB high 49.5% and swinging 5 mV to 1.19 V, X off by error
-    time = np.arange(0, 4.2e-6, 5e-12)
+    time = np.arange(0, 1.4e-6, 5e-12)
     out = square_wave(time, 25e-9, 0.502, 1.2, 0.3e-9)
     feedback = 0.005 + square_wave(time, 25e-9, 0.495, 1.185, 0.3e-9 + 0.502 * 25e-9)
     path = tmp_path / "loop_idle.raw"
@@ -40,6 +41,26 @@ def test_offset_terms(tmp_path, error):
     assert figures["offset_path_mv"] == pytest.approx(0.003 * 1.2e3, abs=0.05)
     # mean of FB is 5 mV + 0.495 * 1.185 V against 0.495 * 1.2 V from its duty
     assert figures["offset_fb_mv"] == pytest.approx(-(0.005 - 0.495 * 0.015) * 1e3, abs=0.05)
+
+
+@pytest.mark.parametrize("early,late", [(20e-9, 25e-9), (25e-9, 20e-9)])
+def test_f0_figures(tmp_path, early, late):
+    # One period before the settling time and another after it, in both orders
+    time = np.arange(0, 1e-6, 5e-12)
+    out = np.where(time < post.F0_SETTLE, square_wave(time, early, 0.5, 1.2), square_wave(time, late, 0.5, 1.2, 0.1e-9))
+    path = tmp_path / "loop_f0.raw"
+    rawfile.write(path, "Transient Analysis", {"time": time, "v(out)": out})
+    figures = post.f0_figures(rawfile.read(path), 1.2)
+    print(figures)
+    assert figures["f0_mhz"] == pytest.approx(1e-6 / late, rel=1e-3)
+    assert figures["duty"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_f0_garbled_raw_fails(tmp_path):
+    path = tmp_path / "loop_f0.raw"
+    path.write_bytes(b"Title: garbled\nNo. Variables: 2\n")
+    with pytest.raises(ValueError):
+        post.f0_figures(rawfile.read(path), 1.2)
 
 
 def test_power_up_time(tmp_path):
