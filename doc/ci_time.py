@@ -3,13 +3,20 @@
 
 import argparse
 import re
+import shlex
 import subprocess
 import sys
 from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from juradm import post, rawfile, spectrum  # noqa: E402
+
 PAGE = Path("doc/ci_time.rst")
+SINE_STARTS = (1.5e-6, 1.8e-6, 2.0e-6)
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 SAMPLE = re.compile(r"_sample_\d+$")
 COMPARED = ["f0_mhz", "duty", "offset_mv", "power_mw", "sndr_db", "t_osc_us"]
@@ -165,17 +172,6 @@ def configuration_rows(runs):
 
 # Comparison of a long and a short record
 
-def point_folders(folder):
-    """{(bench, point): folder} of one signoff sim output folder."""
-    spec = Path(folder) / "spec"
-    if not spec.is_dir():
-        raise TimeError(f"{folder}: no spec folder of a signoff sim run")
-    found = {(path.parent.name, path.name): path for path in spec.glob("*/*") if (path / "run.log").is_file()}
-    if not found:
-        raise TimeError(f"{folder}: holds no run")
-    return found
-
-
 def figures_of(folder):
     text = read_log(folder / "run.log")
     if (folder / "post.log").is_file():
@@ -184,12 +180,19 @@ def figures_of(folder):
 
 
 def only_bench(folder):
-    """{point: folder} of a signoff sim output folder that ran one bench."""
-    points = point_folders(folder)
-    benches = {bench for bench, _ in points}
-    if len(benches) != 1:
-        raise TimeError(f"{folder}: holds runs of {len(benches)} benches, not one")
-    return benches.pop(), {point: path for (_, point), path in points.items()}
+    """(bench, {point: folder}) of a signoff sim output folder that ran one bench, or of one spec/BENCH folder."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise TimeError(f"{folder}: no such folder")
+    if (folder / "spec").is_dir():
+        benches = [path for path in (folder / "spec").iterdir() if path.is_dir()]
+        if len(benches) != 1:
+            raise TimeError(f"{folder}: holds runs of {len(benches)} benches, not one")
+        folder = benches[0]
+    points = {path.name: path for path in folder.iterdir() if (path / "run.log").is_file()}
+    if not points:
+        raise TimeError(f"{folder}: holds no run")
+    return folder.name, points
 
 
 def run_seconds(folder):
@@ -214,47 +217,78 @@ def compare_rows(long_folder, short_folder):
     return rows
 
 
-def spreads(pairs):
+def supply_of(folder):
+    values = re.findall(r"(?m)^\.param vdd=(\S+)", read_log(folder / "run.sp"))
+    if not values:
+        raise TimeError(f"{folder}: run.sp sets no vdd")
+    return float(values[-1])
+
+
+def sine_spread(folder):
+    """Largest difference of SNDR between the windows of each loop_sine record in a spec/loop_sine folder."""
+    _, points = only_bench(folder)
+    largest = 0.0
+    for point, path in sorted(points.items()):
+        plot = rawfile.read(path / "loop_sine.raw")
+        rises, falls = post.output_edges(plot, supply_of(path))
+        values = [spectrum.sndr_of_edges(rises, falls, post.TONE_HZ, start, post.TONE_PERIODS)[0] for start in SINE_STARTS]
+        progress(f"ci_time: {point} sndr_db " + ", ".join(f"{value:.2f}" for value in values))
+        largest = max(largest, max(values) - min(values))
+    return largest
+
+
+def spreads(pairs, sine_folders):
     """Largest change of each figure over the spread comparisons."""
     largest = defaultdict(float)
     for long_folder, short_folder in pairs:
         for _, name, _, _, change, _, _ in compare_rows(long_folder, short_folder):
             largest[name] = max(largest[name], abs(float(change)))
+    for folder in sine_folders:
+        largest["sndr_db"] = max(largest["sndr_db"], sine_spread(folder))
     return largest
 
 
 ABOUT = """\
-The sign-off runs each simulation as one ngspice process with one thread, so the CPU time
+The sign-off runs every simulation as one ngspice process on one thread, so the CPU time
 of a run is the time from the birth of its run.log to the last change of that log or of
-the post.log beside it (``stat -c '%W %Y'``). The model bench writes command.log in place
-of run.log and is read the same way. A configuration's run folder holds
-spec/BENCH/POINT for each corner and mismatch sample, and faults/NAME for each planted
-fault, with the fault's build.log and a nested run folder in faults/NAME/run. The nested
-simulations are counted, and the nested run.log around them is not. The times are wall
-seconds of single-thread runs on a loaded machine, so compare them only as a ratio of two
-runs made on one machine in one session. The wall time spans the first and last log of the
-sign-off runs alone, without the tables, tests and layout that CI builds before them.
+the post.log beside it, as ``stat -c '%W %Y'`` gives them. The model bench writes
+command.log in place of run.log and is read the same way. A configuration's run folder
+holds spec/BENCH/POINT for each corner and mismatch sample, and faults/NAME for each
+planted fault, with the fault's build.log (its ``make layout``) and a nested run folder in
+faults/NAME/run. The simulations in the nested folder are counted, and the nested run.log
+around them is not. DRC, LVS and extraction are left out, and so are the tables, tests
+and layout that CI builds before the sign-off. The wall time spans the first and the last
+of the counted logs. These are wall seconds of single-thread runs on a shared machine, so
+compare two runs only as a ratio, and only when both ran on one machine in one session.
 """
 
 COMPARISON = """\
 Each shortened record was run beside the landed one at the same corners and on the same
-mismatch samples, on the extraction of the drawn cells, two runs at a time on three cores.
-The landed side ran in an export of the landed commit
-(``git archive COMMIT | tar -x -C build/landed`` with build/gds copied in) and the new side
-in the project, each as ``signoff sim signoff/juradm.toml BENCH --corner CORNER -j 1
---out build/sim-NAME``, with ``--samples 4`` for the mismatch samples (which runs tt as well).
-The spread is the largest change of each figure when the print step of the new record goes
-from 100 ps to 50 ps at tt, slow_hot and fast, which is how closely the simulator fixes the
-figure at all. A change within the spread is marked as such. CPU seconds are those of each
-run.log as above.
+mismatch samples, on the extraction of the drawn cells. The landed side comes from the
+landed CI run, and from an export of the landed commit
+(``git archive COMMIT | tar -x -C build/landed``, with build/gds copied in) where the
+CPU time had to be measured beside the new side. Each run was
+``signoff sim signoff/juradm.toml BENCH --corner CORNER --samples 0 -j 1 --out build/sim-NAME``,
+with ``--samples 4`` in place of ``--samples 0`` for the mismatch samples (which runs tt
+as well), at most two at a time on three cores.
+
+The spread is how closely the simulator itself fixes a figure. It is the largest change of
+the figure when the print step of the 1.4 us loop_idle record goes from 100 ps to 50 ps, at
+tt, slow_hot and fast, from a copy of the deck with that print step. For sndr_db it is the
+largest difference between the 5-period windows starting at 1.5, 1.8 and 2.0 us of the
+landed loop_sine record at tt, slow and slow_hot, because a finer print step of that record
+takes longer than CI allows here. A change within the spread is marked yes. The columns
+Long s and Short s give each run's CPU seconds.
 """
 
 
-def write_page(path, landed, new, comparisons, spread_pairs):
+def write_page(path, landed, new, comparisons, spread_pairs, sine_folders=(), command=""):
     old_runs, new_runs = read_runs(landed[0]), read_runs(new[0])
     ratio = cpu(new_runs) / cpu(old_runs)
-    lines = [f".. Generated by doc/ci_time.py (make ci-time). Do not edit this file by hand.", "",
-             "CI time", "=======", "", *ABOUT.strip().split("\n"), ""]
+    lines = [".. Generated by doc/ci_time.py (make ci-time). Do not edit this file by hand.", "",
+             "CI time", "=======", "",
+             "This page is generated by doc/ci_time.py from the run folders of two sign-off runs."
+             + (f" It was made by ``{command}``." if command else ""), "", *ABOUT.strip().split("\n"), ""]
 
     # Totals of both runs
     for title, (folder, commit), runs in (("Landed run", landed, old_runs), ("New run", new, new_runs)):
@@ -272,7 +306,7 @@ def write_page(path, landed, new, comparisons, spread_pairs):
 
     # Long against short records
     if comparisons:
-        largest = spreads(spread_pairs)
+        largest = spreads(spread_pairs, sine_folders)
         lines += ["Shortened records", "-----------------", "", *COMPARISON.strip().split("\n"), ""]
         if largest:
             lines += table(["Figure", "Spread"], [[name, f"{value:.3g}"] for name, value in sorted(largest.items())])
@@ -296,12 +330,15 @@ def main():
                         help="signoff sim folders of a long and a short record of one bench")
     parser.add_argument("--spread", nargs=2, action="append", default=[], metavar=("FINE", "COARSE"),
                         help="signoff sim folders of one record at two print steps")
+    parser.add_argument("--sine-spread", action="append", default=[], metavar="FOLDER",
+                        help="spec/loop_sine folder whose records give the spread of sndr_db")
     parser.add_argument("--out", type=Path, default=PAGE)
     arguments = parser.parse_args()
     try:
         progress(f"ci_time: reading {arguments.landed[0]} and {arguments.new[0]}")
-        old_runs, new_runs, ratio = write_page(arguments.out, arguments.landed, arguments.new,
-                                               arguments.compare, arguments.spread)
+        command = shlex.join(["python3", "doc/ci_time.py", *sys.argv[1:]])
+        old_runs, new_runs, ratio = write_page(arguments.out, arguments.landed, arguments.new, arguments.compare,
+                                               arguments.spread, arguments.sine_spread, command)
     except (TimeError, OSError, ValueError) as error:
         print(f"Error: ci_time: {error}", file=sys.stderr)
         return 1

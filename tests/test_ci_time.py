@@ -101,3 +101,17 @@ def test_command_line_fails_on_missing_folder(tmp_path, built, monkeypatch, caps
     assert ci_time.main() == 1
     assert "no such folder" in capsys.readouterr().err
     assert not (tmp_path / "page.rst").exists()
+
+
+def test_compare_long_and_short(tmp_path):
+    # Same point in both folders, one figure moved by 0.02 mV
+    for name, offset, seconds in (("long", -1.80, 130), ("short", -1.82, 40)):
+        point = tmp_path / name / "spec" / "loop_idle" / "tt"
+        log(point / "run.log", seconds, "No. of Data Rows : 10\n")
+        (point / "post.log").write_text(f"f0_mhz = 35.76\noffset_mv = {offset}\n")
+        os.utime(point / "post.log", ((point / "run.log").stat().st_mtime,) * 2)
+    rows = ci_time.compare_rows(tmp_path / "long", tmp_path / "short")
+    print(rows)
+    assert [row[:2] for row in rows] == [["tt", "f0_mhz"], ["tt", "offset_mv"]]
+    assert float(rows[1][4]) == pytest.approx(-0.02)
+    assert (int(rows[1][5]), int(rows[1][6])) == pytest.approx((130, 40), abs=2)
