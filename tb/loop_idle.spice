@@ -23,11 +23,12 @@ xload out_buffered out vdd_dig 0 sg13g2_buf_1
 * Start from rest with the loop nets at mid-supply. The loop has no stable
 * operating point, and the search for one fails at some corners.
 .ic v(vcm)={vdd/2} v(xdut.x)={vdd/2} v(xdut.vint)={vdd/2}
-* The print step also caps the time step. At 200 ps f0 and offset move less
-* than they do from 50 ps to 100 ps, in about 0.7 of the CPU time.
+* The print step also caps the time step. At 150 ps f0 and offset move less
+* than they do from 50 ps to 100 ps. At 200 ps the offset of some mismatch
+* samples moved by more.
 * The loop is steady from 0.6 us at every corner, and the post script
 * measures the whole periods from 0.8 us to the end.
-.tran 200p 1.4u uic
+.tran 150p 1.4u uic
 .control
 save v(out) i(vdd) v(xdut.x) v(xdut.fb)
 run
