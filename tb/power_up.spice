@@ -19,8 +19,10 @@ rsource vin_source vin 50
 xdut vin out vcm vdd 0 juradm
 xload out_buffered out vdd_dig 0 sg13g2_buf_1
 
-* 100 ps print step, as in loop_idle
-.tran 100p 4u uic
+* VDD crosses 1.08 V by 1 us at every corner. The record runs 2 us past that
+* and 0.5 us more, so a loop that starts at the limit still shows its steady
+* period. A 200 ps print step moved t_osc_us by under 1 ns.
+.tran 200p 3.5u uic
 .control
 save v(out) v(vdd)
 run
