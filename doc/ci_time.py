@@ -4,6 +4,7 @@
 import argparse
 import re
 import shlex
+import statistics
 import subprocess
 import sys
 from collections import defaultdict
@@ -201,8 +202,12 @@ def run_seconds(folder):
     return max(change for _, change in stamps.values()) - birth
 
 
-def compare_rows(long_folder, short_folder):
-    """Figures and CPU seconds of two records of one bench, point by point."""
+def compare_rows(long_folder, short_folder, largest=None):
+    """Figures and CPU seconds of two records of one bench, point by point.
+
+    Given the spreads, each row ends with whether its change lies within the spread. The
+    spread of t_osc_us is one steady limit-cycle period of the long record.
+    """
     bench, long_points = only_bench(long_folder)
     _, short_points = only_bench(short_folder)
     rows = []
@@ -210,8 +215,25 @@ def compare_rows(long_folder, short_folder):
         old, new = figures_of(long_points[point]), figures_of(short_points[point])
         old_seconds, new_seconds = run_seconds(long_points[point]), run_seconds(short_points[point])
         for name in [name for name in COMPARED if name in old and name in new]:
-            rows.append([point, name, f"{old[name]:.6g}", f"{new[name]:.6g}", f"{new[name] - old[name]:+.3g}",
-                         f"{old_seconds:.0f}", f"{new_seconds:.0f}"])
+            change = new[name] - old[name]
+            row = [point, name, f"{old[name]:.6g}", f"{new[name]:.6g}", f"{change:+.3g}",
+                   f"{old_seconds:.0f}", f"{new_seconds:.0f}"]
+            if largest is not None:
+                spread = 1 / old["f_steady_mhz"] if name == "t_osc_us" and "f_steady_mhz" in old else largest.get(name)
+                row += [f"{spread:.3g}" if spread else "none", "yes" if spread and abs(change) <= spread * 1.000001 else "no"]
+            rows.append(row)
+
+    # Add the sample sigma of the offset, the figure of its row
+    samples = [point for point in sorted(set(long_points) & set(short_points)) if SAMPLE.search(point)]
+    offsets = [(figures_of(long_points[point]).get("offset_mv"), figures_of(short_points[point]).get("offset_mv"))
+               for point in samples]
+    if len(samples) > 1 and all(None not in pair for pair in offsets):
+        old, new = (statistics.stdev(values) for values in zip(*offsets))
+        row = [f"sigma of {len(samples)} samples", "offset_mv", f"{old:.6g}", f"{new:.6g}", f"{new - old:+.3g}", "", ""]
+        if largest is not None:
+            spread = largest.get("offset_mv")
+            row += [f"{spread:.3g}" if spread else "none", "yes" if spread and abs(new - old) <= spread else "no"]
+        rows.append(row)
     if not rows:
         raise TimeError(f"{long_folder} and {short_folder} share no figure of {bench}")
     return rows
@@ -263,26 +285,30 @@ compare two runs only as a ratio, and only when both ran on one machine in one s
 """
 
 COMPARISON = """\
-Each shortened record was run beside the landed one at the same corners and on the same
-mismatch samples, on the extraction of the drawn cells. The landed side comes from the
-landed CI run, and from an export of the landed commit
-(``git archive COMMIT | tar -x -C build/landed``, with build/gds copied in) where the
-CPU time had to be measured beside the new side. Each run was
-``signoff sim signoff/juradm.toml BENCH --corner CORNER --samples 0 -j 1 --out build/sim-NAME``,
-with ``--samples 4`` in place of ``--samples 0`` for the mismatch samples (which runs tt
-as well), at most two at a time on three cores.
+Each shortened record ran at the same corners and on the same mismatch samples as the
+landed one, on the extraction of the drawn cells. The first tables set the landed CI run
+against the new run, point by point, so their CPU seconds come from two different loads.
+The later ones were run with
+``signoff sim signoff/juradm.toml BENCH --corner CORNER --samples 0 -j 1 --out build/sim-NAME``
+(``--samples 4`` for the mismatch samples), at most two at a time, the landed side in an
+export of the landed commit (``git archive COMMIT | tar -x -C build/landed``, with
+build/gds copied in). Where the short side is a scratch bench (idle_150p, pu_short), it is
+a copy of the new deck under another name in a scratch configuration, because the
+long and short runs were made before the deck was committed.
 
-The spread is how closely the simulator itself fixes a figure. It is the largest change of
-the figure when the print step of the 1.4 us loop_idle record goes from 100 ps to 50 ps, at
-tt, slow_hot and fast, from a copy of the deck with that print step. For sndr_db it is the
-largest difference between the 5-period windows starting at 1.5, 1.8 and 2.0 us of the
-landed loop_sine record at tt, slow and slow_hot, because a finer print step of that record
-takes longer than CI allows here. A change within the spread is marked yes. The columns
-Long s and Short s give each run's CPU seconds.
+The spread is how closely the simulator itself fixes a figure. For the figures of
+loop_idle it is the largest change when the print step of the 1.4 us record goes from
+100 ps to 50 ps, at tt, slow, slow_hot and fast. For sndr_db it is the largest difference between
+the 5-period windows that start at 1.5, 1.8 and 2.0 us in each landed loop_sine record,
+because a finer print step on that record takes longer than a session here allows.
+t_osc_us is read at a rising edge of OUT, so it moves in whole limit-cycle periods, and
+its spread is one steady period of the long record (19 to 40 ns). A change within the
+spread is marked yes. Long s and Short s are each run's
+CPU seconds.
 """
 
 
-def write_page(path, landed, new, comparisons, spread_pairs, sine_folders=(), command=""):
+def write_page(path, landed, new, comparisons, spread_pairs, sine_folders=(), command="", how=("", "")):
     old_runs, new_runs = read_runs(landed[0]), read_runs(new[0])
     ratio = cpu(new_runs) / cpu(old_runs)
     lines = [".. Generated by doc/ci_time.py (make ci-time). Do not edit this file by hand.", "",
@@ -291,11 +317,13 @@ def write_page(path, landed, new, comparisons, spread_pairs, sine_folders=(), co
              + (f" It was made by ``{command}``." if command else ""), "", *ABOUT.strip().split("\n"), ""]
 
     # Totals of both runs
-    for title, (folder, commit), runs in (("Landed run", landed, old_runs), ("New run", new, new_runs)):
-        lines += [title, "-" * len(title), "", f"Commit {commit}, run folder {folder}, {len(runs)} runs.", "",
-                  total_line(runs), ""]
+    for title, (folder, commit), runs, text in (("Landed run", landed, old_runs, how[0]), ("New run", new, new_runs, how[1])):
+        lines += [title, "-" * len(title), "", f"Commit {commit}, run folder {folder}, {len(runs)} runs." + (f" {text}" if text else ""),
+                  "", total_line(runs), ""]
         lines += table(["Configuration", "Runs", "CPU-min", "Wall min"], configuration_rows(runs))
-    lines += ["Ratio", "-----", "", f"The new run takes {ratio:.2f} of the landed run's CPU time.", ""]
+    lines += ["Ratio", "-----", "", f"The new run takes {ratio:.2f} of the landed run's CPU time. A run's seconds grow "
+              "with the load on the machine, which was not held equal between the runs here or between the long and "
+              "short runs of the tables below, so read each bench's ratio as approximate.", ""]
 
     # Each bench
     lines += ["Benches", "-------", "",
@@ -310,13 +338,19 @@ def write_page(path, landed, new, comparisons, spread_pairs, sine_folders=(), co
         lines += ["Shortened records", "-----------------", "", *COMPARISON.strip().split("\n"), ""]
         if largest:
             lines += table(["Figure", "Spread"], [[name, f"{value:.3g}"] for name, value in sorted(largest.items())])
-        for label, long_folder, short_folder in comparisons:
-            rows = compare_rows(long_folder, short_folder)
-            for row in rows:
-                row.append("yes" if row[1] in largest and abs(float(row[4])) <= largest[row[1]] else
-                           ("no" if row[1] in largest else "no spread"))
+        tables = [(label, long_folder, short_folder, compare_rows(long_folder, short_folder, largest))
+                  for label, long_folder, short_folder in comparisons]
+        outside = [(label, row) for label, _, _, rows in tables for row in rows if row[-1] == "no"]
+        count = sum(len(rows) for *_, rows in tables)
+        if outside:
+            lines += [f"{len(outside)} of {count} changes lie outside the spread:", ""]
+            lines += [f"- {label}: {row[1]} at {row[0]}, {row[4]} against {row[7]}" for label, row in outside]
+            lines.append("")
+        else:
+            lines += [f"All {count} changes lie within the spread.", ""]
+        for label, long_folder, short_folder, rows in tables:
             lines += [label, "~" * len(label), "", f"Long record in {long_folder}, short in {short_folder}.", ""]
-            lines += table(["Point", "Figure", "Long", "Short", "Change", "Long s", "Short s", "Within spread"], rows)
+            lines += table(["Point", "Figure", "Long", "Short", "Change", "Long s", "Short s", "Spread", "Within spread"], rows)
     Path(path).write_text("\n".join(lines).rstrip() + "\n")
     return old_runs, new_runs, ratio
 
@@ -332,13 +366,16 @@ def main():
                         help="signoff sim folders of one record at two print steps")
     parser.add_argument("--sine-spread", action="append", default=[], metavar="FOLDER",
                         help="spec/loop_sine folder whose records give the spread of sndr_db")
+    parser.add_argument("--landed-how", default="", help="how the landed run was made, a sentence or two")
+    parser.add_argument("--new-how", default="", help="how the new run was made, a sentence or two")
     parser.add_argument("--out", type=Path, default=PAGE)
     arguments = parser.parse_args()
     try:
         progress(f"ci_time: reading {arguments.landed[0]} and {arguments.new[0]}")
         command = shlex.join(["python3", "doc/ci_time.py", *sys.argv[1:]])
         old_runs, new_runs, ratio = write_page(arguments.out, arguments.landed, arguments.new, arguments.compare,
-                                               arguments.spread, arguments.sine_spread, command)
+                                               arguments.spread, arguments.sine_spread, command,
+                                               (arguments.landed_how, arguments.new_how))
     except (TimeError, OSError, ValueError) as error:
         print(f"Error: ci_time: {error}", file=sys.stderr)
         return 1
