@@ -23,8 +23,8 @@ xload out_buffered out vdd_dig 0 sg13g2_buf_1
 * operating point, and the search for one fails at some corners.
 .ic v(vcm)={vdd/2} v(xdut.x)={vdd/2} v(xdut.vint)={vdd/2}
 * f0 is steady to 0.01% from 0.5 us at every corner, where the post script
-* starts to measure. At a 200 ps print step f0 moves less than it does from
-* 50 ps to 100 ps.
+* starts to measure. Against the 100 ps record, a 200 ps print step moved f0
+* by at most 0.081 MHz (0.25% at slow).
 .tran 200p 1u uic
 .control
 save v(out)

@@ -23,9 +23,9 @@ xload out_buffered out vdd_dig 0 sg13g2_buf_1
 * Start from rest with the loop nets at mid-supply. The loop has no stable
 * operating point, and the search for one fails at some corners.
 .ic v(vcm)={vdd/2} v(xdut.x)={vdd/2} v(xdut.vint)={vdd/2}
-* The print step also caps the time step. At 150 ps f0 and offset move less
-* than they do from 50 ps to 100 ps. At 200 ps the offset of some mismatch
-* samples moved by more.
+* The print step also caps the time step. Against the 100 ps record, 150 ps
+* moved f0 by at most 0.045 MHz and the offset by at most 0.041 mV over the
+* corners and 30 samples, and their sigma by 0.005 mV.
 * The loop is steady from 0.6 us at every corner, and the post script
 * measures the whole periods from 0.8 us to the end.
 .tran 150p 1.4u uic

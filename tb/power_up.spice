@@ -21,7 +21,8 @@ xload out_buffered out vdd_dig 0 sg13g2_buf_1
 
 * VDD crosses 1.08 V by 1 us at every corner. The record runs 2 us past that
 * and 0.5 us more, so a loop that starts at the limit still shows its steady
-* period. A 200 ps print step moved t_osc_us by under 1 ns.
+* period. Against 100 ps, a 200 ps print step moved t_osc_us by at most one
+* limit-cycle period (21 ns at fast).
 .tran 200p 3.5u uic
 .control
 save v(out) v(vdd)
