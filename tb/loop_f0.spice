@@ -22,10 +22,10 @@ xload out_buffered out vdd_dig 0 sg13g2_buf_1
 * Start from rest with the loop nets at mid-supply. The loop has no stable
 * operating point, and the search for one fails at some corners.
 .ic v(vcm)={vdd/2} v(xdut.x)={vdd/2} v(xdut.vint)={vdd/2}
-* f0 is steady to 0.01% from 0.5 us at every corner, where the post script
-* starts to measure. Against the 100 ps record, a 200 ps print step moved f0
-* by at most 0.081 MHz (0.25% at slow).
-.tran 200p 1u uic
+* f0 is steady to 0.01% from 0.5 us at every corner, and the duty from 0.7 us,
+* where the post script starts to measure. The print step stays at 100 ps,
+* because 200 ps moved f0 by 0.081 MHz at slow.
+.tran 100p 1u uic
 .control
 save v(out)
 run
