@@ -21,9 +21,9 @@ xload out_buffered out vdd_dig 0 sg13g2_buf_1
 
 * VDD crosses 1.08 V by 1 us at every corner. The record runs 2 us past that
 * and 0.5 us more, so a loop that starts at the limit still shows its steady
-* period. Against 100 ps, a 200 ps print step moved t_osc_us by at most one
-* limit-cycle period (21 ns at fast).
-.tran 200p 3.5u uic
+* period. Keep the 100 ps print step, because 200 ps moved t_osc_us by one
+* limit-cycle period at fast.
+.tran 100p 3.5u uic
 .control
 save v(out) v(vdd)
 run
