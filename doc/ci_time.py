@@ -44,6 +44,47 @@ class Run:
         return "sample" if SAMPLE.search(self.point) else "corner"
 
 
+class Folders:
+    """Labels of the run folders, and the form in which the page shows each path.
+
+    A path inside the project is shown relative to it. A path elsewhere is shown under the
+    placeholder of the labelled folder that holds it (LANDED, NEW, RUN1, ...), so the page
+    names no folder of the machine that made it.
+    """
+
+    def __init__(self, landed, new, others=()):
+        self.entries = [("LANDED", Path(landed[0]), landed[1]), ("NEW", Path(new[0]), new[1])]
+        for number, (label, folder) in enumerate(others, 1):
+            self.entries.append((f"RUN{number}", Path(folder), label))
+
+    def _holder(self, path):
+        resolved = Path(path).resolve()
+        found = [(placeholder, folder, label) for placeholder, folder, label in self.entries
+                 if resolved == folder.resolve() or folder.resolve() in resolved.parents]
+        return max(found, key=lambda entry: len(entry[1].resolve().parts), default=None)
+
+    def label(self, path):
+        holder = self._holder(path)
+        if holder is None:
+            raise TimeError(f"{path}: lies in no labelled folder; name it with --folder LABEL FOLDER")
+        return holder[2]
+
+    def show(self, path):
+        resolved = Path(path).resolve()
+        if resolved == ROOT or ROOT in resolved.parents:
+            return str(resolved.relative_to(ROOT))
+        holder = self._holder(path)
+        if holder is None:
+            raise TimeError(f"{path}: lies outside the project and in no labelled folder; name it with --folder")
+        rest = resolved.relative_to(holder[1].resolve())
+        return holder[0] if rest == Path(".") else f"{holder[0]}/{rest}"
+
+    def placeholders(self):
+        """(placeholder, label) of every labelled folder that lies outside the project."""
+        return [(placeholder, label) for placeholder, folder, label in self.entries
+                if not (folder.resolve() == ROOT or ROOT in folder.resolve().parents)]
+
+
 def progress(message):
     print(message, file=sys.stderr, flush=True)
 
@@ -286,39 +327,65 @@ compare two runs only as a ratio, and only when both ran on one machine in one s
 
 COMPARISON = """\
 Each shortened record ran at the same corners and on the same mismatch samples as the
-landed one, on the extraction of the drawn cells. The first tables set the landed CI run
-against the new run, point by point, so their CPU seconds come from two different loads.
-The later ones were run with
-``signoff sim signoff/juradm.toml BENCH --corner CORNER --samples 0 -j 1 --out build/sim-NAME``
-(``--samples 4`` for the mismatch samples), at most two at a time, the landed side in an
-export of the landed commit (``git archive COMMIT | tar -x -C build/landed``, with
-build/gds copied in). Where the short side is a scratch bench (idle_150p, pu_short), it is
-a copy of the new deck under another name in a scratch configuration, because the
-long and short runs were made before the deck was committed.
+long one, on the extraction of the drawn cells. Runs made apart from a sign-off used
+``signoff sim signoff/juradm.toml BENCH --corner CORNER --samples N -j 1 --out build/sim-NAME``,
+at most two at a time. Where a table sets two sign-off runs side by side, its CPU seconds
+come from two different loads.
 
-The spread is how closely the simulator itself fixes a figure. For the figures of
-loop_idle it is the largest change when the print step of the 1.4 us record goes from
-100 ps to 50 ps, at tt, slow, slow_hot and fast. For sndr_db it is the largest difference between
-the 5-period windows that start at 1.5, 1.8 and 2.0 us in each landed loop_sine record,
-because a finer print step on that record takes longer than a session here allows.
+The spread is how closely the simulator itself fixes a figure, the largest change of each
+figure between the pairs of records listed below it. For sndr_db it is the largest difference between
+the 5-period windows that start at 1.5, 1.8 and 2.0 us in each loop_sine record named there.
 t_osc_us is read at a rising edge of OUT, so it moves in whole limit-cycle periods, and
-its spread is one steady period of the long record (19 to 40 ns). A change within the
-spread is marked yes. Long s and Short s are each run's
-CPU seconds.
+its spread is one steady period of the long record. A change within the
+spread is marked yes. Long s and Short s are each run's CPU seconds.
 """
 
 
-def write_page(path, landed, new, comparisons, spread_pairs, sine_folders=(), command="", how=("", "")):
+def capital(text):
+    return text[:1].upper() + text[1:]
+
+
+def command_line(folders, landed, new, others, comparisons, spread_pairs, sine_folders, how, out):
+    """The command that made the page, with every folder in the form the page shows."""
+    words = ["python3", "doc/ci_time.py", "--landed", folders.show(landed[0]), landed[1],
+             "--new", folders.show(new[0]), new[1]]
+    for label, folder in others:
+        words += ["--folder", label, folders.show(folder)]
+    for label, long_folder, short_folder in comparisons:
+        words += ["--compare", label, folders.show(long_folder), folders.show(short_folder)]
+    for label, fine, coarse in spread_pairs:
+        words += ["--spread", label, folders.show(fine), folders.show(coarse)]
+    for folder in sine_folders:
+        words += ["--sine-spread", folders.show(folder)]
+    for option, text in zip(("--landed-how", "--new-how"), how):
+        words += [option, text] if text else []
+    if out is not None and Path(out).resolve() != (ROOT / PAGE).resolve():
+        try:
+            words += ["--out", folders.show(out)]
+        except TimeError:
+            words += ["--out", "PAGE.rst"]
+    return shlex.join(words)
+
+
+def write_page(path, landed, new, comparisons, spread_pairs, sine_folders=(), others=(), how=("", ""), show_command=True):
+    """Write the page from the landed and new runs, each given as (FOLDER, LABEL)."""
+    folders = Folders(landed, new, others)
+    command = command_line(folders, landed, new, others, comparisons, spread_pairs, sine_folders, how, path) if show_command else ""
     old_runs, new_runs = read_runs(landed[0]), read_runs(new[0])
     ratio = cpu(new_runs) / cpu(old_runs)
     lines = [".. Generated by doc/ci_time.py (make ci-time). Do not edit this file by hand.", "",
              "CI time", "=======", "",
              "This page is generated by doc/ci_time.py from the run folders of two sign-off runs."
-             + (f" It was made by ``{command}``." if command else ""), "", *ABOUT.strip().split("\n"), ""]
+             + (f" It was made by ``{command}``." if command else ""), ""]
+    placeholders = folders.placeholders()
+    if placeholders:
+        lines += ["The command names the folders of runs made outside the project by these placeholders:", ""]
+        lines += table(["Placeholder", "Folder"], [[name, label] for name, label in placeholders])
+    lines += [*ABOUT.strip().split("\n"), ""]
 
     # Totals of both runs
-    for title, (folder, commit), runs, text in (("Landed run", landed, old_runs, how[0]), ("New run", new, new_runs, how[1])):
-        lines += [title, "-" * len(title), "", f"Commit {commit}, run folder {folder}, {len(runs)} runs." + (f" {text}" if text else ""),
+    for title, (folder, label), runs, text in (("Landed run", landed, old_runs, how[0]), ("New run", new, new_runs, how[1])):
+        lines += [title, "-" * len(title), "", f"{capital(label)}, in {folders.show(folder)}, {len(runs)} runs." + (f" {text}" if text else ""),
                   "", total_line(runs), ""]
         lines += table(["Configuration", "Runs", "CPU-min", "Wall min"], configuration_rows(runs))
     lines += ["Ratio", "-----", "", f"The new run takes {ratio:.2f} of the landed run's CPU time. A run's seconds grow "
@@ -334,8 +401,12 @@ def write_page(path, landed, new, comparisons, spread_pairs, sine_folders=(), co
 
     # Long against short records
     if comparisons:
-        largest = spreads(spread_pairs, sine_folders)
+        largest = spreads([(fine, coarse) for _, fine, coarse in spread_pairs], sine_folders)
         lines += ["Shortened records", "-----------------", "", *COMPARISON.strip().split("\n"), ""]
+        sources = [f"- {label}: {folders.show(fine)} against {folders.show(coarse)}" for label, fine, coarse in spread_pairs]
+        sources += [f"- sndr_db: {folders.label(folder)}, {folders.show(folder)}" for folder in sine_folders]
+        if sources:
+            lines += ["The spread comes from:", "", *sources, ""]
         if largest:
             lines += table(["Figure", "Spread"], [[name, f"{value:.3g}"] for name, value in sorted(largest.items())])
         tables = [(label, long_folder, short_folder, compare_rows(long_folder, short_folder, largest))
@@ -349,7 +420,9 @@ def write_page(path, landed, new, comparisons, spread_pairs, sine_folders=(), co
         else:
             lines += [f"All {count} changes lie within the spread.", ""]
         for label, long_folder, short_folder, rows in tables:
-            lines += [label, "~" * len(label), "", f"Long record in {long_folder}, short in {short_folder}.", ""]
+            lines += [label, "~" * len(label), "",
+                      f"Long record: {folders.label(long_folder)} ({folders.show(long_folder)}). "
+                      f"Short record: {folders.label(short_folder)} ({folders.show(short_folder)}).", ""]
             lines += table(["Point", "Figure", "Long", "Short", "Change", "Long s", "Short s", "Spread", "Within spread"], rows)
     Path(path).write_text("\n".join(lines).rstrip() + "\n")
     return old_runs, new_runs, ratio
@@ -357,12 +430,14 @@ def write_page(path, landed, new, comparisons, spread_pairs, sine_folders=(), co
 
 def main():
     parser = argparse.ArgumentParser(description="CPU time of two sign-off runs")
-    parser.add_argument("--landed", nargs=2, metavar=("FOLDER", "COMMIT"), required=True,
-                        help="the landed run's build/signoff folder and commit")
-    parser.add_argument("--new", nargs=2, metavar=("FOLDER", "COMMIT"), required=True)
+    parser.add_argument("--landed", nargs=2, metavar=("FOLDER", "LABEL"), required=True,
+                        help="the landed run's build/signoff folder and its label, such as 'landed CI run of 8c0aac5'")
+    parser.add_argument("--new", nargs=2, metavar=("FOLDER", "LABEL"), required=True)
+    parser.add_argument("--folder", nargs=2, action="append", default=[], metavar=("LABEL", "FOLDER"),
+                        help="label of a folder of other runs, which the page names by label and placeholder")
     parser.add_argument("--compare", nargs=3, action="append", default=[], metavar=("LABEL", "LONG", "SHORT"),
                         help="signoff sim folders of a long and a short record of one bench")
-    parser.add_argument("--spread", nargs=2, action="append", default=[], metavar=("FINE", "COARSE"),
+    parser.add_argument("--spread", nargs=3, action="append", default=[], metavar=("LABEL", "FINE", "COARSE"),
                         help="signoff sim folders of one record at two print steps")
     parser.add_argument("--sine-spread", action="append", default=[], metavar="FOLDER",
                         help="spec/loop_sine folder whose records give the spread of sndr_db")
@@ -371,10 +446,9 @@ def main():
     parser.add_argument("--out", type=Path, default=PAGE)
     arguments = parser.parse_args()
     try:
-        progress(f"ci_time: reading {arguments.landed[0]} and {arguments.new[0]}")
-        command = shlex.join(["python3", "doc/ci_time.py", *sys.argv[1:]])
+        progress(f"ci_time: reading the {arguments.landed[1]} and the {arguments.new[1]}")
         old_runs, new_runs, ratio = write_page(arguments.out, arguments.landed, arguments.new, arguments.compare,
-                                               arguments.spread, arguments.sine_spread, command,
+                                               arguments.spread, arguments.sine_spread, arguments.folder,
                                                (arguments.landed_how, arguments.new_how))
     except (TimeError, OSError, ValueError) as error:
         print(f"Error: ci_time: {error}", file=sys.stderr)

@@ -103,15 +103,45 @@ def test_command_line_fails_on_missing_folder(tmp_path, built, monkeypatch, caps
     assert not (tmp_path / "page.rst").exists()
 
 
-def test_compare_long_and_short(tmp_path):
-    # Same point in both folders, one figure moved by 0.02 mV
+def short_and_long(base):
     for name, offset, seconds in (("long", -1.80, 130), ("short", -1.82, 40)):
-        point = tmp_path / name / "spec" / "loop_idle" / "tt"
+        point = base / name / "spec" / "loop_idle" / "tt"
         log(point / "run.log", seconds, "No. of Data Rows : 10\n")
         (point / "post.log").write_text(f"f0_mhz = 35.76\noffset_mv = {offset}\n")
         os.utime(point / "post.log", ((point / "run.log").stat().st_mtime,) * 2)
-    rows = ci_time.compare_rows(tmp_path / "long", tmp_path / "short")
+    return base / "long", base / "short"
+
+
+def test_compare_long_and_short(tmp_path):
+    # Same point in both folders, one figure moved by 0.02 mV
+    long_folder, short_folder = short_and_long(tmp_path)
+    rows = ci_time.compare_rows(long_folder, short_folder)
     print(rows)
     assert [row[:2] for row in rows] == [["tt", "f0_mhz"], ["tt", "offset_mv"]]
     assert float(rows[1][4]) == pytest.approx(-0.02)
     assert (int(rows[1][5]), int(rows[1][6])) == pytest.approx((130, 40), abs=2)
+
+
+def test_page_names_labels_not_folders(built, tmp_path):
+    # Folders outside the project appear by label and placeholder only
+    long_folder, short_folder = short_and_long(tmp_path / "sims")
+    page = tmp_path / "ci_time.rst"
+    ci_time.write_page(page, (built, "landed CI run of aaaaaaa"), (built, "CI run of bbbbbbb"),
+                       [("loop_idle at tt", long_folder, short_folder)], [("print step at tt", long_folder, short_folder)],
+                       others=[("1.4 us records at tt", tmp_path / "sims")])
+    text = page.read_text()
+    print(text)
+    assert str(tmp_path) not in text
+    assert "Landed CI run of aaaaaaa, in LANDED" in text
+    assert "--landed LANDED 'landed CI run of aaaaaaa'" in text
+    assert "--compare 'loop_idle at tt' RUN1/long RUN1/short" in text
+    assert "| RUN1" not in text and "   * - RUN1\n     - 1.4 us records at tt" in text
+    assert "Long record: 1.4 us records at tt (RUN1/long)" in text
+
+
+def test_unlabelled_folder_fails(built, tmp_path):
+    long_folder, short_folder = short_and_long(tmp_path / "sims")
+    with pytest.raises(ci_time.TimeError, match="no labelled folder"):
+        ci_time.write_page(tmp_path / "page.rst", (built, "landed"), (built, "new"),
+                           [("loop_idle at tt", long_folder, short_folder)], [])
+    assert not (tmp_path / "page.rst").exists()
