@@ -156,12 +156,25 @@ def read_runs(folder):
         for log, bench, origin, point in logs:
             read_log(log)
             birth, end = stamps[log]
-            if log.parent / "post.log" in stamps:
-                end = max(end, stamps[log.parent / "post.log"][1])
             if end < birth:
                 raise TimeError(f"{log}: changed before it was made")
-            runs.append(Run(configuration.name, bench, origin, point, end - birth, birth, end))
+            seconds = end - birth + post_seconds(stamps, log)
+            end = max(end, stamps.get(log.parent / "post.log", (0, end))[1])
+            runs.append(Run(configuration.name, bench, origin, point, seconds, birth, end))
     return runs
+
+
+def post_seconds(stamps, log):
+    """Seconds that the post script beside a log ran after the simulation had ended.
+
+    signoff sim with one job may start a point's post script only after the next
+    simulation, so the time from the end of the run.log to the post.log's birth is left out.
+    """
+    post_log = log.parent / "post.log"
+    if post_log not in stamps:
+        return 0.0
+    birth, change = stamps[post_log]
+    return max(0.0, change - max(birth, stamps[log][1]))
 
 
 def wall(runs):
@@ -239,8 +252,8 @@ def only_bench(folder):
 
 def run_seconds(folder):
     stamps = times([folder / "run.log"] + ([folder / "post.log"] if (folder / "post.log").is_file() else []))
-    birth = stamps[folder / "run.log"][0]
-    return max(change for _, change in stamps.values()) - birth
+    birth, end = stamps[folder / "run.log"]
+    return end - birth + post_seconds(stamps, folder / "run.log")
 
 
 def compare_rows(long_folder, short_folder, largest=None):
@@ -313,8 +326,10 @@ def spreads(pairs, sine_folders):
 
 ABOUT = """\
 The sign-off runs every simulation as one ngspice process on one thread, so the CPU time
-of a run is the time from the birth of its run.log to the last change of that log or of
-the post.log beside it, as ``stat -c '%W %Y'`` gives them. The model bench writes
+of a run is the time from the birth of its run.log to its last change, plus the time that
+the post.log beside it was written after that, as ``stat -c '%W %Y'`` gives them. A
+post script that starts only after the next simulation is counted from the post.log's own
+birth. The model bench writes
 command.log in place of run.log and is read the same way. A configuration's run folder
 holds spec/BENCH/POINT for each corner and mismatch sample, and faults/NAME for each
 planted fault, with the fault's build.log (its ``make layout``) and a nested run folder in

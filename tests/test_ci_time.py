@@ -2,6 +2,7 @@
 
 import importlib.util
 import os
+import time
 from pathlib import Path
 
 import pytest
@@ -145,3 +146,13 @@ def test_unlabelled_folder_fails(built, tmp_path):
         ci_time.write_page(tmp_path / "page.rst", (built, "landed"), (built, "new"),
                            [("loop_idle at tt", long_folder, short_folder)], [])
     assert not (tmp_path / "page.rst").exists()
+
+
+def test_late_post_script_not_counted(tmp_path):
+    # A post script that starts 2 s after its simulation ends and runs 1 s
+    point = tmp_path / "run" / "spec" / "loop_idle" / "tt"
+    run_log = log(point / "run.log", 0)
+    time.sleep(2.2)
+    post_log = log(point / "post.log", 1, "f0_mhz = 35.76\n")
+    print(os.stat(run_log).st_mtime, os.stat(post_log).st_mtime)
+    assert ci_time.run_seconds(point) == pytest.approx(1, abs=1)
