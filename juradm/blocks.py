@@ -28,7 +28,7 @@ RESISTOR_NOISE_TOLERANCE = 0.2
 
 # Idle window of the loop deck
 LOOP_SETTLE = 0.6e-6
-LOOP_STOP = 1.6e-6
+LOOP_STOP = 1.0e-6
 
 
 class BlockError(RuntimeError):
