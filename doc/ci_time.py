@@ -327,32 +327,32 @@ def spreads(pairs, sine_folders):
 ABOUT = """\
 The sign-off runs every simulation as one ngspice process on one thread, so the CPU time
 of a run is the time from the birth of its run.log to its last change, plus the time that
-the post.log beside it was written after that, as ``stat -c '%W %Y'`` gives them. A
-post script that starts only after the next simulation is counted from the post.log's own
-birth. The model bench writes
-command.log in place of run.log and is read the same way. A configuration's run folder
-holds spec/BENCH/POINT for each corner and mismatch sample, and faults/NAME for each
-planted fault, with the fault's build.log (its ``make layout``) and a nested run folder in
-faults/NAME/run. The simulations in the nested folder are counted, and the nested run.log
-around them is not. DRC, LVS and extraction are left out, and so are the tables, tests
-and layout that CI builds before the sign-off. The wall time spans the first and the last
-of the counted logs. These are wall seconds of single-thread runs on a shared machine, so
-compare two runs only as a ratio, and only when both ran on one machine in one session.
+the post.log beside it was written after that, as ``stat -c '%W %Y'`` gives them. A post
+script that starts only after the next simulation is counted from the post.log's own
+birth. The model bench writes command.log in place of run.log and is read the same way. A
+configuration's run folder holds spec/BENCH/POINT for each corner and mismatch sample, and
+faults/NAME for each planted fault, with the fault's build.log (its ``make layout``) and a
+nested run folder in faults/NAME/run. The simulations in the nested folder are counted,
+and the nested run.log around them is not. DRC, LVS and extraction are left out, and so
+are the tables, tests and layout that CI builds before the sign-off. The wall time spans
+the first and the last of the counted logs. These are wall seconds of single-thread runs
+on a shared machine, so compare two runs only as a ratio, and only when both ran on one
+machine in one session.
 """
 
 COMPARISON = """\
-Each shortened record ran at the same corners and on the same mismatch samples as the
-long one, on the extraction of the drawn cells. Runs made apart from a sign-off used
-``signoff sim signoff/juradm.toml BENCH --corner CORNER --samples N -j 1 --out build/sim-NAME``,
-at most two at a time. Where a table sets two sign-off runs side by side, its CPU seconds
+Each shortened record ran at the same corners and on the same mismatch samples as the long
+one, on the extraction of the drawn cells. Runs made apart from a sign-off used ``signoff
+sim signoff/juradm.toml BENCH --corner CORNER --samples N -j 1 --out build/sim-NAME``, at
+most two at a time. Unless both sides of a table ran in one session, their CPU seconds
 come from two different loads.
 
 The spread is how closely the simulator itself fixes a figure, the largest change of each
-figure between the pairs of records listed below it. For sndr_db it is the largest difference between
-the 5-period windows that start at 1.5, 1.8 and 2.0 us in each loop_sine record named there.
-t_osc_us is read at a rising edge of OUT, so it moves in whole limit-cycle periods, and
-its spread is one steady period of the long record. A change within the
-spread is marked yes. Long s and Short s are each run's CPU seconds.
+figure between the pairs of records listed below it. For sndr_db it is the largest
+difference between the 5-period windows that start at 1.5, 1.8 and 2.0 us in each
+loop_sine record named there. t_osc_us is read at a rising edge of OUT, so it moves in
+whole limit-cycle periods, and its spread is one steady period of the long record. A
+change within the spread is marked yes. Long s and Short s are each run's CPU seconds.
 """
 
 
