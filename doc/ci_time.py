@@ -4,6 +4,7 @@
 import argparse
 import re
 import shlex
+import statistics
 import subprocess
 import sys
 from collections import defaultdict
@@ -41,6 +42,47 @@ class Run:
         if self.origin:
             return "fault" if not self.origin.startswith("clean-") else "clean rerun"
         return "sample" if SAMPLE.search(self.point) else "corner"
+
+
+class Folders:
+    """Labels of the run folders, and the form in which the page shows each path.
+
+    A path inside the project is shown relative to it. A path elsewhere is shown under the
+    placeholder of the labelled folder that holds it (LANDED, NEW, RUN1, ...), so the page
+    names no folder of the machine that made it.
+    """
+
+    def __init__(self, landed, new, others=()):
+        self.entries = [("LANDED", Path(landed[0]), landed[1]), ("NEW", Path(new[0]), new[1])]
+        for number, (label, folder) in enumerate(others, 1):
+            self.entries.append((f"RUN{number}", Path(folder), label))
+
+    def _holder(self, path):
+        resolved = Path(path).resolve()
+        found = [(placeholder, folder, label) for placeholder, folder, label in self.entries
+                 if resolved == folder.resolve() or folder.resolve() in resolved.parents]
+        return max(found, key=lambda entry: len(entry[1].resolve().parts), default=None)
+
+    def label(self, path):
+        holder = self._holder(path)
+        if holder is None:
+            raise TimeError(f"{path}: lies in no labelled folder; name it with --folder LABEL FOLDER")
+        return holder[2]
+
+    def show(self, path):
+        resolved = Path(path).resolve()
+        if resolved == ROOT or ROOT in resolved.parents:
+            return str(resolved.relative_to(ROOT))
+        holder = self._holder(path)
+        if holder is None:
+            raise TimeError(f"{path}: lies outside the project and in no labelled folder; name it with --folder")
+        rest = resolved.relative_to(holder[1].resolve())
+        return holder[0] if rest == Path(".") else f"{holder[0]}/{rest}"
+
+    def placeholders(self):
+        """(placeholder, label) of every labelled folder that lies outside the project."""
+        return [(placeholder, label) for placeholder, folder, label in self.entries
+                if not (folder.resolve() == ROOT or ROOT in folder.resolve().parents)]
 
 
 def progress(message):
@@ -114,12 +156,25 @@ def read_runs(folder):
         for log, bench, origin, point in logs:
             read_log(log)
             birth, end = stamps[log]
-            if log.parent / "post.log" in stamps:
-                end = max(end, stamps[log.parent / "post.log"][1])
             if end < birth:
                 raise TimeError(f"{log}: changed before it was made")
-            runs.append(Run(configuration.name, bench, origin, point, end - birth, birth, end))
+            seconds = end - birth + post_seconds(stamps, log)
+            end = max(end, stamps.get(log.parent / "post.log", (0, end))[1])
+            runs.append(Run(configuration.name, bench, origin, point, seconds, birth, end))
     return runs
+
+
+def post_seconds(stamps, log):
+    """Seconds that the post script beside a log ran after the simulation had ended.
+
+    signoff sim with one job may start a point's post script only after the next
+    simulation, so the time from the end of the run.log to the post.log's birth is left out.
+    """
+    post_log = log.parent / "post.log"
+    if post_log not in stamps:
+        return 0.0
+    birth, change = stamps[post_log]
+    return max(0.0, change - max(birth, stamps[log][1]))
 
 
 def wall(runs):
@@ -197,12 +252,16 @@ def only_bench(folder):
 
 def run_seconds(folder):
     stamps = times([folder / "run.log"] + ([folder / "post.log"] if (folder / "post.log").is_file() else []))
-    birth = stamps[folder / "run.log"][0]
-    return max(change for _, change in stamps.values()) - birth
+    birth, end = stamps[folder / "run.log"]
+    return end - birth + post_seconds(stamps, folder / "run.log")
 
 
-def compare_rows(long_folder, short_folder):
-    """Figures and CPU seconds of two records of one bench, point by point."""
+def compare_rows(long_folder, short_folder, largest=None):
+    """Figures and CPU seconds of two records of one bench, point by point.
+
+    Given the spreads, each row ends with whether its change lies within the spread. The
+    spread of t_osc_us is one steady limit-cycle period of the long record.
+    """
     bench, long_points = only_bench(long_folder)
     _, short_points = only_bench(short_folder)
     rows = []
@@ -210,8 +269,25 @@ def compare_rows(long_folder, short_folder):
         old, new = figures_of(long_points[point]), figures_of(short_points[point])
         old_seconds, new_seconds = run_seconds(long_points[point]), run_seconds(short_points[point])
         for name in [name for name in COMPARED if name in old and name in new]:
-            rows.append([point, name, f"{old[name]:.6g}", f"{new[name]:.6g}", f"{new[name] - old[name]:+.3g}",
-                         f"{old_seconds:.0f}", f"{new_seconds:.0f}"])
+            change = new[name] - old[name]
+            row = [point, name, f"{old[name]:.6g}", f"{new[name]:.6g}", f"{change:+.3g}",
+                   f"{old_seconds:.0f}", f"{new_seconds:.0f}"]
+            if largest is not None:
+                spread = 1 / old["f_steady_mhz"] if name == "t_osc_us" and "f_steady_mhz" in old else largest.get(name)
+                row += [f"{spread:.3g}" if spread else "none", "yes" if spread and abs(change) <= spread * 1.000001 else "no"]
+            rows.append(row)
+
+    # Add the sample sigma of the offset, the figure of its row
+    samples = [point for point in sorted(set(long_points) & set(short_points)) if SAMPLE.search(point)]
+    offsets = [(figures_of(long_points[point]).get("offset_mv"), figures_of(short_points[point]).get("offset_mv"))
+               for point in samples]
+    if len(samples) > 1 and all(None not in pair for pair in offsets):
+        old, new = (statistics.stdev(values) for values in zip(*offsets))
+        row = [f"sigma of {len(samples)} samples", "offset_mv", f"{old:.6g}", f"{new:.6g}", f"{new - old:+.3g}", "", ""]
+        if largest is not None:
+            spread = largest.get("offset_mv")
+            row += [f"{spread:.3g}" if spread else "none", "yes" if spread and abs(new - old) <= spread else "no"]
+        rows.append(row)
     if not rows:
         raise TimeError(f"{long_folder} and {short_folder} share no figure of {bench}")
     return rows
@@ -250,52 +326,86 @@ def spreads(pairs, sine_folders):
 
 ABOUT = """\
 The sign-off runs every simulation as one ngspice process on one thread, so the CPU time
-of a run is the time from the birth of its run.log to the last change of that log or of
-the post.log beside it, as ``stat -c '%W %Y'`` gives them. The model bench writes
-command.log in place of run.log and is read the same way. A configuration's run folder
-holds spec/BENCH/POINT for each corner and mismatch sample, and faults/NAME for each
-planted fault, with the fault's build.log (its ``make layout``) and a nested run folder in
-faults/NAME/run. The simulations in the nested folder are counted, and the nested run.log
-around them is not. DRC, LVS and extraction are left out, and so are the tables, tests
-and layout that CI builds before the sign-off. The wall time spans the first and the last
-of the counted logs. These are wall seconds of single-thread runs on a shared machine, so
-compare two runs only as a ratio, and only when both ran on one machine in one session.
+of a run is the time from the birth of its run.log to its last change, plus the time that
+the post.log beside it was written after that, as ``stat -c '%W %Y'`` gives them. A post
+script that starts only after the next simulation is counted from the post.log's own
+birth. The model bench writes command.log in place of run.log and is read the same way. A
+configuration's run folder holds spec/BENCH/POINT for each corner and mismatch sample, and
+faults/NAME for each planted fault, with the fault's build.log (its ``make layout``) and a
+nested run folder in faults/NAME/run. The simulations in the nested folder are counted,
+and the nested run.log around them is not. DRC, LVS and extraction are left out, and so
+are the tables, tests and layout that CI builds before the sign-off. The wall time spans
+the first and the last of the counted logs. These are wall seconds of single-thread runs
+on a shared machine, so compare two runs only as a ratio, and only when both ran on one
+machine in one session.
 """
 
 COMPARISON = """\
-Each shortened record was run beside the landed one at the same corners and on the same
-mismatch samples, on the extraction of the drawn cells. The landed side comes from the
-landed CI run, and from an export of the landed commit
-(``git archive COMMIT | tar -x -C build/landed``, with build/gds copied in) where the
-CPU time had to be measured beside the new side. Each run was
-``signoff sim signoff/juradm.toml BENCH --corner CORNER --samples 0 -j 1 --out build/sim-NAME``,
-with ``--samples 4`` in place of ``--samples 0`` for the mismatch samples (which runs tt
-as well), at most two at a time on three cores.
+Each shortened record ran at the same corners and on the same mismatch samples as the long
+one, on the extraction of the drawn cells. Runs made apart from a sign-off used ``signoff
+sim signoff/juradm.toml BENCH --corner CORNER --samples N -j 1 --out build/sim-NAME``, at
+most two at a time. Unless both sides of a table ran in one session, their CPU seconds
+come from two different loads.
 
-The spread is how closely the simulator itself fixes a figure. It is the largest change of
-the figure when the print step of the 1.4 us loop_idle record goes from 100 ps to 50 ps, at
-tt, slow_hot and fast, from a copy of the deck with that print step. For sndr_db it is the
-largest difference between the 5-period windows starting at 1.5, 1.8 and 2.0 us of the
-landed loop_sine record at tt, slow and slow_hot, because a finer print step of that record
-takes longer than CI allows here. A change within the spread is marked yes. The columns
-Long s and Short s give each run's CPU seconds.
+The spread is how closely the simulator itself fixes a figure, the largest change of each
+figure between the pairs of records listed below it. For sndr_db it is the largest
+difference between the 5-period windows that start at 1.5, 1.8 and 2.0 us in each
+loop_sine record named there. t_osc_us is read at a rising edge of OUT, so it moves in
+whole limit-cycle periods, and its spread is one steady period of the long record. A
+change within the spread is marked yes. Long s and Short s are each run's CPU seconds.
 """
 
 
-def write_page(path, landed, new, comparisons, spread_pairs, sine_folders=(), command=""):
+def capital(text):
+    return text[:1].upper() + text[1:]
+
+
+def command_line(folders, landed, new, others, comparisons, spread_pairs, sine_folders, how, out):
+    """The command that made the page, with every folder in the form the page shows."""
+    words = ["python3", "doc/ci_time.py", "--landed", folders.show(landed[0]), landed[1],
+             "--new", folders.show(new[0]), new[1]]
+    for label, folder in others:
+        words += ["--folder", label, folders.show(folder)]
+    for label, long_folder, short_folder in comparisons:
+        words += ["--compare", label, folders.show(long_folder), folders.show(short_folder)]
+    for label, fine, coarse in spread_pairs:
+        words += ["--spread", label, folders.show(fine), folders.show(coarse)]
+    for folder in sine_folders:
+        words += ["--sine-spread", folders.show(folder)]
+    for option, text in zip(("--landed-how", "--new-how"), how):
+        words += [option, text] if text else []
+    if out is not None and Path(out).resolve() != (ROOT / PAGE).resolve():
+        try:
+            words += ["--out", folders.show(out)]
+        except TimeError:
+            words += ["--out", "PAGE.rst"]
+    return shlex.join(words)
+
+
+def write_page(path, landed, new, comparisons, spread_pairs, sine_folders=(), others=(), how=("", ""), show_command=True):
+    """Write the page from the landed and new runs, each given as (FOLDER, LABEL)."""
+    folders = Folders(landed, new, others)
+    command = command_line(folders, landed, new, others, comparisons, spread_pairs, sine_folders, how, path) if show_command else ""
     old_runs, new_runs = read_runs(landed[0]), read_runs(new[0])
     ratio = cpu(new_runs) / cpu(old_runs)
     lines = [".. Generated by doc/ci_time.py (make ci-time). Do not edit this file by hand.", "",
              "CI time", "=======", "",
              "This page is generated by doc/ci_time.py from the run folders of two sign-off runs."
-             + (f" It was made by ``{command}``." if command else ""), "", *ABOUT.strip().split("\n"), ""]
+             + (f" It was made by ``{command}``." if command else ""), ""]
+    placeholders = folders.placeholders()
+    if placeholders:
+        lines += ["The command names the folders of runs made outside the project by these placeholders:", ""]
+        lines += table(["Placeholder", "Folder"], [[name, label] for name, label in placeholders])
+    lines += [*ABOUT.strip().split("\n"), ""]
 
     # Totals of both runs
-    for title, (folder, commit), runs in (("Landed run", landed, old_runs), ("New run", new, new_runs)):
-        lines += [title, "-" * len(title), "", f"Commit {commit}, run folder {folder}, {len(runs)} runs.", "",
-                  total_line(runs), ""]
+    for title, (folder, label), runs, text in (("Landed run", landed, old_runs, how[0]), ("New run", new, new_runs, how[1])):
+        lines += [title, "-" * len(title), "", f"{capital(label)}, in {folders.show(folder)}, {len(runs)} runs." + (f" {text}" if text else ""),
+                  "", total_line(runs), ""]
         lines += table(["Configuration", "Runs", "CPU-min", "Wall min"], configuration_rows(runs))
-    lines += ["Ratio", "-----", "", f"The new run takes {ratio:.2f} of the landed run's CPU time.", ""]
+    lines += ["Ratio", "-----", "", f"The new run takes {ratio:.2f} of the landed run's CPU time. A run's seconds grow "
+              "with the load on the machine, which was not held equal between the runs here or between the long and "
+              "short runs of the tables below, so read each bench's ratio as approximate.", ""]
 
     # Each bench
     lines += ["Benches", "-------", "",
@@ -306,39 +416,55 @@ def write_page(path, landed, new, comparisons, spread_pairs, sine_folders=(), co
 
     # Long against short records
     if comparisons:
-        largest = spreads(spread_pairs, sine_folders)
+        largest = spreads([(fine, coarse) for _, fine, coarse in spread_pairs], sine_folders)
         lines += ["Shortened records", "-----------------", "", *COMPARISON.strip().split("\n"), ""]
+        sources = [f"- {label}: {folders.show(fine)} against {folders.show(coarse)}" for label, fine, coarse in spread_pairs]
+        sources += [f"- sndr_db: {folders.label(folder)}, {folders.show(folder)}" for folder in sine_folders]
+        if sources:
+            lines += ["The spread comes from:", "", *sources, ""]
         if largest:
             lines += table(["Figure", "Spread"], [[name, f"{value:.3g}"] for name, value in sorted(largest.items())])
-        for label, long_folder, short_folder in comparisons:
-            rows = compare_rows(long_folder, short_folder)
-            for row in rows:
-                row.append("yes" if row[1] in largest and abs(float(row[4])) <= largest[row[1]] else
-                           ("no" if row[1] in largest else "no spread"))
-            lines += [label, "~" * len(label), "", f"Long record in {long_folder}, short in {short_folder}.", ""]
-            lines += table(["Point", "Figure", "Long", "Short", "Change", "Long s", "Short s", "Within spread"], rows)
+        tables = [(label, long_folder, short_folder, compare_rows(long_folder, short_folder, largest))
+                  for label, long_folder, short_folder in comparisons]
+        outside = [(label, row) for label, _, _, rows in tables for row in rows if row[-1] == "no"]
+        count = sum(len(rows) for *_, rows in tables)
+        if outside:
+            lines += [f"{len(outside)} of {count} changes lie outside the spread:", ""]
+            lines += [f"- {label}: {row[1]} at {row[0]}, {row[4]} against {row[7]}" for label, row in outside]
+            lines.append("")
+        else:
+            lines += [f"All {count} changes lie within the spread.", ""]
+        for label, long_folder, short_folder, rows in tables:
+            lines += [label, "~" * len(label), "",
+                      f"Long record: {folders.label(long_folder)} ({folders.show(long_folder)}). "
+                      f"Short record: {folders.label(short_folder)} ({folders.show(short_folder)}).", ""]
+            lines += table(["Point", "Figure", "Long", "Short", "Change", "Long s", "Short s", "Spread", "Within spread"], rows)
     Path(path).write_text("\n".join(lines).rstrip() + "\n")
     return old_runs, new_runs, ratio
 
 
 def main():
     parser = argparse.ArgumentParser(description="CPU time of two sign-off runs")
-    parser.add_argument("--landed", nargs=2, metavar=("FOLDER", "COMMIT"), required=True,
-                        help="the landed run's build/signoff folder and commit")
-    parser.add_argument("--new", nargs=2, metavar=("FOLDER", "COMMIT"), required=True)
+    parser.add_argument("--landed", nargs=2, metavar=("FOLDER", "LABEL"), required=True,
+                        help="the landed run's build/signoff folder and its label, such as 'landed CI run of 8c0aac5'")
+    parser.add_argument("--new", nargs=2, metavar=("FOLDER", "LABEL"), required=True)
+    parser.add_argument("--folder", nargs=2, action="append", default=[], metavar=("LABEL", "FOLDER"),
+                        help="label of a folder of other runs, which the page names by label and placeholder")
     parser.add_argument("--compare", nargs=3, action="append", default=[], metavar=("LABEL", "LONG", "SHORT"),
                         help="signoff sim folders of a long and a short record of one bench")
-    parser.add_argument("--spread", nargs=2, action="append", default=[], metavar=("FINE", "COARSE"),
+    parser.add_argument("--spread", nargs=3, action="append", default=[], metavar=("LABEL", "FINE", "COARSE"),
                         help="signoff sim folders of one record at two print steps")
     parser.add_argument("--sine-spread", action="append", default=[], metavar="FOLDER",
                         help="spec/loop_sine folder whose records give the spread of sndr_db")
+    parser.add_argument("--landed-how", default="", help="how the landed run was made, a sentence or two")
+    parser.add_argument("--new-how", default="", help="how the new run was made, a sentence or two")
     parser.add_argument("--out", type=Path, default=PAGE)
     arguments = parser.parse_args()
     try:
-        progress(f"ci_time: reading {arguments.landed[0]} and {arguments.new[0]}")
-        command = shlex.join(["python3", "doc/ci_time.py", *sys.argv[1:]])
+        progress(f"ci_time: reading the {arguments.landed[1]} and the {arguments.new[1]}")
         old_runs, new_runs, ratio = write_page(arguments.out, arguments.landed, arguments.new, arguments.compare,
-                                               arguments.spread, arguments.sine_spread, command)
+                                               arguments.spread, arguments.sine_spread, arguments.folder,
+                                               (arguments.landed_how, arguments.new_how))
     except (TimeError, OSError, ValueError) as error:
         print(f"Error: ci_time: {error}", file=sys.stderr)
         return 1
