@@ -181,7 +181,7 @@ $(SCHEMATIC_DIR)/%.log:
 	$(call sheet_run,$(basename $*) --corner $(patsubst .%,%,$(suffix $*)) --schematic)
 
 # CPU time of each bench in two sign-off runs, into doc/ci_time.rst:
-# make ci-time LANDED="FOLDER COMMIT" NEW="FOLDER COMMIT" [CI_TIME_OPTIONS="--compare LABEL LONG SHORT --spread FINE COARSE"]
+# make ci-time LANDED="FOLDER 'LABEL'" NEW="FOLDER 'LABEL'" [CI_TIME_OPTIONS="--compare LABEL LONG SHORT --spread LABEL FINE COARSE"]
 .PHONY: ci-time
 ci-time: $(STAMP)
 	$(PYTHON) doc/ci_time.py --landed $(LANDED) --new $(NEW) $(CI_TIME_OPTIONS)
