@@ -61,6 +61,7 @@ PLACEMENT = {
         "caps": [],
         "shared": True,
         "clearance": 0.3,
+        "pitch": 1.0,
         "diode_strap": True,
     },
 }
@@ -429,6 +430,8 @@ def draw(cell_name, netlist):
     # With shared channels, the rows above and below a channel both reach it.
     shared = placement.get("shared", False)
     clearance = placement.get("clearance", CHANNEL_CLEARANCE)
+    pitch = placement.get("pitch", TRACK_PITCH)
+    gap = placement.get("unit_gap", UNIT_GAP)
 
     def row_channels(index):
         return (channels[index], channels[index + 1]) if shared else (channels[2 * index], channels[2 * index + 1])
@@ -441,7 +444,7 @@ def draw(cell_name, netlist):
                 x += WELL_GAP
             unit.origin = on_grid(x - unit.x0)
             unit.pins = [(unit.origin + px, py, side, net, turn) for px, py, side, net, turn in unit.pins]
-            x = unit.origin + unit.x1 + UNIT_GAP
+            x = unit.origin + unit.x1 + gap
         for step in (-1, 1):
             pins = [pin for unit in units for pin in unit.pins if (pin[2] == "up") == (step > 0)]
             if shared and step < 0 and channels:
@@ -497,7 +500,7 @@ def draw(cell_name, netlist):
             channel["tracks"] = pack_between(channel["intervals"], channel["lower"], channel["upper"])
         else:
             channel["tracks"] = pack(channel["intervals"])
-        channel["depth"] = (max(channel["tracks"].values()) + 1) * TRACK_PITCH if channel["tracks"] else 0.0
+        channel["depth"] = (max(channel["tracks"].values()) + 1) * pitch if channel["tracks"] else 0.0
 
     # Stack the rows with their channels
     y = 0.0
@@ -513,7 +516,7 @@ def draw(cell_name, netlist):
         above["edge"] = y_base + high + clearance
         y = above["edge"] + above["depth"] + ROW_GAP
         print(f"layout: {cell_name}: row {index + 1}, {len(units)} units, tracks"
-              f" {below['depth'] / TRACK_PITCH:.0f} below and {above['depth'] / TRACK_PITCH:.0f} above")
+              f" {below['depth'] / pitch:.0f} below and {above['depth'] / pitch:.0f} above")
         for unit in units:
             place(unit.cell, unit.origin, y_base + unit.shift, mirror=unit.mirror)
             for layer, ((x0, y0), (x1, y1)) in unit.extra:
@@ -544,7 +547,7 @@ def draw(cell_name, netlist):
             for pin in unit.pins:
                 (above if pin[2] == "up" else below)["pins"].append(pin)
     for channel in channels:
-        track_y = {net: channel["edge"] + channel["step"] * (0.3 + index * TRACK_PITCH)
+        track_y = {net: channel["edge"] + channel["step"] * (0.3 + index * pitch)
                    for net, index in channel["tracks"].items()}
         for net, left, right in channel["intervals"]:
             ty = track_y[net]
