@@ -62,6 +62,7 @@ PLACEMENT = {
         "shared": True,
         "clearance": 0.3,
         "pitch": 1.0,
+        "rails": ("VDD", "VSS"),
         "diode_strap": True,
     },
 }
@@ -172,6 +173,7 @@ class Unit:
     def __init__(self, cell, pins, extra=(), well=False):
         self.cell, self.pins, self.extra, self.mirror, self.well = cell, pins, list(extra), False, well
         self.shift = 0.0
+        self.rail_ok, self.railed = False, set()
         (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box() or ((0, 0), (0, 0))
         for shape in self.extra:
             (x0, y0), (x1, y1) = shape[1]
@@ -227,7 +229,9 @@ def mos_unit(model, w, l, ng, nets, diode_strap=False):
     for index, x0 in enumerate(strips):
         net = source if index % 2 == 0 else drain
         pins.append((x0 + 0.08, 0.2, "down", net, True))
-    return Unit(cell, pins, extra, well=kind == "pmos")
+    unit = Unit(cell, pins, extra, well=kind == "pmos")
+    unit.rail_ok = height >= 1.0
+    return unit
 
 
 def rppd_unit(w, l, nets, flip):
@@ -242,7 +246,9 @@ def rppd_unit(w, l, nets, flip):
 
 def tie_unit(kind, net):
     cell = pcell(kind, {"w": "1u", "l": "1u"})
-    return Unit(cell, [(0.5, 0.5, "down", net, True)], well=kind == "ntap1")
+    unit = Unit(cell, [(0.5, 0.5, "down", net, True)], well=kind == "ntap1")
+    unit.rail_ok = True
+    return unit
 
 
 def nearest_mos(tokens, position, devices):
@@ -448,6 +454,7 @@ def draw(cell_name, netlist):
         for step in (-1, 1):
             pins = [pin for unit in units for pin in unit.pins if (pin[2] == "up") == (step > 0)]
             if shared and step < 0 and channels:
+                channels[-1]["lower_pins"], channels[-1]["upper_pins"] = list(channels[-1]["pins"]), pins
                 channels[-1]["lower"] = [(pin[0], pin[3]) for pin in channels[-1]["pins"]]
                 channels[-1]["upper"] = [(pin[0], pin[3]) for pin in pins]
                 channels[-1]["pins"] += pins
@@ -487,6 +494,75 @@ def draw(cell_name, netlist):
         spine_x[net] = x
     spine_span = {net: [] for net in spine_nets}
 
+    # Supply pins away from the spines rise on a via stack to a Metal5 rail over
+    # their row, which reaches the supply's spine. This keeps the supplies out of
+    # the signal channels. Where two rails of a row would touch, the one with
+    # fewer pins keeps its straps.
+    rails = []
+    for index, units in enumerate(rows):
+        groups = {}
+        for unit in units:
+            if not unit.rail_ok:
+                continue
+            for position, (px, py, side, net, turn) in enumerate(unit.pins):
+                if net not in placement.get("rails", ()):
+                    continue
+                if any(abs(px - other_x) < 0.7 for other_x in spine_x.values()):
+                    continue
+                groups.setdefault((net, round(py, 3), side), []).append((unit, position))
+        # Merge the groups of one net whose pins lie at nearly the same height
+        merged = []
+        for (net, py, side), members in sorted(groups.items(), key=lambda item: item[0][1]):
+            if merged and merged[-1]["net"] == net and abs(py - merged[-1]["ys"][-1]) < 0.8:
+                merged[-1]["members"] += members
+                merged[-1]["ys"].append(py)
+            else:
+                merged.append({"net": net, "ys": [py], "members": members, "row": index})
+        for rail in merged:
+            rail["y"] = on_grid(sum(rail["ys"]) / len(rail["ys"]))
+            xs = [unit.pins[position][0] for unit, position in rail["members"]] + [spine_x[rail["net"]]]
+            rail["left"], rail["right"], rail["spine"] = min(xs), max(xs), True
+        merged.sort(key=lambda rail: -len(rail["members"]))
+
+        # A rail that would touch a longer one keeps the pins on one side of it,
+        # and the pin nearest its spine keeps its strap
+        def clear(rail, others):
+            return all(rail["net"] == other["net"] or abs(rail["y"] - other["y"]) > 1.2
+                       or rail["right"] + 0.5 < other["left"] or other["right"] + 0.5 < rail["left"]
+                       for other in others)
+
+        kept = []
+        for rail in merged:
+            if clear(rail, kept):
+                kept.append(rail)
+                continue
+            for keep in (lambda x, block: x < block[0] - 0.5, lambda x, block: x > block[1] + 0.5):
+                blocks = [(other["left"], other["right"]) for other in kept
+                          if other["net"] != rail["net"] and abs(rail["y"] - other["y"]) <= 1.2]
+                members = [(unit, position) for unit, position in rail["members"]
+                           if all(keep(unit.pins[position][0], block) for block in blocks)]
+                if len(members) < 2:
+                    continue
+                xs = [unit.pins[position][0] for unit, position in members]
+                part = dict(rail, members=members, left=min(xs), right=max(xs), spine=False)
+                if clear(part, kept):
+                    nearest = min(members, key=lambda member: abs(member[0].pins[member[1]][0]
+                                                                  - spine_x[rail["net"]]))
+                    part["strapped"] = nearest
+                    kept.append(part)
+        for rail in kept:
+            for unit, position in rail["members"]:
+                if rail.get("strapped") != (unit, position):
+                    unit.railed.add(position)
+        rails += kept
+    railed = {id(unit.pins[position]) for rail in rails for unit, position in rail["members"]
+              if position in unit.railed}
+    for channel in channels:
+        channel["pins"] = [pin for pin in channel["pins"] if id(pin) not in railed]
+        for key in ("lower", "upper"):
+            if key in channel:
+                channel[key] = [(pin[0], pin[3]) for pin in channel[key + "_pins"] if id(pin) not in railed]
+
     # Share tracks between nets whose spans do not overlap
     for channel in channels:
         spans = {}
@@ -521,6 +597,7 @@ def draw(cell_name, netlist):
             place(unit.cell, unit.origin, y_base + unit.shift, mirror=unit.mirror)
             for layer, ((x0, y0), (x1, y1)) in unit.extra:
                 box(layer, unit.origin + x0, y_base + y0, unit.origin + x1, y_base + y1)
+            unit.row_y = [py for _, py, _, _, _ in unit.pins]
             unit.pins = [(px, y_base + py, side, net, turn) for px, py, side, net, turn in unit.pins]
 
         # Keep the well 1.5 um beyond every device, so that the buried layer that
@@ -544,8 +621,32 @@ def draw(cell_name, netlist):
     for index, units in enumerate(rows):
         below, above = row_channels(index)
         for unit in units:
-            for pin in unit.pins:
-                (above if pin[2] == "up" else below)["pins"].append(pin)
+            for position, pin in enumerate(unit.pins):
+                if position not in unit.railed:
+                    (above if pin[2] == "up" else below)["pins"].append(pin)
+
+    # Supply rails on Metal5, with Metal2 to Metal4 pads that meet the minimum area
+    spine_vias = {}
+    for rail in rails:
+        units = rows[rail["row"]]
+        rail_y = rail["y"] + min(unit.pins[position][1] - unit.row_y[position] for unit, position in rail["members"])
+        for unit, position in rail["members"]:
+            px, py, side, net, turn = unit.pins[position]
+            stack("Metal1", "Metal5", px, py, turn)
+            reach = (py - 0.145, py + 0.605) if side == "down" else (py - 0.605, py + 0.145)
+            for layer in (METAL2, METAL3, METAL4):
+                box(layer, px - 0.1, reach[0], px + 0.1, reach[1])
+            box(METAL5, px - 0.1, min(py, rail_y), px + 0.1, max(py, rail_y))
+        box(METAL5, rail["left"] - 0.15, rail_y - 0.15, rail["right"] + 0.15, rail_y + 0.15)
+        if rail["spine"]:
+            x = spine_x[rail["net"]]
+            near = [y for y in spine_vias.get(rail["net"], []) if abs(y - rail_y) < 1.0]
+            if near:
+                box(METAL5, x - 0.15, min(near[0], rail_y) - 0.15, x + 0.15, max(near[0], rail_y) + 0.15)
+                continue
+            stack("Metal4", "Metal5", x, rail_y)
+            spine_vias.setdefault(rail["net"], []).append(rail_y)
+            spine_span[rail["net"]].append(rail_y)
     for channel in channels:
         track_y = {net: channel["edge"] + channel["step"] * (0.3 + index * pitch)
                    for net, index in channel["tracks"].items()}
