@@ -62,7 +62,7 @@ PLACEMENT = {
         "shared": True,
         "clearance": 0.3,
         "pitch": 1.0,
-        "rails": ("VDD", "VSS"),
+        "rails": ("VDD", "VSS", "a1tail", "a2tail", "a3tail", "tail", "hystail"),
         "diode_strap": True,
     },
 }
@@ -505,7 +505,7 @@ def draw(cell_name, netlist):
             if not unit.rail_ok:
                 continue
             for position, (px, py, side, net, turn) in enumerate(unit.pins):
-                if net not in placement.get("rails", ()):
+                if net not in placement.get("rails", ()) or net not in spine_x:
                     continue
                 if any(abs(px - other_x) < 0.7 for other_x in spine_x.values()):
                     continue
