@@ -173,7 +173,7 @@ class Unit:
     def __init__(self, cell, pins, extra=(), well=False):
         self.cell, self.pins, self.extra, self.mirror, self.well = cell, pins, list(extra), False, well
         self.shift = 0.0
-        self.rail_ok, self.railed = False, set()
+        self.rail_ok, self.railed, self.depth = False, set(), 0.0
         (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box() or ((0, 0), (0, 0))
         for shape in self.extra:
             (x0, y0), (x1, y1) = shape[1]
@@ -230,7 +230,7 @@ def mos_unit(model, w, l, ng, nets, diode_strap=False):
         net = source if index % 2 == 0 else drain
         pins.append((x0 + 0.08, 0.2, "down", net, True))
     unit = Unit(cell, pins, extra, well=kind == "pmos")
-    unit.rail_ok = height >= 1.0
+    unit.rail_ok, unit.depth = height >= 1.0, height - 0.95
     return unit
 
 
@@ -499,6 +499,15 @@ def draw(cell_name, netlist):
     # the signal channels. Where two rails of a row would touch, the one with
     # fewer pins keeps its straps.
     rails = []
+    row_nets = [{pin[3] for unit in units for pin in unit.pins} for units in rows]
+
+    def crosses(net, index):
+        low, high = reach[net]
+        return (low <= index and high >= index + 1) or net == net_of_rail(net, index)
+
+    def net_of_rail(net, index):
+        return net if net in placement.get("rails", ()) and net in row_nets[index] else None
+
     for index, units in enumerate(rows):
         groups = {}
         for unit in units:
@@ -507,7 +516,7 @@ def draw(cell_name, netlist):
             for position, (px, py, side, net, turn) in enumerate(unit.pins):
                 if net not in placement.get("rails", ()) or net not in spine_x:
                     continue
-                if any(abs(px - other_x) < 0.7 for other_x in spine_x.values()):
+                if any(abs(px - other_x) < 0.7 for other, other_x in spine_x.items() if crosses(other, index)):
                     continue
                 groups.setdefault((net, round(py, 3), side), []).append((unit, position))
         # Merge the groups of one net whose pins lie at nearly the same height
@@ -531,10 +540,17 @@ def draw(cell_name, netlist):
                        or rail["right"] + 0.5 < other["left"] or other["right"] + 0.5 < rail["left"]
                        for other in others)
 
+        # Rails of different nets in one row take different heights along the strips
         kept = []
         for rail in merged:
-            if clear(rail, kept):
-                kept.append(rail)
+            rail["offset"] = 0.0
+            direction = 1 if rail["members"][0][0].pins[rail["members"][0][1]][2] == "down" else -1
+            depth = min(unit.depth for unit, _ in rail["members"])
+            level = [dict(rail, y=rail["y"] + direction * 0.8 * k, offset=direction * 0.8 * k)
+                     for k in range(int(depth / 0.8) + 1)]
+            level = [candidate for candidate in level if clear(candidate, kept)]
+            if level:
+                kept.append(level[0])
                 continue
             for keep in (lambda x, block: x < block[0] - 0.5, lambda x, block: x > block[1] + 0.5):
                 blocks = [(other["left"], other["right"]) for other in kept
@@ -632,6 +648,7 @@ def draw(cell_name, netlist):
         rail_y = rail["y"] + min(unit.pins[position][1] - unit.row_y[position] for unit, position in rail["members"])
         for unit, position in rail["members"]:
             px, py, side, net, turn = unit.pins[position]
+            py += rail["offset"]
             stack("Metal1", "Metal5", px, py, turn)
             reach = (py - 0.145, py + 0.605) if side == "down" else (py - 0.605, py + 0.145)
             for layer in (METAL2, METAL3, METAL4):
