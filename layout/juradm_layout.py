@@ -516,7 +516,8 @@ def draw(cell_name, netlist):
             for position, (px, py, side, net, turn) in enumerate(unit.pins):
                 if net not in placement.get("rails", ()) or net not in spine_x:
                     continue
-                if any(abs(px - other_x) < 0.7 for other, other_x in spine_x.items() if crosses(other, index)):
+                if any(abs(px - other_x) < (0.7 if other == net else 0.5)
+                       for other, other_x in spine_x.items() if crosses(other, index)):
                     continue
                 groups.setdefault((net, round(py, 3), side), []).append((unit, position))
         # Merge the groups of one net whose pins lie at nearly the same height
