@@ -36,7 +36,8 @@ DEVICES = [ROOT / "build" / "gds" / "devices"]
 # each pair turned against the one before it, so that every stage meets the
 # next in one channel. The diode and cross-coupled loads sit above the last
 # pair, and the single-ended stage and the inverters return to the left end,
-# above the hysteresis switches that Q and QB drive.
+# above the hysteresis switches that Q and QB drive. The supplies and tails
+# ("rails") run on Metal5 over their rows, clear of the channels.
 PLACEMENT = {
     "juradm_rc": {
         "rows": ["tie xdummy1 xrfb8 xrin8 xrfb7 xrin7 xrfb6 xrin6 xrfb5 xrin5"
@@ -494,32 +495,31 @@ def draw(cell_name, netlist):
         spine_x[net] = x
     spine_span = {net: [] for net in spine_nets}
 
-    # Supply pins away from the spines rise on a via stack to a Metal5 rail over
-    # their row, which reaches the supply's spine. This keeps the supplies out of
-    # the signal channels. Where two rails of a row would touch, the one with
-    # fewer pins keeps its straps.
-    rails = []
+    # Supply and tail pins rise on a via stack to a Metal5 rail over their row,
+    # which reaches the net's spine, so that these nets leave the signal channels.
+    # A pin keeps its strap where another spine crosses the row close to it, and
+    # a rail net's spine may cross every row that holds its pins.
+    rail_nets = placement.get("rails", ())
     row_nets = [{pin[3] for unit in units for pin in unit.pins} for units in rows]
 
     def crosses(net, index):
         low, high = reach[net]
-        return (low <= index and high >= index + 1) or net == net_of_rail(net, index)
+        return low <= index < high or (net in rail_nets and net in row_nets[index])
 
-    def net_of_rail(net, index):
-        return net if net in placement.get("rails", ()) and net in row_nets[index] else None
-
+    rails = []
     for index, units in enumerate(rows):
         groups = {}
         for unit in units:
             if not unit.rail_ok:
                 continue
             for position, (px, py, side, net, turn) in enumerate(unit.pins):
-                if net not in placement.get("rails", ()) or net not in spine_x:
+                if net not in rail_nets or net not in spine_x:
                     continue
                 if any(abs(px - other_x) < (0.7 if other == net else 0.5)
                        for other, other_x in spine_x.items() if crosses(other, index)):
                     continue
                 groups.setdefault((net, round(py, 3), side), []).append((unit, position))
+
         # Merge the groups of one net whose pins lie at nearly the same height
         merged = []
         for (net, py, side), members in sorted(groups.items(), key=lambda item: item[0][1]):
@@ -534,14 +534,15 @@ def draw(cell_name, netlist):
             rail["left"], rail["right"], rail["spine"] = min(xs), max(xs), True
         merged.sort(key=lambda rail: -len(rail["members"]))
 
-        # A rail that would touch a longer one keeps the pins on one side of it,
-        # and the pin nearest its spine keeps its strap
+        # Check a rail against the rails of other nets in its row
         def clear(rail, others):
             return all(rail["net"] == other["net"] or abs(rail["y"] - other["y"]) > 1.2
                        or rail["right"] + 0.5 < other["left"] or other["right"] + 0.5 < rail["left"]
                        for other in others)
 
-        # Rails of different nets in one row take different heights along the strips
+        # Rails of different nets in one row take different heights along the
+        # strips. A rail that finds no free height keeps the pins on one side of
+        # the rails in its way, and the pin nearest its spine keeps its strap.
         kept = []
         for rail in merged:
             rail["offset"] = 0.0
@@ -572,6 +573,8 @@ def draw(cell_name, netlist):
                 if rail.get("strapped") != (unit, position):
                     unit.railed.add(position)
         rails += kept
+
+    # Take railed pins out of the channels
     railed = {id(unit.pins[position]) for rail in rails for unit, position in rail["members"]
               if position in unit.railed}
     for channel in channels:
@@ -642,10 +645,9 @@ def draw(cell_name, netlist):
                 if position not in unit.railed:
                     (above if pin[2] == "up" else below)["pins"].append(pin)
 
-    # Supply rails on Metal5, with Metal2 to Metal4 pads that meet the minimum area
+    # Rails on Metal5, with Metal2 to Metal4 pads that meet the minimum area
     spine_vias = {}
     for rail in rails:
-        units = rows[rail["row"]]
         rail_y = rail["y"] + min(unit.pins[position][1] - unit.row_y[position] for unit, position in rail["members"])
         for unit, position in rail["members"]:
             px, py, side, net, turn = unit.pins[position]
@@ -656,6 +658,8 @@ def draw(cell_name, netlist):
                 box(layer, px - 0.1, reach[0], px + 0.1, reach[1])
             box(METAL5, px - 0.1, min(py, rail_y), px + 0.1, max(py, rail_y))
         box(METAL5, rail["left"] - 0.15, rail_y - 0.15, rail["right"] + 0.15, rail_y + 0.15)
+
+        # Join two rails of one net that meet its spine close together on Metal5
         if rail["spine"]:
             x = spine_x[rail["net"]]
             near = [y for y in spine_vias.get(rail["net"], []) if abs(y - rail_y) < 1.0]
@@ -665,6 +669,8 @@ def draw(cell_name, netlist):
             stack("Metal4", "Metal5", x, rail_y)
             spine_vias.setdefault(rail["net"], []).append(rail_y)
             spine_span[rail["net"]].append(rail_y)
+
+    # Draw each channel's tracks, straps and vias
     for channel in channels:
         track_y = {net: channel["edge"] + channel["step"] * (0.3 + index * pitch)
                    for net, index in channel["tracks"].items()}
