@@ -547,7 +547,8 @@ def draw(cell_name, netlist):
         for rail in merged:
             rail["offset"] = 0.0
             direction = 1 if rail["members"][0][0].pins[rail["members"][0][1]][2] == "down" else -1
-            depth = min(unit.depth for unit, _ in rail["members"])
+            # A gate pin stays on its bar
+            depth = min(unit.depth if unit.pins[position][4] else 0.0 for unit, position in rail["members"])
             level = [dict(rail, y=rail["y"] + direction * 0.8 * k, offset=direction * 0.8 * k)
                      for k in range(int(depth / 0.8) + 1)]
             level = [candidate for candidate in level if clear(candidate, kept)]
