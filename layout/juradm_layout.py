@@ -36,8 +36,8 @@ DEVICES = [ROOT / "build" / "gds" / "devices"]
 # each pair turned against the one before it, so that every stage meets the
 # next in one channel. The diode and cross-coupled loads sit above the last
 # pair, and the single-ended stage and the inverters return to the left end,
-# above the hysteresis switches that Q and QB drive. The supplies and tails
-# ("rails") run on Metal5 over their rows, clear of the channels.
+# above the hysteresis switches that Q and QB drive. The supplies, tails and
+# bias nets ("rails") run on Metal5 over their rows, clear of the channels.
 PLACEMENT = {
     "juradm_rc": {
         "rows": ["tie xdummy1 xrfb8 xrin8 xrfb7 xrin7 xrfb6 xrin6 xrfb5 xrin5"
@@ -63,7 +63,7 @@ PLACEMENT = {
         "shared": True,
         "clearance": 0.3,
         "pitch": 1.0,
-        "rails": ("VDD", "VSS", "a1tail", "a2tail", "a3tail", "tail", "hystail"),
+        "rails": ("VDD", "VSS", "a1tail", "a2tail", "a3tail", "tail", "hystail", "VBN", "low"),
         "diode_strap": True,
     },
 }
