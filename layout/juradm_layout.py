@@ -36,7 +36,8 @@ DEVICES = [ROOT / "build" / "gds" / "devices"]
 # each pair turned against the one before it, so that every stage meets the
 # next in one channel. The diode and cross-coupled loads sit above the last
 # pair, and the single-ended stage and the inverters return to the left end,
-# above the hysteresis switches that Q and QB drive.
+# above the hysteresis switches that Q and QB drive. The supplies, tails and
+# bias nets ("rails") run on Metal5 over their rows, clear of the channels.
 PLACEMENT = {
     "juradm_rc": {
         "rows": ["tie xdummy1 xrfb8 xrin8 xrfb7 xrin7 xrfb6 xrin6 xrfb5 xrin5"
@@ -61,6 +62,8 @@ PLACEMENT = {
         "caps": [],
         "shared": True,
         "clearance": 0.3,
+        "pitch": 1.0,
+        "rails": ("VDD", "VSS", "a1tail", "a2tail", "a3tail", "tail", "hystail", "VBN", "low"),
         "diode_strap": True,
     },
 }
@@ -171,6 +174,7 @@ class Unit:
     def __init__(self, cell, pins, extra=(), well=False):
         self.cell, self.pins, self.extra, self.mirror, self.well = cell, pins, list(extra), False, well
         self.shift = 0.0
+        self.rail_ok, self.railed, self.depth = False, set(), 0.0
         (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box() or ((0, 0), (0, 0))
         for shape in self.extra:
             (x0, y0), (x1, y1) = shape[1]
@@ -226,7 +230,9 @@ def mos_unit(model, w, l, ng, nets, diode_strap=False):
     for index, x0 in enumerate(strips):
         net = source if index % 2 == 0 else drain
         pins.append((x0 + 0.08, 0.2, "down", net, True))
-    return Unit(cell, pins, extra, well=kind == "pmos")
+    unit = Unit(cell, pins, extra, well=kind == "pmos")
+    unit.rail_ok, unit.depth = height >= 1.0, height - 0.95
+    return unit
 
 
 def rppd_unit(w, l, nets, flip):
@@ -241,7 +247,9 @@ def rppd_unit(w, l, nets, flip):
 
 def tie_unit(kind, net):
     cell = pcell(kind, {"w": "1u", "l": "1u"})
-    return Unit(cell, [(0.5, 0.5, "down", net, True)], well=kind == "ntap1")
+    unit = Unit(cell, [(0.5, 0.5, "down", net, True)], well=kind == "ntap1")
+    unit.rail_ok = True
+    return unit
 
 
 def nearest_mos(tokens, position, devices):
@@ -429,6 +437,8 @@ def draw(cell_name, netlist):
     # With shared channels, the rows above and below a channel both reach it.
     shared = placement.get("shared", False)
     clearance = placement.get("clearance", CHANNEL_CLEARANCE)
+    pitch = placement.get("pitch", TRACK_PITCH)
+    gap = placement.get("unit_gap", UNIT_GAP)
 
     def row_channels(index):
         return (channels[index], channels[index + 1]) if shared else (channels[2 * index], channels[2 * index + 1])
@@ -441,10 +451,11 @@ def draw(cell_name, netlist):
                 x += WELL_GAP
             unit.origin = on_grid(x - unit.x0)
             unit.pins = [(unit.origin + px, py, side, net, turn) for px, py, side, net, turn in unit.pins]
-            x = unit.origin + unit.x1 + UNIT_GAP
+            x = unit.origin + unit.x1 + gap
         for step in (-1, 1):
             pins = [pin for unit in units for pin in unit.pins if (pin[2] == "up") == (step > 0)]
             if shared and step < 0 and channels:
+                channels[-1]["lower_pins"], channels[-1]["upper_pins"] = list(channels[-1]["pins"]), pins
                 channels[-1]["lower"] = [(pin[0], pin[3]) for pin in channels[-1]["pins"]]
                 channels[-1]["upper"] = [(pin[0], pin[3]) for pin in pins]
                 channels[-1]["pins"] += pins
@@ -484,6 +495,95 @@ def draw(cell_name, netlist):
         spine_x[net] = x
     spine_span = {net: [] for net in spine_nets}
 
+    # Supply and tail pins rise on a via stack to a Metal5 rail over their row,
+    # which reaches the net's spine, so that these nets leave the signal channels.
+    # A pin keeps its strap where another spine crosses the row close to it, and
+    # a rail net's spine may cross every row that holds its pins.
+    rail_nets = placement.get("rails", ())
+    row_nets = [{pin[3] for unit in units for pin in unit.pins} for units in rows]
+
+    def crosses(net, index):
+        low, high = reach[net]
+        return low <= index < high or (net in rail_nets and net in row_nets[index])
+
+    rails = []
+    for index, units in enumerate(rows):
+        groups = {}
+        for unit in units:
+            if not unit.rail_ok:
+                continue
+            for position, (px, py, side, net, turn) in enumerate(unit.pins):
+                if net not in rail_nets or net not in spine_x:
+                    continue
+                if any(abs(px - other_x) < (0.7 if other == net else 0.5)
+                       for other, other_x in spine_x.items() if crosses(other, index)):
+                    continue
+                groups.setdefault((net, round(py, 3), side), []).append((unit, position))
+
+        # Merge the groups of one net whose pins lie at nearly the same height
+        merged = []
+        for (net, py, side), members in sorted(groups.items(), key=lambda item: item[0][1]):
+            if merged and merged[-1]["net"] == net and abs(py - merged[-1]["ys"][-1]) < 0.8:
+                merged[-1]["members"] += members
+                merged[-1]["ys"].append(py)
+            else:
+                merged.append({"net": net, "ys": [py], "members": members, "row": index})
+        for rail in merged:
+            rail["y"] = on_grid(sum(rail["ys"]) / len(rail["ys"]))
+            xs = [unit.pins[position][0] for unit, position in rail["members"]] + [spine_x[rail["net"]]]
+            rail["left"], rail["right"], rail["spine"] = min(xs), max(xs), True
+        merged.sort(key=lambda rail: -len(rail["members"]))
+
+        # Check a rail against the rails of other nets in its row
+        def clear(rail, others):
+            return all(rail["net"] == other["net"] or abs(rail["y"] - other["y"]) > 1.2
+                       or rail["right"] + 0.5 < other["left"] or other["right"] + 0.5 < rail["left"]
+                       for other in others)
+
+        # Rails of different nets in one row take different heights along the
+        # strips. A rail that finds no free height keeps the pins on one side of
+        # the rails in its way, and the pin nearest its spine keeps its strap.
+        kept = []
+        for rail in merged:
+            rail["offset"] = 0.0
+            direction = 1 if rail["members"][0][0].pins[rail["members"][0][1]][2] == "down" else -1
+            # A gate pin stays on its bar
+            depth = min(unit.depth if unit.pins[position][4] else 0.0 for unit, position in rail["members"])
+            level = [dict(rail, y=rail["y"] + direction * 0.8 * k, offset=direction * 0.8 * k)
+                     for k in range(int(depth / 0.8) + 1)]
+            level = [candidate for candidate in level if clear(candidate, kept)]
+            if level:
+                kept.append(level[0])
+                continue
+            for keep in (lambda x, block: x < block[0] - 0.5, lambda x, block: x > block[1] + 0.5):
+                blocks = [(other["left"], other["right"]) for other in kept
+                          if other["net"] != rail["net"] and abs(rail["y"] - other["y"]) <= 1.2]
+                members = [(unit, position) for unit, position in rail["members"]
+                           if all(keep(unit.pins[position][0], block) for block in blocks)]
+                if len(members) < 2:
+                    continue
+                xs = [unit.pins[position][0] for unit, position in members]
+                part = dict(rail, members=members, left=min(xs), right=max(xs), spine=False)
+                if clear(part, kept):
+                    nearest = min(members, key=lambda member: abs(member[0].pins[member[1]][0]
+                                                                  - spine_x[rail["net"]]))
+                    part["strapped"] = nearest
+                    kept.append(part)
+        for rail in kept:
+            for unit, position in rail["members"]:
+                if rail.get("strapped") != (unit, position):
+                    unit.railed.add(position)
+        rails += kept
+
+    # Take railed pins out of the channels
+    railed = {id(unit.pins[position]) for rail in rails for unit, position in rail["members"]
+              if position in unit.railed}
+    for channel in channels:
+        channel["pins"] = [pin for pin in channel["pins"] if id(pin) not in railed]
+        for key in ("lower", "upper"):
+            if key in channel:
+                channel[key] = [(pin[0], pin[3]) for pin in channel[key + "_pins"] if id(pin) not in railed]
+
     # Share tracks between nets whose spans do not overlap
     for channel in channels:
         spans = {}
@@ -497,7 +597,7 @@ def draw(cell_name, netlist):
             channel["tracks"] = pack_between(channel["intervals"], channel["lower"], channel["upper"])
         else:
             channel["tracks"] = pack(channel["intervals"])
-        channel["depth"] = (max(channel["tracks"].values()) + 1) * TRACK_PITCH if channel["tracks"] else 0.0
+        channel["depth"] = (max(channel["tracks"].values()) + 1) * pitch if channel["tracks"] else 0.0
 
     # Stack the rows with their channels
     y = 0.0
@@ -513,11 +613,12 @@ def draw(cell_name, netlist):
         above["edge"] = y_base + high + clearance
         y = above["edge"] + above["depth"] + ROW_GAP
         print(f"layout: {cell_name}: row {index + 1}, {len(units)} units, tracks"
-              f" {below['depth'] / TRACK_PITCH:.0f} below and {above['depth'] / TRACK_PITCH:.0f} above")
+              f" {below['depth'] / pitch:.0f} below and {above['depth'] / pitch:.0f} above")
         for unit in units:
             place(unit.cell, unit.origin, y_base + unit.shift, mirror=unit.mirror)
             for layer, ((x0, y0), (x1, y1)) in unit.extra:
                 box(layer, unit.origin + x0, y_base + y0, unit.origin + x1, y_base + y1)
+            unit.row_y = [py for _, py, _, _, _ in unit.pins]
             unit.pins = [(px, y_base + py, side, net, turn) for px, py, side, net, turn in unit.pins]
 
         # Keep the well 1.5 um beyond every device, so that the buried layer that
@@ -541,10 +642,38 @@ def draw(cell_name, netlist):
     for index, units in enumerate(rows):
         below, above = row_channels(index)
         for unit in units:
-            for pin in unit.pins:
-                (above if pin[2] == "up" else below)["pins"].append(pin)
+            for position, pin in enumerate(unit.pins):
+                if position not in unit.railed:
+                    (above if pin[2] == "up" else below)["pins"].append(pin)
+
+    # Rails on Metal5, with Metal2 to Metal4 pads that meet the minimum area
+    spine_vias = {}
+    for rail in rails:
+        rail_y = rail["y"] + min(unit.pins[position][1] - unit.row_y[position] for unit, position in rail["members"])
+        for unit, position in rail["members"]:
+            px, py, side, net, turn = unit.pins[position]
+            py += rail["offset"]
+            stack("Metal1", "Metal5", px, py, turn)
+            reach = (py - 0.145, py + 0.605) if side == "down" else (py - 0.605, py + 0.145)
+            for layer in (METAL2, METAL3, METAL4):
+                box(layer, px - 0.1, reach[0], px + 0.1, reach[1])
+            box(METAL5, px - 0.1, min(py, rail_y), px + 0.1, max(py, rail_y))
+        box(METAL5, rail["left"] - 0.15, rail_y - 0.15, rail["right"] + 0.15, rail_y + 0.15)
+
+        # Join two rails of one net that meet its spine close together on Metal5
+        if rail["spine"]:
+            x = spine_x[rail["net"]]
+            near = [y for y in spine_vias.get(rail["net"], []) if abs(y - rail_y) < 1.0]
+            if near:
+                box(METAL5, x - 0.15, min(near[0], rail_y) - 0.15, x + 0.15, max(near[0], rail_y) + 0.15)
+                continue
+            stack("Metal4", "Metal5", x, rail_y)
+            spine_vias.setdefault(rail["net"], []).append(rail_y)
+            spine_span[rail["net"]].append(rail_y)
+
+    # Draw each channel's tracks, straps and vias
     for channel in channels:
-        track_y = {net: channel["edge"] + channel["step"] * (0.3 + index * TRACK_PITCH)
+        track_y = {net: channel["edge"] + channel["step"] * (0.3 + index * pitch)
                    for net, index in channel["tracks"].items()}
         for net, left, right in channel["intervals"]:
             ty = track_y[net]
