@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn. Each finding below was worke
 case, and the plan carries its fix. Findings R1 to R9 came from the first review, and S1 from a
 second reading of the plan. Findings R10 to R16 came from the review of the revised comparator
 and of the drawn core, after the first comparator missed its delay. R17 to R19 were found while
-the model and its bench were built. The last column names the row, test or run that covers it. Rows
+the model and its bench were built. R20 to R25 came from the review of the comparator's
+extraction and of the I/Q pair, with the whole specification built and only comp_delay open. The last column names the row, test or run that covers it. Rows
 marked *pending* stand in ``signoff/pending`` until their part is built.
 
 .. list-table::
@@ -167,3 +168,55 @@ marked *pending* stand in ``signoff/pending`` until their part is built.
      - The comparator deck prints Q at every operating point, and the bench accepts a fallback
        only with Q low at each.
      - tests/test_blocks.py, and the fault summing_resistor on sndr_model.
+   * - R20
+     - Three pair benches at every corner with 30 transient mismatch samples would add about
+       318 CPU-minutes to a run that already took 45 minutes, and an undamped 1 nH supply on a
+       few pF rings near 2.5 GHz.
+     - Breaks the CI time.
+     - Gain match from an operating-point deck of both channels' juradm_rc and juradm_drv,
+       iq_tone at tt and slow_hot only, iq_idle at tt only, the pair's mismatch transient as a
+       make target, and a damped package model with the pair's own decoupling.
+     - *Not built yet*: the I/Q pair stands in signoff/pending as juradm_iq. The CPU time of
+       every bench is recorded in doc/ci_time.rst.
+   * - R21
+     - Two loops pulled into lock make no beat and no spur, so a bench that only reads the
+       largest in-band spur passes at the worst coupling.
+     - Hides the main hazard of the pair.
+     - iq_idle measures both limit-cycle frequencies from their edges and holds the pull of
+       the idle channel to a tenth of the detuning, with a 4% detuning so that three beat
+       periods fit in about 2 us, and a planted coupling fault.
+     - *Not built yet*: juradm_iq and the pair coupling fault stand in signoff/pending.
+   * - R22
+     - A bias branch added for the comparator has a zero-current state of its own, and bias_up
+       metered only the OTA's current, so a comparator left unbiased would pass bias_start.
+     - Hides a start-up failure.
+     - Every bias_up copy meters the OTA's and the comparator's source currents and reports
+       the later settling time. comp_step prints the comparator's supply current.
+     - bias_start and bias_ramp_end at every corner. The planted fault ``cmp_bias_startup``
+       is not caught, because the supply resistor of the VGS/R loop starts it without the
+       injector within 0.93 us, and it stands in signoff/pending as a listed miss.
+   * - R23
+     - At slow_hot the comparator already draws 0.92 of its tt current, so a bias held at the
+       cold corner adds almost nothing there, and more current at A1's 0.54 V common mode
+       lowers A1's output common mode into the next stage's headroom.
+     - Erodes the comp_delay margin, may break headroom at slow.
+     - Every current is raised at a constant drop, with loads scaled and tails widened. The
+       path is made faster at slow_hot by less node capacitance, within a power budget of
+       1.08 mW at tt.
+     - comp_delay at every corner on the extraction, cmp_headroom at the corners
+       (doc/headroom.rst) and crossings (doc/crossings.rst), power at tt.
+   * - R24
+     - Bleeds and hysteresis switches placed outside the signal path with the tails add a
+       long wire to exactly the nodes whose capacitance sets the delay.
+     - Erodes the comp_delay margin.
+     - They sit beside their nodes, and only tails, low-density bias units and dummies go
+       outside the path.
+     - comp_delay on the extraction, and the wire capacitance of each signal net in the
+       datasheet.
+   * - R25
+     - The landed CI took 45 minutes and 277 CPU-minutes on a clean clone of a slower machine,
+       against a 30-minute aim, before the pair adds to it.
+     - Breaks the CI time.
+     - Each bench's CPU time is recorded, and the longest records are shortened by their
+       settle time, print step and a short deck where a row needs no whole record.
+     - doc/ci_time.rst, generated from the run folders of the landed and the new CI run.

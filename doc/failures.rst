@@ -56,156 +56,232 @@ one run took 80 s on a transient operating point.
 
 *Fix:* nodesets on VBN, VBP, VCM, Q and QB. A corner now runs in about 4 s.
 
-comp_delay is missed
---------------------
+comp_delay, the comparator delay at 10 mV
+-----------------------------------------
 
-The comparator's delay at 10 mV beyond its trip point is more than 1.0 ns at the slow corners.
-The waveforms show the cause. After the step, the node on the off side of the cross-coupled
-load must fall about 0.4 V while its cross-coupled device is in triode, and near the trip
-point only the pair's excess current (about gm x 10 mV) drives it. The last part of that
-crawl passes close to the fold of the hysteresis, where the latch has almost no net gain.
+The row holds the delay from a step to 10 mV beyond either trip point to Q at 1.0 ns, on the
+extracted comparator at every corner. It was missed at the slow corners through three rounds of
+schematic work and met in a fourth round on the extraction. What was learnt:
 
-Each attempt below ran ``signoff sim signoff/juradm.toml comp_step`` on the schematic.
+- A hysteretic latch that must flip at its fold within the 10 mV overdrive stays near 1.5 ns at
+  slow, whatever stands ahead of it, because the net current at the fold is a small part of the
+  stage current. That first cell also had its tail 44 mV out of saturation at slow, because its
+  PMOS loads needed a source-gate voltage near 0.8 V.
+- Three linear rppd preamplifiers ahead of a last stage with a weak cross-coupled load
+  (k = 0.13) keep the positive feedback out of the first 10 mV. The gain of each preamplifier is
+  capped by the headroom of the next pair at 1.08 V.
+- In a step response at slow (round 2, attempt 17) the three preamplifiers cross zero 0.20,
+  0.32 and 0.40 ns after the input, the last stage at 0.50 ns, the single-ended node at 0.80 ns
+  and Q at 1.06 ns. The diode capacitance on left and right sets the speed of the last stage.
+  No single change of the inverters, the single-ended stage or the feedback resistor gained more
+  than 0.02 ns.
+- The drawn cell of round 2 added 0.21 ns at slow (0.925 ns on the schematic and 1.138 ns
+  extracted, both read again in round 4), through 8 to 13 fF on each of a1p, a1n,
+  left, right and middle in a 105 x 56 um cell.
+- The comparator drew 372 uA at slow against 637 uA at tt, because the beta multiplier gives a
+  current proportional to UT/R. More current alone did not close the row: 1.71 times the source
+  current still read 1.00 ns at slow on the extraction, and without its loads scaled it moved
+  A1's output common mode down by 0.21 V at slow_hot and put A2's tail 139 mV out of saturation.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 30
+Rounds 1 to 3 ran ``signoff sim signoff/juradm.toml comp_step --corner C`` on the schematic
+(round 3 through a copy of the configuration pointing at each candidate cell), with
+``cmp_headroom`` for the headroom, the least VDS - VDS,sat of any pair or tail in either state
+of Q. Delays are in ns on the schematic.
 
-   * - Attempt
-     - delay_ns at tt
-     - Worst delay_ns
-     - Result
-   * - 1. Pair 40/1 um, 150 uA tail, loads 2/0.13 um with a cross-coupled ratio of 2.2
-     - 1.97
-     - 2.46 (slow_hot)
-     - Missed. The pair's drain capacitance dominates the load nodes.
-   * - 2. Pair 20/0.3 um, 200 uA tail, ratio 2.3
-     - 1.17
-     - 1.60 (slow)
-     - Missed at slow and slow_hot, met at fast (0.99). Kept, because it is the fastest.
-   * - 3. Attempt 2 with an rppd resistor of 10 to 20 kOhm between the load nodes and a
-       ratio of 3 to 4, to cut the swing of the load nodes
-     - 1.15
-     - not run
-     - No gain at tt, so no other corner was run.
-   * - 4. Attempt 2 with an NMOS bleed of 10 to 40 uA from each load node, to keep both
-       diodes conducting and the off-side node away from VDD, and ratios of 1.2 to 3.5
-     - 1.27 (28.6 mV of hysteresis)
-     - not run
-     - Slower at equal hysteresis. Below a ratio of 1.6 the hysteresis collapses to 5 mV or
-       less.
+=======  ============================================================================  ====  =======  ========  =======  ========================================================
+Attempt  Change                                                                        tt    slow     slow_hot  fast     Result
+=======  ============================================================================  ====  =======  ========  =======  ========================================================
+1.1      Latch pair 40/1 um, 150 uA tail, cross-coupled ratio 2.2                      1.97  not run  2.46      not run  Pair drain capacitance dominates
+1.2      Pair 20/0.3 um, 200 uA tail, ratio 2.3                                        1.17  1.60     1.45      0.99     Kept as the fastest latch
+1.3      1.2 with 10 to 20 kOhm between the load nodes, ratio 3 to 4                   1.15  not run  not run   not run  No gain at tt
+1.4      1.2 with 10 to 40 uA bleeds, ratios 1.2 to 3.5                                1.27  not run  not run   not run  Slower at equal hysteresis
+2.1      Three preamplifiers, last stage k = 0.67 with no bleed, 380 uA                1.39  2.17     1.65      1.19     Off side rises to VDD
+2.2      20 uA bleeds on the last stage, k = 0.33                                      1.12  1.63     not run   not run  Last stage gain 0.7
+2.3      Last stage 60 uA with 30 uA bleeds, stages 2 and 3 at 100 and 80 uA           0.94  1.31     1.12      0.80     Last pair 108 mV in triode
+2.4      2.3 with bleeds on the second and third stage outputs                         1.07  1.49     1.30      0.91     Second pair in triode
+2.5      Bleeds on the third stage only, 3.7 kOhm loads, wider first pair              1.03  1.52     1.25      0.87     Third stage gain 1.3
+2.6      Top resistors that drop each tail current replace the bleeds                  0.98  1.32     1.16      0.85     559 uA, headroom 11 mV
+2.7      2.6 with a 20 kOhm feedback resistor around the first inverter                0.88  1.13     1.06      0.77     608 uA
+2.8      2.7 with 7.5 um last-stage diodes and sources                                 0.86  1.11     1.04      0.75     606 uA
+2.9      No third preamplifier                                                         0.82  1.14     1.04      not run  Back end slower by what the front end gains
+2.10     No second or third preamplifier                                               0.81  1.26     1.09      not run  Last tail out of saturation at slow_hot
+2.11     2.9 with the back end scaled by 4/3                                           0.83  1.13     1.04      not run  592 uA
+2.12     Hysteresis switches driven by single and middle                               0.97  1.30     1.22      not run  Trip points +11 and -1 mV
+2.13     Cross-coupled load k = 0.5                                                    0.97  not run  1.16      not run  Slow run gave no delay
+2.14     k = 0.2, then 0.13                                                            0.83  1.09     0.99      not run  A smaller k raises the pole more than it lowers the gain
+2.15     k = 0.13, two bleed units a side                                              0.83  1.09     1.01      not run  585 uA
+2.16     2.15 with a first stage of 160 uA and 2.8 kOhm loads                          0.80  1.05     0.97      not run  Trip points +17 and -13 mV at slow
+2.17     2.16 with 36 uA of hysteresis current, 40 um first pair                       0.82  1.08     0.99      0.71     610 uA, all 30 mismatch samples finish
+2.18     2.17 with a first stage of 180 uA and a second of 120 uA                      0.81  1.06     0.97      0.70     1 of 30 samples stopped, not kept
+2.19     Mirror-loaded last stage into the first inverter                              0.81  1.04     0.98      not run  Last pair 49 to 202 mV in triode
+2.20     2.17 with 6 um, then 5 um, diodes and sources                                 0.80  1.06     0.97      not run  Last pair leaves saturation at 5 um
+2.21     6 um diodes, 70 uA last tail, 3.5 um pair                                     0.80  1.04     0.98      not run  Headroom 7 mV
+2.22     2.21 with the second stage of 2.18                                            0.79  1.03     0.97      0.69     641 uA
+2.23     2.22 with a 4 um third pair, 10 um top resistor, 5.5 um diodes (landed cell)  0.77  1.03     0.95      0.67     637 uA, headroom 10.8 mV
+=======  ============================================================================  ====  =======  ========  =======  ========================================================
 
-Other steps were run at tt only and gave no gain: a 300 uA tail (1.57 ns on the first
-pair), wider loads (1.69 ns), and diode clamps between the load nodes. The plan's 0.6 ns
-would need gain ahead of the hysteretic stage, which changes the block's architecture and so
-needs its own review. The row stays in signoff/pending with its best figure.
+Steps that gave no gain at slow in round 2 were: a cross-coupled NMOS pair across the third
+stage, single-ended ratios of 1.5 to 3, a third or a single inverter, a first pair at L = 0.5 um,
+low-density tails at L = 0.5 um, 12% more hysteresis current, an rppd between the last-stage
+loads, last tails of 40 to 80 uA, feedback resistors of 12 to 30 kOhm, and other sizes of the
+first and second inverters and the mirror.
 
-Comparator tail leaves saturation at the slow corners
------------------------------------------------------
-
-With the whole tail on one side, comp_step prints a tail headroom of -44 mV at slow and
--74 mV at slow_hot, and a pair headroom of -29 mV at slow_hot. The PMOS loads need a source-gate
-voltage near 0.8 V at 1.08 V, and at 85 C the tail's saturation voltage reaches 0.17 V
-(gmid_nmos_slow_hot, L = 1 um, 2 uA/um). The comparator still switches at every corner, but
-its tail current drops while it is unbalanced. No fix has been found yet that keeps the delay.
-
-comp_delay is still missed with three preamplifiers
----------------------------------------------------
-
-The comparator was rebuilt as the chain of the plan's Comparator section: three rppd
-preamplifiers, the hysteresis current steered by Q and QB into one load of the first, a last
-pair with diode and cross-coupled loads (k = 0.33), a single-ended stage and inverters. The
-delay fell at every corner, but it still exceeds the 0.8 ns design target at tt, slow and
-slow_hot, and the 1.0 ns limit at slow and slow_hot.
-
-The waveforms at slow show where the time goes. The preamplifiers reach the last stage's
-switching point 0.4 to 0.5 ns after the step. Their gain at slow is 3.2, 2.3 and 2.0, because
-a switched stage leaves the next pair's gate near the top of its range, and that pair stays in
-saturation only while its own load drop stays below VGS - VDS,sat (about 0.4 V at slow_hot).
-With 10 mV of overdrive the last pair is then only partly steered, and the single-ended stage
-charges its 20 fF output with about 20 uA, well short of the current it carries once fully
-switched. The last stage, the single-ended stage and the inverters take about 0.55 ns at slow.
-A step of 50 mV instead of 10 mV shortened the delay by only 0.3 ns, so the back end is slow
-in itself as well.
-
-Attempts 1 to 8 ran ``signoff sim signoff/juradm.toml comp_step`` and ``cmp_headroom`` on the
-schematic at each corner listed. The other steps ran at slow, and some at tt, with ngspice on
-copies of the comp_step deck that signoff wrote, with only the comparator cell changed.
-Headroom is the least VDS - VDS,sat of any pair or tail in either state of Q.
+Round 4 ran on the extraction, which the row names: ``signoff sim signoff/juradm_core.toml
+comp_step --corner C --samples 0 -j 1`` after ``make layout``, with ``--schematic`` beside it
+to split off the layout's share. Delays are in ns (tt, slow, slow_hot, fast).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 10 10 10 10 20
+   :widths: 8 44 20 20 8
 
    * - Attempt
-     - tt
-     - slow
-     - slow_hot
-     - fast
+     - Change
+     - Schematic
+     - Extracted
      - Result
-   * - 1. First cut of the chain, last stage k = 0.67 with no bleed, 380 uA at tt
-     - 1.39
-     - 2.17
-     - 1.65
-     - 1.19
-     - Slower. The off side of the last stage rises to VDD and falls a whole VSG on the
-       next edge. Last pair 106 mV in triode once switched.
-   * - 2. Bleed of 20 uA on each last-stage load, k = 0.33, narrower first pair
-     - 1.12
-     - 1.63
-     - not run
-     - not run
-     - Faster, but the last stage gain is 0.7.
-   * - 3. Last stage at 60 uA with 30 uA bleeds, second and third stages at 100 and 80 uA
-     - 0.94
-     - 1.31
-     - 1.12
-     - 0.80
-     - The last pair is 108 mV and the third pair 64 mV in triode once switched, and the
-       first tail is 17 mV out at slow.
-   * - 4. Attempt 3 with bleeds on the second and third stage outputs
-     - 1.07
-     - 1.49
-     - 1.30
-     - 0.91
-     - Second pair 90 mV in triode, and slower.
-   * - 5. Bleeds on the third stage only, its loads cut to 3.7 kOhm, wider first pair
-     - 1.03
-     - 1.52
-     - 1.25
-     - 0.87
-     - Every pair and tail in saturation (least 11 mV at slow_hot). Third stage gain 1.3.
-   * - 6. Top resistors that drop each stage's tail current replace the bleeds, lower-density
-       tail for the second stage
-     - 0.98
-     - 1.32
-     - 1.16
-     - 0.85
-     - Least headroom 11 mV, 559 uA at tt.
-   * - 7. Attempt 6 with a 20 kOhm feedback resistor around the first inverter and
-       inverters of 3/6 um
-     - 0.88
-     - 1.13
-     - 1.06
-     - 0.77
-     - Least headroom 11 mV, 608 uA at tt.
-   * - 8. Attempt 7 with last-stage diodes and single-ended sources of 7.5 um instead of
-       9 um (final cell)
-     - 0.86
-     - 1.11
-     - 1.04
-     - 0.75
-     - Least headroom 11 mV, 606 uA at tt. Missed at tt, slow and slow_hot.
+   * - 4.1
+     - The comparator's own VGS/R bias, 0.88 of its tt current at slow; the low-density diode
+       and its tails 1.3 times wider, shorter A1 and A2 top resistors, a 15.5 kOhm feedback
+       resistor and a 6 um A2 pair. Landed floorplan.
+     - 0.670, 0.741, 0.837, 0.558
+     - 0.843, 0.940, 1.058, 0.699
+     - Missed at slow_hot
+   * - 4.2
+     - 4.1 drawn in five rows in signal order, with channels shared between neighbouring rows
+     - 
+     - 0.808, 0.897, 1.013, 0.663
+     - Missed at slow_hot
+   * - 4.3
+     - 4.2 with the supplies, tails and bias nets on Metal5 rails over their rows, out of the
+       signal channels, and a 1.0 um track pitch (drawn cell)
+     - 0.670, 0.741, 0.837, 0.558
+     - 0.779, 0.864, 0.976, 0.638
+     - Met at every corner and crossing
 
-Steps that gave no gain at slow: a cross-coupled NMOS pair with its own tail across the
-third stage's loads to raise its gain (1.33 to 1.35 ns, because the stage lost bandwidth),
-a single-ended ratio of 2 or 3 (no change or slower, because the source gates load the last
-stage), a third or a single inverter after the single-ended stage (1.36 to 1.39 ns), a first
-pair at L = 0.5 um (1.35 ns), low-density tails at L = 0.5 um (1.15 to 1.17 ns), a 12% larger
-hysteresis current (1.14 ns), an rppd between the last-stage loads in place of the bleeds
-(1.80 ns), and a last stage at 80 uA (1.31 ns, but its pair 27 mV in triode at slow_hot).
-Last-stage loads of 6.6 um gave 1.10 ns, but left the last pair only 5 mV in saturation at
-slow, so 7.5 um was kept.
+With 4.3 the extraction still adds 0.123 ns at slow and 0.139 ns at slow_hot, against a budget
+of 0.07 ns, so slow_hot keeps 2.4% under the limit instead of the 10% that the design targets.
+The rest of the layout's share is the devices' own Metal1 (about 3 fF between a1p and a1tail
+in the first pair, 4.5 fF between left and VDD in the load devices) and the signal straps
+across channels of six to nine tracks. A schematic run with 5 fF added to each node at slow
+gave 27 ps for a1p and a1n, 28 ps for a2p and a2n and for a3p and a3n, 26 ps for single,
+15 ps for middle, 14 ps for left and right and 11 ps for Q and QB, so local wiring of the
+preamplifier outputs is the next lever.
+
+The comparator bias held at the cold corner
+-------------------------------------------
+
+The beta multiplier gave the comparator 0.58 of its tt current at slow. Each attempt below ran
+comp_step and cmp_headroom on the schematic (delays at tt, slow, slow_hot and fast in ns; least
+headroom is the least VDS - VDS,sat of any pair or tail in either state of Q).
+
+===============================================================================  ==========================  =========================  ===================================================================================================================================================
+Change                                                                           Delay (schematic)           Current, tt and slow (uA)  Result
+===============================================================================  ==========================  =========================  ===================================================================================================================================================
+Half the current from the beta multiplier, half from VGS/R fed from VBP          0.682, 0.811, 0.857, 0.581  686, 492                   The PTAT half falls to 0.49 at slow. Dropped.
+A self-biased VGS/R loop (L = 4 um) with its own start-up feeding VBPC and VBNC  0.649, 0.794, 0.853, 0.551  836, 645                   The sink into VBPC follows the supply. Cascoded.
+Cascode on the VBPC sink                                                         0.683, 0.784, 0.854, 0.583  683, 559                   The tails still lose current at 1.08 V. A resistor from VDD to the VGS node added.
+Resistor from VDD to the VGS node, 780 um                                        0.692, 0.775, 0.842, 0.615  654, 605                   A3's pair 83 mV in triode at slow_hot, because VBNC ran A3's tail denser than VBN.
+A3's tail and the bleeds back on VBN                                             0.692, 0.790, 0.836, 0.611  667, 548                   A2's tail 46 mV out at slow_hot. The low-density diode and its tails widened.
+Low-density diode and its tails 1.3 times wider, VGS device at 1 uA/um           0.703, 0.783, 0.850, 0.606  658, 563                   Last pair 19 mV in triode at slow.
+VBNC diode and VBPC sink 3.2 um wide, VBNC back on A3 and the bleeds             0.708, 0.764, 0.850, 0.610  651, 631                   A1's output common mode fell to 0.600 V at slow_hot.
+Supply resistor 1040 um, A1 top resistor 2.3 um, A2 top resistor 4.5 um          0.710, 0.760, 0.865, 0.600  642, 595                   bias_start read 1.51 us at fast, because the current moved by more than 10% between 1.10 and 1.32 V on the 100 us ramp.
+Supply resistor 1750 um, VGS resistor 117 um (kept)                              0.708, 0.768, 0.872, 0.593  648, 577                   Least headroom -2.7 mV at slow (A1 tail, input 80 mV low) and -9.0 mV at fs_cold (last pair, against -19.4 mV before). bias_start 0.21 us at worst.
+===============================================================================  ==========================  =========================  ===================================================================================================================================================
+
+At slow_hot the comparator already drew 0.92 of its tt current, so the bias gave nothing
+there. Single sizes were then tried on the schematic at slow_hot: an A1 pair of 32 um (0.863 ns,
+trip points 2 mV wider), first inverters of 2/4 um (0.864 ns), second inverters of 4/8 um
+(0.874 ns), feedback resistors of 18 and 25 um (0.881 and 0.854 ns) and an A3 pair of 3.5 um
+(0.834 ns, too little gain) were not kept. A 30 um feedback resistor (0.848 ns) and a 6 um A2
+pair with it (0.837 ns) were kept. The schematic target of 0.78 ns was met at slow and missed
+at slow_hot by 0.06 ns, and the comparator draws 656 uA at tt.
+
+The comparator floorplan
+------------------------
+
+The landed cell carried 9.6 and 10.6 fF on a1p and a1n, 12.8 and 10.3 fF on left and right,
+7.8 fF on single and 11.7 fF on middle (``make net-capacitance``, every extracted capacitor on
+the net). Each attempt below ran comp_step on the extraction at slow and slow_hot. Attempts 1
+to 10 drew the landed schematic, attempts 11 to 23 the schematic of round 4.
+
+================  ================================================================================================================================  =================================  =================================================================
+Attempt           Change                                                                                                                            Extracted, slow and slow_hot (ns)  Result
+================  ================================================================================================================================  =================================  =================================================================
+1                 Five rows in signal order with separate channels                                                                                  1.141                              Every net between two rows still needs a spine. Kept as the base.
+2                 Channels shared between neighbouring rows                                                                                         1.106, 1.045                       Kept
+3, 4, 5, 8, 10    Track pitch 0.6 um; A2 loads in five segments; inverters in a row of their own; A1 loads in two segments; A2 loads on both sides  1.099 to 1.134                     Reverted
+6, 7, 9           Channel clearance 0.3 um; the first inverter between the mirror and its source; diode gates joined to their drains on Metal1      1.092, 1.028                       Kept
+11                Track pitch 1.0 um (on the round 4 schematic)                                                                                     0.891, 1.007                       Kept
+12, 15, 19 to 22  Track pitch 1.2 um; 1.0 um between units; signal pins on rails; pitch 0.8 um with rails; other rail steps; 0.45 um between units  0.864 to 0.891, 0.975 to 1.008     Reverted
+13, 14            VDD, VSS and then the tails on Metal5 rails over their rows instead of channel straps                                             0.881, 0.994                       Kept
+16, 17            Rails at staggered heights, straps only where a spine crosses the row                                                             0.870, 0.982                       Kept
+18, 23            0.5 um from a pin to another net's spine; the bias nets on rails (drawn cell)                                                     0.864, 0.976                       Kept
+================  ================================================================================================================================  =================================  =================================================================
+
+*Cause:* part of each figure is the devices' own Metal1, which no placement of these PCells
+removes, and every signal pin still reaches a track through a strap across its channel.
+
+The comparator layout drew off-grid devices at other sizes
+----------------------------------------------------------
+
+A scratch copy of the comparator with its tails and pairs 1.8 times wider and its loads 1.8 times
+shorter placed and passed LVS but failed DRC with 24 off-grid shapes. A load of 8.33 um split
+into three segments made the PCell draw an off-grid body, and units of odd height put their
+neighbours off the 5 nm grid.
+
+*Fix:* resistor segments are rounded to 10 nm (the script prints the drawn length), and unit
+origins, row bases and turned units are put on the 5 nm grid. The scaled copy then passed drc,
+lvs and pex, and the drawn cells were unchanged.
+
+Two layout runs at once broke each other's PCells
+-------------------------------------------------
+
+``make layout`` in two work trees at the same time stopped with "No such file or directory:
+/tmp/via_stack_code_pre.py". The kit's PCell library writes its preprocessed modules under fixed
+names in the temporary folder and deletes them after loading.
+
+*Fix:* the layout script gives each KLayout run its own temporary folder under build/gds.
+
+comp_step rested on ngspice's transient fallback at slow
+--------------------------------------------------------
+
+At slow, gmin and source stepping failed on comp_step's operating point, and signoff noted that
+it converged only through the transient fallback, which can leave the hysteretic stages
+undefined.
+
+*Fix:* the step run starts at the level of the first operating point, moves to the low step at
+3 to 5 ns, and steps first at 100 ns, once kickback on VCM (about a 40 ns time constant) has
+settled. No corner falls back now. On the landed cell the delays moved by at most 2 ps (0.700,
+0.923, 0.849 and 0.614 ns against 0.699, 0.925, 0.851 and 0.612 ns on the schematic) and the
+trip points not at all.
+
+The comparator bias start-up fault is not caught
+------------------------------------------------
+
+The planted fault ``cmp_bias_startup`` leaves out the injector of the comparator bias's
+start-up. bias_up on a patched copy still gives t_start_us of 0.116, 0.925, 0.159 and 0.085 us
+(tt, slow, slow_hot, fast), within the 1 us of bias_start. The resistor from VDD to the VGS node
+feeds the VGS/R loop out of its zero-current state, so the loop starts without the injector, in
+0.93 us at slow against 0.047 us with it. The fault stays in as a listed miss, and the design
+keeps both paths.
+
+CI time: shortened records
+--------------------------
+
+Each shortened record was set against the landed CI run on the same corners and mismatch
+samples (doc/ci_time.rst). The spread is the change of a figure when the print step goes from
+100 to 50 ps.
+
+- loop_idle at 1.4 us and a 200 ps print step moved two of four sample offsets by 0.019 to
+  0.028 mV, against a spread of 0.024 mV. At 150 ps, 9 of 172 figures over every corner and
+  sample still lay outside the spread. Back at 100 ps the short record follows the landed
+  trajectory, and every figure moved less than the spread (offset at most 0.012 mV).
+- loop_sine at a 200 ps print step stopped at 0.477 us with "Timestep too small" at VIN. It keeps
+  100 ps and only its settle was cut.
+- power_up at 200 ps moved t_osc_us at fast by one limit-cycle period. At 100 ps on the 3.5 us
+  record it equals the landed figure.
+- The f0 record of the drawn core measured from 0.5 us moved its duty by 5.7e-05 at slow_hot,
+  because the duty still settles until 0.7 us. It now measures from 0.7 us.
 
 comp_step stopped on some mismatch samples
 ------------------------------------------
@@ -218,197 +294,6 @@ was numerical.
 *Fix:* the slow ramp runs with a 1 ns step limit instead of 2 ns. All 30 samples of the final
 cell now finish (``signoff sim signoff/juradm.toml comp_step --corner tt --samples 30 -j 3``),
 and the worst sample gives ``delay_ns = 0.901``.
-
-Comparator headroom with three preamplifiers
---------------------------------------------
-
-The tail that left saturation at the slow corners is gone with the revised cell. cmp_headroom
-reads VDS - VDS,sat of every pair device and tail with Q low and with Q high, and its least
-figure is 43.5 mV at tt, 14.2 mV at slow, 11.2 mV at slow_hot and 40.2 mV at fast (schematic,
-``signoff sim signoff/juradm.toml cmp_headroom --corner C --schematic``). The first tail
-(slow_hot) and the last pair once switched (slow) have the least margin.
-
-comp_delay, second round on the three-preamplifier chain
---------------------------------------------------------
-
-The chain of attempt 8 was taken as the starting point and changed one step at a time. The final
-cell (attempt 23) has a cross-coupled load of k = 0.13 instead of 0.33, narrower last-stage diodes,
-two bleed units a side instead of three, faster first and second stages, and a narrower third pair
-under a larger top resistor. It is faster at every corner than attempt 8, for 637 instead of 606 uA
-at tt, and every pair and tail keeps at least 10.8 mV of headroom. The slow corner is still 25 ps
-above the 1.0 ns limit on the schematic, and tt is 27 ps under the 0.8 ns design target.
-
-A step response at slow, rerun on a copy of the comp_step deck with the differential output of each
-stage saved, shows where the time goes in the cell of attempt 17. The differential outputs of the
-first three stages cross zero 0.20, 0.32 and 0.40 ns after the input and the last stage 0.50 ns
-after it. The
-single-ended node then crosses the first inverter's threshold 0.80 ns after the input and Q crosses
-VDD/2 at 1.06 ns. With Q low, single sits at 0.34 V, about 0.28 V below that inverter's threshold
-at slow, and the feedback resistor carries 35 uA that the single-ended stage must first take over.
-With 10 mV of overdrive, single rises at about 0.8 V/ns, which is about 20 uA into its node. The back
-end (last stage to Q) takes 0.56 ns of the 1.06 ns. No single change of the inverters, the
-single-ended stage or the feedback resistor gained more than 0.02 ns at slow, but narrower diodes
-on left and right did (attempts 20 to 23).
-
-Attempts 9 to 23 ran ``signoff sim CONFIG comp_step --corner C --samples 0 -j 1`` and
-``signoff sim CONFIG cmp_headroom --corner C --schematic --samples 0 -j 1`` on the schematic, with
-CONFIG a copy of signoff/juradm.toml whose schematic library points at the candidate cell. Where a
-stage was removed, cmp_headroom ran from a copy without the rows of that stage. Headroom is the least
-VDS - VDS,sat of any pair or tail in either state of Q, and the current is i_cmp_ua at tt. Delays
-are in ns.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 10 10 10 10 20
-
-   * - Attempt
-     - tt
-     - slow
-     - slow_hot
-     - fast
-     - Result
-   * - 9. No third preamplifier, the second drives the last pair
-     - 0.82
-     - 1.14
-     - 1.04
-     - not run
-     - 522 uA, least headroom 11 mV. The front end is 0.12 ns faster but the back end is slower by
-       as much, because the last pair is less steered.
-   * - 10. No second or third preamplifier
-     - 0.81
-     - 1.26
-     - 1.09
-     - not run
-     - 422 uA. Last tail 12 mV out of saturation at slow_hot, and trip points of +34 and -16 mV at
-       slow_hot.
-   * - 11. Attempt 9 with the whole back end (last stage, bleeds, single-ended stage) scaled by 4/3
-       at equal densities
-     - 0.83
-     - 1.13
-     - 1.04
-     - not run
-     - 592 uA, last pair 7 mV. The single-ended stage alone scaled by 4/3 gave 1.15 ns and the
-       inverters by 1.5 gave 1.14 ns at slow.
-   * - 12. Hysteresis switches driven by single and middle instead of Q and QB
-     - 0.97
-     - 1.30
-     - 1.22
-     - not run
-     - Trip points +11 and -1 mV at slow, hysteresis tail 34 mV out of saturation with Q high.
-       Driven by Q and middle: 1.32 ns at slow, trip point +11 mV.
-   * - 13. Cross-coupled load at k = 0.5
-     - 0.97
-     - no value
-     - 1.16
-     - not run
-     - Slower, and the slow run gave no delay.
-   * - 14. Cross-coupled load at k = 0.2, then 0.13
-     - 0.84, 0.83
-     - 1.09, 1.09
-     - 1.01, 0.99
-     - not run
-     - 622 and 632 uA, headroom unchanged. A smaller k raises the pole of the last stage more
-       than it lowers its gain.
-   * - 15. k = 0.13 with two bleed units a side instead of three
-     - 0.83
-     - 1.09
-     - 1.01
-     - not run
-     - 585 uA. The last pair now keeps 22 mV at slow, so the first and second tails (11 and
-       13 mV at slow_hot) set the least headroom.
-   * - 16. Attempt 15 with a first stage of 160 uA and 2.8 kOhm loads
-     - 0.80
-     - 1.05
-     - 0.97
-     - not run
-     - 604 uA, but trip points fall to +17 and -13 mV at slow and the first tail keeps 5 mV at
-       slow_hot.
-   * - 17. Attempt 16 with 36 uA of hysteresis current and a 40 um first pair
-     - 0.82
-     - 1.08
-     - 0.99
-     - 0.71
-     - 610 uA, least headroom 21.8, 10.1, 47.9 and 45.0 mV (slow, slow_hot, tt, fast).
-       loop_idle 35.9 MHz and 0.979 mW at tt, 24.8 MHz at slow_hot, 53.3 MHz at fast. All 30
-       mismatch samples at tt finished, the worst at 0.855 ns.
-   * - 18. Attempt 17 with a first stage of 180 uA, 45 um pair and 40 uA of hysteresis current,
-       and a second stage of 120 uA with a 7 um pair and 3.9 kOhm loads
-     - 0.81
-     - 1.06
-     - 0.97
-     - 0.70
-     - 654 uA, least headroom 7.8 mV (second tail, slow_hot). loop_idle 1.031 mW at tt, but
-       1 of 30 mismatch samples at tt stopped with "timestep too small" on the slow ramp, so
-       it was not kept.
-   * - 19. Mirror-loaded last stage driving the first inverter directly (no diode loads, no
-       single-ended stage), with a 10 uA cross-coupled NMOS pair across the third stage's loads
-     - 0.81
-     - 1.04
-     - 0.98
-     - not run
-     - 516 uA, but the last pair is 49 to 202 mV in triode with Q low, and the third pair 37 mV
-       at slow_hot. See below.
-
-   * - 20. Attempt 17 with last-stage diodes and single-ended sources of 6 um, then 5 um, and
-       cross-coupled devices scaled to keep k = 0.13
-     - 0.81, 0.80
-     - 1.06, 1.06
-     - 0.98, 0.97
-     - not run
-     - Last pair 6 mV in saturation at slow with 6 um, and 8 mV in triode with 5 um. The diode
-       capacitance on left and right sets the speed of the last stage.
-   * - 21. 6 um diodes with a last tail of 70 uA and a 3.5 um pair, and a third-stage top
-       resistor of 8.5 um instead of 7.5 um
-     - 0.80
-     - 1.04
-     - 0.98
-     - not run
-     - 622 uA, least headroom 7 mV (third pair, slow_hot). Without the larger top resistor the
-       last pair was 5 mV in triode.
-   * - 22. Attempt 21 with the second stage of attempt 18
-     - 0.79
-     - 1.03
-     - 0.97
-     - 0.69
-     - 641 uA, least headroom 7.5 mV. All 30 mismatch samples finished (worst 0.824 ns).
-       loop_idle 36.0 MHz and 1.015 mW at tt, 24.9 MHz at slow_hot, 53.5 MHz at fast.
-       With a last tail of 80 uA as well: 1.024 ns at slow and 3.7 mV, but 1 of 30 mismatch
-       samples stopped with "timestep too small".
-   * - 23. Attempt 22 with a 4 um third pair, a 10 um third-stage top resistor, and 5.5 um
-       diodes and sources (final cell)
-     - 0.77
-     - 1.03
-     - 0.95
-     - 0.67
-     - 637 uA, least headroom 16.5, 10.8, 30.3 and 40.0 mV (slow, slow_hot, tt, fast).
-       loop_idle 36.1 MHz and 1.011 mW at tt, 24.9 MHz at slow_hot, 53.7 MHz at fast.
-
-In attempt 19 the last pair's drain is the single-ended node itself. With Q low, single settles
-where the feedback resistor carries the whole tail current, 1.2 V below middle at tt, so the pair
-leaves saturation. A 6 to 10 kOhm feedback resistor still leaves the pair 7 to 35 mV in triode at
-tt, and middle then swings too little at slow, where the delay grows to 1.15 to 1.41 ns. A tail of
-30 to 50 uA gives 1.08 to 1.21 ns at slow and still leaves the pair in triode at tt. A lower common
-mode of the third stage would give the pair room, but the third pair is already at the edge of
-saturation at slow_hot.
-
-Steps that gave no gain at slow on the cell of attempt 17 were: a feedback resistor of 14, 16 or
-23 kOhm (1.11, 1.09 and 1.09 ns, although 14 kOhm gave 0.77 ns at tt and 0.96 ns at slow_hot), a
-first inverter of 3/4, 4/6 or 3/8 um (1.08 to 1.10 ns), a second inverter of 4.5/9 um (1.08 ns), a
-single-ended stage of ratio 1.5 (1.09 ns), mirror ratios of 1.1 and 1.3 instead of 1.2 (1.10 and
-1.09 ns), an NMOS mirror at L = 0.13 um (1.09 ns), a last tail of 40 uA with 30 uA bleeds
-(1.15 ns) and one of 80 uA with 10 uA bleeds (1.07 ns at slow, 1.02 ns at slow_hot).
-On the cell of attempt 8, a first inverter of 2/4 or 1.5/3 um gave 1.13 and 1.16 ns, a mirror ratio
-of 1.0 gave 1.15 ns, and a 12 or 30 kOhm feedback resistor gave 1.15 and 1.17 ns (0.81 and
-0.91 ns at tt).
-
-Two steps on the final cell were faster but were not kept. Diodes of 5 um gave 1.021 ns at slow
-and 0.944 ns at slow_hot, but the tt run stopped with "timestep too small". The same with the first
-stage of attempt 18 gave 1.013, 0.932, 0.760 and 0.660 ns (slow, slow_hot, tt, fast) at 661 uA with
-7.8 mV of headroom. Neither step got a mismatch run or a loop_idle run.
-
-The final cell ran 30 mismatch samples at tt
-(``signoff sim CONFIG comp_step --corner tt --samples 30 -j 3``). All 30 finished, and the worst
-gives ``delay_ns = 0.804``.
 
 comp_step stopped at slow_cold_fastrc
 -------------------------------------
