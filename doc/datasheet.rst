@@ -614,7 +614,8 @@ What was not simulated
 - A layout of the bias and the driver. They are simulated as schematics with estimated wire
   loads.
 - Density and antenna rules of the drawn cells.
-- Two instances as the I and Q channels, and their gain and phase matching.
+- Two instances as the I and Q channels, and their gain and phase matching. The pair is not
+  built yet.
 
 Open items
 ----------
@@ -641,7 +642,7 @@ Blocks
      - Two-stage Miller OTA. An NMOS input pair (24/1 um) over a 40 uA tail holds a
        mid-supply common mode at 1.08 V, a PMOS mirror loads it, and a PMOS common-source
        stage with a 100 uA NMOS sink drives the integrator. The Miller capacitor is a
-       cap_cmim in series with an rppd nulling resistor.
+       0.33 pF cap_cmim in series with a 3.4 kOhm rppd nulling resistor.
    * - juradm_cmp
      - Continuous-time hysteretic comparator with no fold in its signal path. Three NMOS
        preamplifiers with rppd loads amplify linearly. Their gm R is 4.4, 3.2 and 2.5 at tt by
@@ -653,15 +654,21 @@ Blocks
        and the current switches only after Q has. A last NMOS pair works into PMOS diodes
        with cross-coupled devices of 0.13 times their width, which raise its gain without
        storing a state, and two PMOS copies of its load currents and an NMOS mirror give a
-       single-ended node. A 20 kOhm rppd around the first inverter keeps that node near the
-       inverter's threshold, and two more inverters make Q and QB.
+       single-ended node. A 15.5 kOhm rppd around the first inverter keeps that node near the
+       inverter's threshold, and two more inverters make Q and QB. The comparator takes its
+       bias from its own branch in juradm_bias (VBPC and VBNC), and draws about 656 uA at tt.
    * - juradm_drv
      - Feedback inverter QB to FB and output inverter Q to OUT, of equal size, so Q and QB carry
        equal loads and OUT follows FB's edges.
    * - juradm_bias
      - Cascoded beta multiplier with a 7.5 kOhm rppd source resistor and a start-up that
-       injects current while VBN is low. It sets 10 uA per unit mirror at tt. The VCM divider
-       is two 30 kOhm rppd (2 um wide) with cap_cmim to both rails.
+       injects current while VBN is low. It sets 10 uA per unit mirror at tt and biases the
+       OTA (VBP, VBN). The comparator has a branch of its own (VBPC, VBNC): a follower holds
+       the VGS of a long NMOS across an rppd, so its current rises at the cold corner and in
+       slow silicon, where the beta multiplier's falls to 0.6 of tt. A long rppd from VDD to
+       the VGS node lowers that current with the supply, and the branch has its own start-up.
+       The comparator keeps 0.88 of its tt current at slow. The VCM divider is two 30 kOhm
+       rppd (2 um wide) with cap_cmim to both rails.
 
 Every device size comes from the gm/ID and inverter delay tables in sizing/tables, and the
 SPICE file of each block names the entry it used.
@@ -671,10 +678,66 @@ Layout
 
 layout/juradm_layout.py draws juradm_rc, juradm_ota and juradm_cmp from the PDK's KLayout
 PCells, with every size and net read from the SPICE file of the block. The OTA's input pair is
-common-centroid (ABBAABBA) with dummies and its mirror interdigitated. The comparator's first
-pair is common-centroid in two-finger units with dummies. Rin and Rfb are interleaved unit
-segments with a dummy at each end, and Cint is one cap_cmim with its top plate on X. The bias
-and the driver are not drawn.
+common-centroid (ABBAABBA) with dummies and its mirror interdigitated. Rin and Rfb are
+interleaved unit segments with a dummy at each end, and Cint is one cap_cmim with its top plate
+on X. The bias and the driver are not drawn.
+
+The comparator is placed in five rows in signal order. The tails and the low-density bias units
+form the bottom row. Above them sit the first pair, common-centroid in two-finger units with
+dummies, and its loads, then the hysteresis switches, the second and third pairs, the last pair
+and its bleeds, each pair turned against the one before it so that each stage meets the next in
+one channel. The diode, cross-coupled, source, mirror and inverter devices follow, and the
+feedback resistor is folded in the top row. VDD, VSS, the tails and the bias nets reach Metal5
+rails over their rows, so that the channels between rows carry only signal nets.
+
+The extraction's wire capacitance on the comparator's nets is design information, not a row.
+``make net-capacitance`` prints it from the extracted netlist, counting every extracted
+capacitor on the net. The figures below come from ``make net-capacitance`` at commit f55028b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - To VDD and VSS, fF
+     - To other nets, fF
+     - Total, fF
+   * - a1p, a1n
+     - 2.0, 1.8
+     - 5.1, 5.2
+     - 7.1, 7.1
+   * - a2p, a2n
+     - 1.4, 1.5
+     - 3.6, 3.0
+     - 5.0, 4.5
+   * - a3p, a3n
+     - 1.5, 1.2
+     - 1.6, 1.6
+     - 3.0, 2.8
+   * - left, right
+     - 6.6, 6.8
+     - 3.8, 3.2
+     - 10.4, 10.0
+   * - single, mirror
+     - 4.5, 4.9
+     - 1.1, 1.2
+     - 5.6, 6.1
+   * - middle
+     - 4.6
+     - 3.1
+     - 7.7
+   * - Q, QB
+     - 4.5, 4.1
+     - 2.1, 2.8
+     - 6.6, 7.0
+   * - a1tail, a2tail, a3tail, tail
+     - 11.2, 8.8, 5.3, 7.6
+     - 15.0, 8.6, 4.1, 5.7
+     - 26.2, 17.3, 9.4, 13.3
+
+Part of each figure is the devices' own Metal1 strips (about 3 fF between a1p and a1tail in the
+first pair, and 4.5 fF between left and VDD in the load devices). The plan's budget of 3 fF on
+each signal node is met only on a3p and a3n, and the extraction adds 0.12 to 0.14 ns to the
+delay at the slow corners against 0.07 ns budgeted.
 
 .. list-table::
    :header-rows: 1
@@ -765,3 +828,8 @@ through the digital interconnect of a prototyping platform. juradm changes it as
    * - Beta-multiplier bias with start-up
      - Every pair's gm tracks one rppd resistor over the corners, and the loop must start
        on a slow supply ramp.
+   * - A VGS/R bias of the comparator's own
+     - At 1.08 V and -40 C the beta multiplier gives 0.6 of its tt current, and the
+       comparator's delay at the slow corners sets the limit cycle window and the delay row.
+       A current that rises at the cold corner holds the comparator's speed there, while the
+       OTA keeps the PTAT bias that its gm needs.

@@ -283,6 +283,21 @@ samples (doc/ci_time.rst). The spread is the change of a figure when the print s
 - The f0 record of the drawn core measured from 0.5 us moved its duty by 5.7e-05 at slow_hot,
   because the duty still settles until 0.7 us. It now measures from 0.7 us.
 
+The model bench's noise point landed with Q high
+------------------------------------------------
+
+The first CI run with the comparator's own bias stopped the model bench at fast: "q_noise_v is
+1.32 V, not low". At the noise point, 2 mV below the upper trip point, both states of Q are
+stable. gmin stepping failed there, and source stepping reached the state with Q high, where
+the hysteresis current unbalances the first stage and the preamplifier gain reads 0.45. Levels
+of 2, 4 and 6 mV below the trip point gave Q high, low and high, so moving the level was no fix.
+Nodesets on the new bias and the back end alone also failed, at tt as well.
+
+*Fix:* the comparator deck allows 1000 iterations in the first Newton run of each operating
+point (``itl1``). It then converges from the nodesets, with Q low, at the four corners
+(``signoff sim signoff/juradm.toml model --corner C``). The bench still refuses any operating
+point with Q high.
+
 comp_step stopped on some mismatch samples
 ------------------------------------------
 

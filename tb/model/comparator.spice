@@ -33,7 +33,10 @@ xwfb fb 0 cparasitic c=8f
 xwout out 0 cparasitic c=5f
 
 * KLU gives wrong results in .noise, so keep the sparse solver.
-.options sparse
+* Near the upper trip point gmin stepping fails at some corners, and source
+* stepping then lands on the state with Q high. A longer first Newton run
+* reaches the state that the nodesets guess instead.
+.options sparse itl1=1000
 
 .nodeset v(vbn)=0.35 v(vbp)={vdd-0.5} v(vcm)={vdd/2} v(q)=0 v(qb)={vdd}
 

@@ -14,7 +14,8 @@ over -40 to 85 C, and aims at 46 dB SNDR over a 4 MHz band with a 1 MHz tone at 
                  │                        VCM ─(−)        └─ QB ─┐   │
                  └──/\/\/── FB ◄── DRV (inverter) ◄──────────────┘   │
                     Rfb                                              │
-  BIAS: beta multiplier with start-up → VBP, VBN;  rppd divider → VCM
+  BIAS: beta multiplier with start-up → VBP, VBN (OTA);  VGS/R loop with start-up → VBPC, VBNC (CMP)
+        rppd divider → VCM
 ```
 
 The input and the rail-to-rail feedback FB sum their currents into the integrator at X,
@@ -88,7 +89,12 @@ While you work on one block, run its bench at one corner without the mismatch sa
 `make layout` draws juradm_rc, juradm_ota and juradm_cmp into build/gds/CELL.gds with
 layout/juradm_layout.py, which makes every device from the PDK's KLayout PCells and reads
 every size and net from spice/. `make signoff` runs it first, because the sign-off simulates
-the extraction of those three cells. `make layout-pictures` redraws the pictures under doc/.
+the extraction of those three cells. `make layout-pictures` redraws the pictures under doc/,
+and `make net-capacitance` prints the wire capacitance of each comparator net from its
+extraction.
+
+`make ci-time LANDED="FOLDER 'LABEL'" NEW="FOLDER 'LABEL'"` writes doc/ci_time.rst, the CPU
+time of each bench in two sign-off runs read from their run folders, with their ratio.
 
 The model bench (`python3 -m juradm.model_bench`, bench model of signoff/juradm.toml) runs
 the block decks of tb/model/ at each corner through the header and netlist that signoff
