@@ -13,8 +13,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "doc"))
 
 from juradm import post, rawfile, spectrum  # noqa: E402
+from crossings import table  # noqa: E402
 
 PAGE = Path("doc/ci_time.rst")
 SINE_STARTS = (1.5e-6, 1.8e-6, 2.0e-6)
@@ -187,14 +189,6 @@ def cpu(runs):
 
 def total_line(runs):
     return f"Total: {cpu(runs) / 60:.1f} CPU-min, {wall(runs) / 60:.1f} min wall"
-
-
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines.append("   * - " + str(row[0]))
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
 
 
 def breakdown(runs):
