@@ -109,8 +109,8 @@ estimated wire loads. "Schematic" means the hand-written SPICE of every block wi
 wire loads. "Model" means the event-driven model of the loop, whose parameters the model bench
 measures on block decks of the same netlists at the same corner.
 
-Every row comes from ``.ci/run`` on a clean clone at commit 96f9c76, which ran ``signoff run``
-on signoff/juradm.toml and signoff/juradm_core.toml (run "CI 96f9c76" in the table). The
+Every row comes from ``.ci/run`` on a clean clone at commit bf57fca, which ran ``signoff run``
+on signoff/juradm.toml and signoff/juradm_core.toml (run "CI bf57fca" in the table). The
 model rows come from the model bench of that run, at each corner. The offset
 sigma and the comparator's mismatch row come from 30 fixed-seed mismatch samples at tt. An
 empty cell was not simulated at that corner.
@@ -131,128 +131,128 @@ empty cell was not simulated at that corner.
    * - Idle limit cycle f0, MHz
      - 20 to 70
      - extracted
-     - 35.8
-     - 31.8
-     - 24.8
-     - 52.9
-     - CI 96f9c76
+     - 35.0
+     - 30.0
+     - 24.5
+     - 51.0
+     - CI bf57fca
      - met
    * - Comparator delay at 10 mV beyond the trip point, worse edge, ns
      - at most 1.0
      - extracted
-     - 0.88
-     - 1.14
-     - 1.08
-     - 0.75
-     - CI 96f9c76
-     - missed at slow and slow_hot, pending
+     - 0.78
+     - 0.86
+     - 0.98
+     - 0.64
+     - CI bf57fca
+     - met
    * - Loop input-referred offset sigma, 30 samples, mV
      - at most 4.0
      - extracted
-     - 3.15
+     - 3.09
      -
      -
      -
-     - CI 96f9c76
+     - CI bf57fca
      - met
    * - OTA phase margin in the loaded integrator, deg
      - at least 55
      - extracted
-     - 67.8
-     - 73.3
-     - 73.8
-     - 59.5
-     - CI 96f9c76
+     - 78.0
+     - 83.2
+     - 84.5
+     - 69.2
+     - CI bf57fca
      - met
    * - Oscillating after VDD crosses 1.08 V, us
      - at most 2.0
      - extracted
      - 0
-     - 0.20
+     - 0.07
      - 0
-     - 0.06
-     - CI 96f9c76
+     - 0.07
+     - CI bf57fca
      - met
    * - Total power, idle, mW
      - at most 1.2
      - extracted
-     - 1.01
+     - 1.06
      -
      -
      -
-     - CI 96f9c76
+     - CI bf57fca
      - met
    * - SNDR, 1 MHz at -6 dBFS, 4 MHz band, dB
      - at least 46
      - model
-     - 60.1
-     - 59.3
-     - 56.6
-     - 63.3
-     - CI 96f9c76
+     - 60.2
+     - 60.2
+     - 56.0
+     - 63.5
+     - CI bf57fca
      - met at slow and slow_hot
    * - Model f0 against the transistors' f0, %
      - at most 10
      - model
+     - 1.9
      - 2.7
-     - 3.6
-     - 2.6
-     - 2.9
-     - CI 96f9c76
+     - 1.8
+     - 2.2
+     - CI bf57fca
      - met
    * - SNDR, transistor record with no device noise, dB
      - at least 46
      - extracted
-     - 69.3
-     - 67.7
-     - 66.7
-     - 66.6
-     - CI 96f9c76
+     - 70.1
+     - 67.0
+     - 67.6
+     - 69.4
+     - CI bf57fca
      - met
    * - Bias current within 10% after VDD crosses 1.08 V, us
      - at most 1.0
      - schematic
-     - 0.14
-     - 0.25
-     - 0.19
-     - 0.10
-     - CI 96f9c76
+     - 0.12
+     - 0.21
+     - 0.16
+     - 0.09
+     - CI bf57fca
      - met
    * - Bias current at the end of a supply ramp against a started copy, %
      - at most 10
      - schematic
      - 0.00004
-     - 0.00004
      - 0.0005
-     - 0.00002
-     - CI 96f9c76
+     - 0.0003
+     - 0.0002
+     - CI bf57fca
      - met
    * - Comparator delay, worst of 30 mismatch samples, ns
      - at most 1.0
      - extracted
-     - 0.91
+     - 0.81
      -
      -
      -
-     - CI 96f9c76
+     - CI bf57fca
      - met
    * - SNDR, model, stretch, dB
      - at least 52
      - model
-     - 60.1
-     - 59.3
-     - 56.6
-     - 63.3
-     - CI 96f9c76
+     - 60.2
+     - 60.2
+     - 56.0
+     - 63.5
+     - CI bf57fca
      - met
    * - Comparator delay, stretch, ns
      - at most 0.5
      - extracted
-     - 0.88
-     - 1.14
-     - 1.08
-     - 0.75
-     - CI 96f9c76
+     - 0.78
+     - 0.86
+     - 0.98
+     - 0.64
+     - CI bf57fca
      - missed
 
 The specification holds the model's SNDR at the slow corners only, and the power at tt only.
@@ -260,17 +260,19 @@ The specification asks for the offset sigma and the phase margin on the schemati
 simulates the drawn OTA, comparator and passives from their extraction in every row where they
 appear, so both were judged on the extracted blocks.
 
-The comparator misses the specification's delay limit at slow and slow_hot, and at three of
-the crossings of the ranges (1.01 to 1.02 ns). The row stays open in signoff/pending, and the
-page "Design failures" records the attempts and where the time goes. On the schematic the
-same comparator takes 0.93 ns at slow, so the layout adds about 0.2 ns there (see
-`Schematic and extraction`_).
+The comparator meets the specification's delay limit at every corner and at the five crossings
+of the ranges (0.73 to 0.84 ns, page "Crossings of the ranges"). Its margin is smallest at
+slow_hot, 0.98 ns against 1.0 ns, where the design targets 0.90 ns. On the schematic the same
+comparator takes 0.84 ns there, so the layout adds 0.14 ns (see `Schematic and extraction`_).
+The page "Design failures" records the attempts and where the time goes.
 
 The start-up time is 0 where the loop already oscillated steadily before VDD reached 1.08 V.
 Figures at the five crossings of the ranges are on the generated page "Crossings of the
 ranges", and the headroom of every pair, tail and mirror of the comparator and the OTA on the
-schematic is on the generated page "Headroom on the schematic". Every pair and tail keeps at
-least 10.8 mV of headroom at the four corners.
+schematic is on the generated page "Headroom on the schematic". At the operating point with
+the input 80 mV below VCM, the first tail is 2.7 mV out of saturation at slow, and the last pair
+is 9 mV in triode at fs_cold (the crossing of fast NMOS and slow PMOS). Both stages still
+switch, and the delay row holds there.
 
 Further figures
 ~~~~~~~~~~~~~~~
@@ -291,40 +293,40 @@ virtual ground, while the open-loop copy of ota_loop leaves the X plate of Cint 
      - fast
    * - Systematic offset at zero input
      - mV
-     - -1.80
-     - -1.18
-     - -2.11
-     - -1.98
+     - -1.76
+     - -1.72
+     - -2.07
+     - -1.86
    * - Comparator delay on a 5 mV/ns ramp
      - ns
-     - 0.90
-     - 1.34
-     - 1.10
-     - 0.77
+     - 0.83
+     - 1.01
+     - 1.05
+     - 0.70
    * - Comparator trip points
      - mV
-     - +27.0 / -21.5
-     - +19.3 / -15.9
-     - +29.2 / -24.9
-     - +23.7 / -17.6
+     - +27.2 / -21.6
+     - +21.0 / -19.3
+     - +29.1 / -24.2
+     - +24.2 / -19.0
    * - Comparator supply current
      - uA
-     - 635
-     - 371
-     - 586
-     - 672
+     - 654
+     - 580
+     - 572
+     - 760
    * - OTA gain-bandwidth, open loop, ota_loop
      - MHz
-     - 173
-     - 130
-     - 129
-     - 240
+     - 166
+     - 123
+     - 123
+     - 238
    * - OTA gain-bandwidth driving Cint into a held X, model bench
      - MHz
-     - 91.6
-     - 72.6
-     - 71.9
-     - 120.2
+     - 85.9
+     - 67.6
+     - 67.1
+     - 112.9
    * - OTA DC gain
      - dB
      - 51.2
@@ -349,31 +351,33 @@ with no mismatch. The extracted figures are those of the CI run above.
      - fast
    * - Idle limit cycle f0, MHz
      - schematic
-     - 36.6
-     - 32.7
-     - 25.3
-     - 54.5
+     - 35.8
+     - 30.6
+     - 25.0
+     - 52.3
    * - Idle limit cycle f0, MHz
      - extracted
-     - 35.8
-     - 31.8
-     - 24.8
-     - 52.9
+     - 35.0
+     - 30.0
+     - 24.5
+     - 51.0
    * - Comparator delay at 10 mV, ns
      - schematic
-     - 0.70
-     - 0.93
-     - 0.85
-     - 0.61
+     - 0.67
+     - 0.74
+     - 0.84
+     - 0.56
    * - Comparator delay at 10 mV, ns
      - extracted
-     - 0.88
-     - 1.14
-     - 1.08
-     - 0.75
+     - 0.78
+     - 0.86
+     - 0.98
+     - 0.64
 
-The schematic figures come from ``make datasheet`` on commit b0d3d62, whose tree differed only
-in README.md, so the plots name it b0d3d62-dirty.
+The schematic figures come from ``make datasheet`` on commit bf57fca. That run rewrote the long
+records page before the schematic runs, so the plots name the tree bf57fca-dirty. The extraction
+adds 0.11, 0.12, 0.14 and 0.08 ns to the comparator delay (tt, slow, slow_hot, fast), against a
+budget of 0.07 ns at slow.
 
 Systematic offset
 ~~~~~~~~~~~~~~~~~
@@ -384,31 +388,31 @@ three terms, because with Rin = Rfb the mean of FB must equal 2 X - VIN:
 .. list-table::
    :header-rows: 1
 
-   * - Term, mV (extracted, CI 96f9c76)
+   * - Term, mV (extracted, CI bf57fca)
      - tt
      - slow
      - slow_hot
      - fast
    * - OTA: twice the mean error of X against VDD/2 (``offset_ota_mv``)
-     - -1.43
-     - -1.59
-     - -2.04
-     - -0.94
+     - -1.46
+     - -1.61
+     - -2.06
+     - -0.98
    * - FB levels and edges (``offset_fb_mv``)
      - 0.11
-     - 0.16
+     - 0.22
      - 0.14
-     - -0.20
+     - -0.21
    * - OUT against FB path (``offset_path_mv``)
-     - -0.49
-     - 0.26
-     - -0.20
-     - -0.84
+     - -0.41
+     - -0.33
+     - -0.14
+     - -0.68
    * - Total (``offset_mv``)
-     - -1.80
-     - -1.18
-     - -2.11
-     - -1.98
+     - -1.76
+     - -1.72
+     - -2.07
+     - -1.86
 
 The largest part is the systematic offset of the two-stage OTA, whose X sits 0.5 to 1 mV
 below VCM (ota_headroom prints a follower error of -0.72 mV at tt on the schematic), and the
@@ -433,45 +437,45 @@ the ideal transfer, referred to the input in millivolts.
      - Error, mV
      - f0, MHz
    * - -0.75
-     - 0.1246
-     - -0.7508
-     - -0.47
-     - 15.81
+     - 0.1245
+     - -0.7509
+     - -0.55
+     - 15.46
    * - -0.50
-     - 0.2504
-     - -0.4992
-     - 0.46
-     - 27.08
+     - 0.2503
+     - -0.4994
+     - 0.34
+     - 26.48
    * - -0.25
-     - 0.3760
-     - -0.2480
-     - 1.19
-     - 33.70
+     - 0.3759
+     - -0.2482
+     - 1.08
+     - 32.96
    * - 0
      - 0.5015
-     - 0.0030
-     - 1.80
-     - 35.76
+     - 0.0029
+     - 1.76
+     - 35.01
    * - 0.25
-     - 0.6270
+     - 0.6269
      - 0.2539
-     - 2.35
-     - 33.36
+     - 2.33
+     - 32.68
    * - 0.50
      - 0.7524
      - 0.5048
-     - 2.88
-     - 26.50
+     - 2.89
+     - 25.98
    * - 0.75
      - 0.8779
-     - 0.7557
-     - 3.44
-     - 15.18
+     - 0.7558
+     - 3.48
+     - 14.92
 
-Over ±0.75 of full scale the transfer has a gain 0.43% above one and bends by less than 1 mV.
+Over ±0.75 of full scale the transfer has a gain 0.45% above one and bends by less than 1 mV.
 The limit cycle follows f0 (1 - x²) within 3% of f0. The model at tt gives a gain about 0.6%
-above one and a limit cycle about 1 MHz lower. The DC sweep ran in ``make datasheet`` on commit
-b0d3d62 (b0d3d62-dirty in the plots, with only README.md changed).
+above one and a limit cycle about 0.7 MHz lower. The DC sweep ran in ``make datasheet`` on
+commit bf57fca.
 
 Dynamic range
 ~~~~~~~~~~~~~
@@ -482,35 +486,35 @@ figure of that sweep is on the generated page "Long records".
 .. list-table::
    :header-rows: 1
 
-   * - Model, long records on b0d3d62
+   * - Model, long records on bf57fca
      - tt
      - slow
      - slow_hot
      - fast
    * - Peak SNDR, dB
-     - 60.8
-     - 59.4
-     - 56.6
-     - 64.0
+     - 60.9
+     - 60.2
+     - 56.0
+     - 64.6
    * - Level of the peak, dBFS
      - -3
-     - -3
+     - -6
      - -6
      - -3
    * - Lowest level with SNDR of 46 dB or more, dBFS
-     - -21
+     - -18
      - -18
      - -15
      - -24
    * - SNDR at 0 dBFS, dB
-     - 28.5
-     - 27.2
-     - 22.9
-     - 32.5
+     - 28.7
+     - 27.3
+     - 23.1
+     - 33.1
 
 At 0 dBFS the input reaches the rails, and the limit cycle falls to 4 to 5 MHz at the peaks,
-where the reconstruction filter passes it, so the SNDR collapses. The extracted loop at tt gives 75.0 dB at
--20 dBFS and 27.9 dB at 0 dBFS in the same long records, with no device noise.
+where the reconstruction filter passes it, so the SNDR collapses. The extracted loop at tt gives 74.3 dB at
+-20 dBFS and 27.5 dB at 0 dBFS in the same long records, with no device noise.
 
 Noise
 -----
@@ -522,7 +526,7 @@ the model bench estimates from .noise analyses of its block decks:
 .. list-table::
    :header-rows: 1
 
-   * - Estimate from .noise, uV rms (model bench, CI 96f9c76)
+   * - Estimate from .noise, uV rms (model bench, CI bf57fca)
      - tt
      - slow
      - slow_hot
@@ -538,15 +542,15 @@ the model bench estimates from .noise analyses of its block decks:
      - 104.8
      - 75.2
    * - Comparator, input-referred (``noise_comparator_uv``)
-     - 199
-     - 190
-     - 230
-     - 164
+     - 210
+     - 153
+     - 252
+     - 162
 
 The model adds the input noise to the reconstructed output unshaped, and applies the
 comparator noise as a seeded random error of each trip point, which the loop shapes. At
 -6 dBFS the input noise alone limits the SNR to about 61 dB at slow_hot, and with the
-comparator noise only the model gives 58.7 dB there. Because both are estimates, treat the
+comparator noise only the model gives 57.6 dB there. Because both are estimates, treat the
 model's SNDR as an estimate too.
 
 Curves
@@ -606,7 +610,7 @@ What was not simulated
 
 - Device noise in a transient. The noise figures are .noise estimates, as described above.
 - A real supply. Every bench feeds VDD from an ideal source, so the coupling of the
-  comparator's supply step (about 65 uA between the states of Q at tt) through a supply
+  comparator's supply step (about 71 uA between the states of Q at tt) through a supply
   impedance is not simulated.
 - Mismatch at a corner other than tt. The 30 samples run at tt only.
 - Tones other than 1 MHz, in the model or on transistors. The transistor records hold 5 tone
@@ -620,10 +624,13 @@ What was not simulated
 Open items
 ----------
 
-The comparator delay row is missed at slow and slow_hot on the extracted comparator (1.14 and
-1.08 ns against 1.0 ns). It stands in signoff/pending with its figures and the attempts made.
+Every row of the specification is met in CI bf57fca. signoff/pending holds two kinds of item.
+The planted fault that leaves out the start-up injector of the comparator bias is not caught,
+because the supply resistor of the VGS/R loop starts that loop without it (0.93 us at slow,
+within the 1 us of the start-up row), so it stands as a listed miss. The I/Q pair of the
+specification's later work is not built yet.
 
-The model rows are met at every corner in CI 96f9c76. The model's SNDR rests on the noise
+The model rows are met at every corner in CI bf57fca. The model's SNDR rests on the noise
 estimates from .noise, so it is an estimate as well.
 
 Blocks
@@ -751,15 +758,15 @@ delay at the slow corners against 0.07 ns budgeted.
      - 124
      - pass
    * - juradm_ota
-     - 2289
-     - 90
+     - 2465
+     - 92
      - pass
    * - juradm_cmp
-     - 5911
-     - 295
+     - 6658
+     - 280
      - pass
 
-The figures come from the run of signoff/juradm_core.toml in CI 96f9c76. Density and antenna
+The figures come from the run of signoff/juradm_core.toml in CI bf57fca. Density and antenna
 rules were not run.
 
 .. figure:: layout_juradm_rc.png

@@ -298,6 +298,21 @@ point (``itl1``). It then converges from the nodesets, with Q low, at the four c
 (``signoff sim signoff/juradm.toml model --corner C``). The bench still refuses any operating
 point with Q high.
 
+CI time: 0.77 of the landed run
+-------------------------------
+
+With the shortened records and the new comparator, the CI run of bf57fca took 111.2 CPU-minutes
+of simulation against 143.6 for the landed run of 8c0aac5, both read from their run folders by
+doc/ci_time.py on this machine in one session, so 0.77 where 0.60 was sought. loop_idle fell from
+81.9 to 41.7 CPU-minutes. The comparator with its own bias made each loop run about a quarter
+slower than the same records on the landed design (0.51 of the landed loop_idle time here,
+against 0.40 measured at tt on the landed design), and its comp_step deck, which now waits
+100 ns for VCM to settle and runs a slower comparator, went from 11.4 to 18.4 CPU-minutes.
+loop_sine went from 15.0 to 19.1. Levers not yet taken: a loop_idle record of 1.2 us (the
+landed raw files cut there keep every figure within half the spread), the slow ramp of comp_step
+over the span of the trip points only, and initial conditions on the bias nets that shorten
+the settle of the loop benches.
+
 comp_step stopped on some mismatch samples
 ------------------------------------------
 

@@ -30,7 +30,7 @@ curves.
 
 ## Results
 
-Every figure comes from `.ci/run` on a clean clone at commit 96f9c76 (`signoff run` on
+Every figure comes from `.ci/run` on a clean clone at commit bf57fca (`signoff run` on
 signoff/juradm.toml and signoff/juradm_core.toml). "Extracted" means that juradm_cmp,
 juradm_ota and juradm_rc were simulated from the extraction of their layouts, with the bias
 and driver as schematics with estimated wire loads. signoff's own table calls such mixed runs
@@ -40,23 +40,36 @@ estimate from .noise.
 
 | Row | Limit | View | tt | slow | slow_hot | fast | Status |
 |---|---|---|---|---|---|---|---|
-| Idle limit cycle f0 (MHz) | 20 to 70 | extracted | 35.8 | 31.8 | 24.8 | 52.9 | met |
-| Comparator delay at 10 mV (ns) | at most 1.0 | extracted | 0.88 | 1.14 | 1.08 | 0.75 | missed, pending |
-| Comparator delay, 30 mismatch samples (ns) | at most 1.0 | extracted | 0.91 | | | | met (project row) |
-| Offset sigma, 30 mismatch samples (mV) | at most 4.0 | extracted | 3.15 | | | | met |
-| OTA phase margin (deg) | at least 55 | extracted | 67.8 | 73.3 | 73.8 | 59.5 | met |
-| Oscillating after VDD crosses 1.08 V (us) | at most 2.0 | extracted | 0 | 0.20 | 0 | 0.06 | met |
-| Power (mW) | at most 1.2 | extracted | 1.01 | | | | met |
-| SNDR, 1 MHz at -6 dBFS, transistors (dB) | at least 46 | extracted | 69.3 | 67.7 | 66.7 | 66.6 | met |
-| Bias start-up (us) | at most 1.0 | schematic | 0.14 | 0.25 | 0.19 | 0.10 | met |
-| SNDR, 1 MHz at -6 dBFS (dB) | at least 46 at the slow corners | model | 60.1 | 59.3 | 56.6 | 63.3 | met |
-| Model f0 against transistors (%) | at most 10 | model | 2.7 | 3.6 | 2.6 | 2.9 | met |
+| Idle limit cycle f0 (MHz) | 20 to 70 | extracted | 35.0 | 30.0 | 24.5 | 51.0 | met |
+| Comparator delay at 10 mV (ns) | at most 1.0 | extracted | 0.78 | 0.86 | 0.98 | 0.64 | met |
+| Comparator delay, 30 mismatch samples (ns) | at most 1.0 | extracted | 0.81 | | | | met (project row) |
+| Offset sigma, 30 mismatch samples (mV) | at most 4.0 | extracted | 3.09 | | | | met |
+| OTA phase margin (deg) | at least 55 | extracted | 78.0 | 83.2 | 84.5 | 69.2 | met |
+| Oscillating after VDD crosses 1.08 V (us) | at most 2.0 | extracted | 0 | 0.07 | 0 | 0.07 | met |
+| Power (mW) | at most 1.2 | extracted | 1.06 | | | | met |
+| SNDR, 1 MHz at -6 dBFS, transistors (dB) | at least 46 | extracted | 70.1 | 67.0 | 67.6 | 69.4 | met |
+| Bias start-up (us) | at most 1.0 | schematic | 0.12 | 0.21 | 0.16 | 0.09 | met |
+| SNDR, 1 MHz at -6 dBFS (dB) | at least 46 at the slow corners | model | 60.2 | 60.2 | 56.0 | 63.5 | met |
+| Model f0 against transistors (%) | at most 10 | model | 1.9 | 2.7 | 1.8 | 2.2 | met |
 
-The planted faults are caught: Rin at half length drops the model's SNDR to 26.9 dB at slow
-and 22.4 dB at slow_hot, the Miller capacitor on the mirror diode fails the phase margin, and a
-crossed common-centroid unit fails LVS. DRC and LVS pass on the three drawn cells. That CI run took 20.5 minutes on 8 cores and
-about 120 minutes of simulation CPU time. Open rows stand in
-[signoff/pending](signoff/pending) with their figure and reason.
+The comparator takes its bias from a VGS/R branch of its own, which holds 0.88 of its tt
+current at slow, and it is drawn in signal order with its supplies and tails on Metal5 rails.
+Its delay also holds at the five crossings of the ranges (0.73 to 0.84 ns, doc/crossings.rst).
+The extraction still adds 0.12 ns at slow and 0.14 ns at slow_hot, so slow_hot keeps only 2%
+margin under the limit.
+
+signoff/juradm_core.toml ends SIGNOFF PASS. signoff/juradm.toml ends SIGNOFF OPEN, because one
+planted fault is a listed miss in [signoff/pending](signoff/pending): with the start-up injector
+of the comparator bias left out, the supply resistor of its VGS/R loop still starts it within
+the start-up row. The other faults are caught. Rin at half length drops the model's SNDR to
+28.0 dB at slow and 22.7 dB at slow_hot, the Miller capacitor on the mirror diode fails the
+phase margin, and a crossed common-centroid unit fails LVS. DRC and LVS pass on the three drawn
+cells.
+
+That CI run took 29 minutes pinned to five cores of this machine, and 111 CPU-minutes of
+simulation by the run folders. The landed run before the shortened records took 143.6
+CPU-minutes the same way, so the new run takes 0.77 of it (doc/ci_time.rst). The I/Q pair of the specification's later work is not built yet and stands in
+signoff/pending.
 
 | juradm_rc | juradm_ota | juradm_cmp |
 |---|---|---|
