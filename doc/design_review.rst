@@ -6,7 +6,7 @@ case, and the plan carries its fix. Findings R1 to R9 came from the first review
 second reading of the plan. Findings R10 to R16 came from the review of the revised comparator
 and of the drawn core, after the first comparator missed its delay. R17 to R19 were found while
 the model and its bench were built. R20 to R25 came from the review of the comparator's
-extraction and of the I/Q pair, with the whole specification built and only comp_delay open. The last column names the row, test or run that covers it. Rows
+extraction and of the I/Q pair, with the whole specification built and only comp_delay open. R26 came from a later review of the start-up bench. The last column names the row, test or run that covers it. Rows
 marked *pending* stand in ``signoff/pending`` until their part is built.
 
 .. list-table::
@@ -193,8 +193,8 @@ marked *pending* stand in ``signoff/pending`` until their part is built.
      - Every bias_up copy meters the OTA's and the comparator's source currents and reports
        the later settling time. comp_step prints the comparator's supply current.
      - bias_start and bias_ramp_end at every corner. The planted fault ``cmp_bias_startup``
-       is not caught, because the supply resistor of the VGS/R loop starts it without the
-       injector within 0.93 us, and it stands in signoff/pending as a listed miss.
+       passed the ramps and the ``uic`` release (0.93 us at slow), which start the loop out of
+       an inconsistent state, and is caught by the release of R26.
    * - R23
      - At slow_hot the comparator already draws 0.92 of its tt current, so a bias held at the
        cold corner adds almost nothing there, and more current at A1's 0.54 V common mode
@@ -220,3 +220,14 @@ marked *pending* stand in ``signoff/pending`` until their part is built.
      - Each bench's CPU time is recorded, and the longest records are shortened by their
        settle time, print step and a short deck where a row needs no whole record.
      - doc/ci_time.rst, generated from the run folders of the landed and the new CI run.
+   * - R26
+     - ngspice's ``uic`` start sets only the ``.ic`` nodes and puts every other node at 0 V.
+       The currents of that state start the VGS/R loop with its injector left out, in
+       0.93 us at slow, and still in 0.26 us with xrsupply deleted as well, so the listed
+       miss gave the wrong cause.
+     - Hides a start-up failure.
+     - bias_up releases the held copy from its zero-current operating point, solved by plain
+       Newton with the loop nodes held, and withholds ``t_start_us`` when either source
+       current 1 us later is under 90% of the conducting copy's, or when that operating
+       point fails.
+     - bias_start at every corner, and the fault ``cmp_bias_startup``.

@@ -255,15 +255,59 @@ settled. No corner falls back now. On the landed cell the delays moved by at mos
 0.923, 0.849 and 0.614 ns against 0.699, 0.925, 0.851 and 0.612 ns on the schematic) and the
 trip points not at all.
 
-The comparator bias start-up fault is not caught
-------------------------------------------------
+The comparator bias start-up fault was not caught
+-------------------------------------------------
 
 The planted fault ``cmp_bias_startup`` leaves out the injector of the comparator bias's
-start-up. bias_up on a patched copy still gives t_start_us of 0.116, 0.925, 0.159 and 0.085 us
-(tt, slow, slow_hot, fast), within the 1 us of bias_start. The resistor from VDD to the VGS node
-feeds the VGS/R loop out of its zero-current state, so the loop starts without the injector, in
-0.93 us at slow against 0.047 us with it. The fault stays in as a listed miss, and the design
-keeps both paths.
+start-up. bias_up on a patched copy still gave t_start_us of 0.116, 0.925, 0.159 and 0.085 us
+(tt, slow, slow_hot, fast), inside the 1 us of bias_start. The cause is the ``uic`` start of the
+held copy, not the supply resistor xrsupply. ``uic`` sets only the nodes listed in ``.ic`` and
+puts every other node at 0 V. That state is no solution of the circuit, and the currents that
+flow out of it turn the VGS/R loop on. With xrsupply deleted as well, the held copy still
+started in 0.26 us at slow and 0.08 us at fs_cold (the commands below, on a copy without both
+devices).
+
+*Fix:* bias_up releases the held copy a second time, from its zero-current operating point. The
+``.ic`` nodes of both loops (VBN, VBP, casc, drain2 and src, then VBNC, VBPC, follow, vgs, cref and
+csink) are held at that state while ngspice solves the operating point, so every other node is
+consistent with it, and are released at t = 0. Gmin stepping, source stepping and the transient
+fallback are turned off for that run (``optran 1 0 0 0 10u 0``), because each of them leaves the
+held state and reports itself only in a note. If plain Newton fails, ``$sim_status`` is set and
+``t_start_us`` is withheld. The bench prints both source currents 1 us after release as
+``i_zero_ua`` and ``i_zero_cmp_ua``, and withholds ``t_start_us`` when either is under 90% of
+the conducting copy's settled current. The ramps and the ``uic`` release of the held copy are
+unchanged, and their figures at tt match the run before the change.
+
+The release was checked with ``signoff sim signoff/juradm.toml bias_up --corner C --samples 0
+-j 1`` (schematic bias) on the worktree and on a copy patched with the fault. Currents are in uA
+at 1 us after release.
+
+================  =========================  =======================  ==========================  ==============================
+Corner            Design, OTA / comparator   Design, t_start_us       Fault, comparator           Fault, bias_start
+================  =========================  =======================  ==========================  ==============================
+tt                9.953 / 9.909              0.116                    1.5e-4                      fails, t_start_us withheld
+slow              6.610 / 10.82              0.212                    1.4e-6                      fails, t_start_us withheld
+slow_hot          10.23 / 9.579              0.159                    5.4e-4                      fails, t_start_us withheld
+fast              9.402 / 10.44              0.085                    4.2e-5                      fails, t_start_us withheld
+================  =========================  =======================  ==========================  ==============================
+
+The five crossings (``signoff sim design/crossings.toml bias_up --corner C``) also pass, with
+release currents from 6.81 to 13.72 uA (OTA) and 7.94 to 13.93 uA (comparator), and t_start_us
+from 0.088 to 0.204 us.
+
+The release costs little CPU time. ngspice on the run.sp of each run folder, timed with
+``/usr/bin/time`` two runs at a time on one machine, took 6.60, 6.22, 6.08 and 6.53 s of user
+time at tt, slow, slow_hot and fast, against 6.22 s at tt for the deck before the change.
+
+The first attempt solved a plain operating point from nodesets at the zero-current state. With
+the fallbacks off, plain Newton from those nodesets did not converge
+at fast, fast_hot_low, fast_slowrc or fs_cold with the design (the same ``signoff sim``
+commands), and with the default fallbacks the answer depends on the route that ngspice takes.
+Hand runs of the same decks in ngspice, with one injector deleted from the cells, showed two
+more limits. Newton did not converge at slow with the fault, and it found the running state of
+the beta multiplier with the OTA's injector left out, where the release keeps that loop off
+(0.03 nA at tt after 2 us) at eight of the nine corners and crossings. A Newton solution shows
+only that a state exists, not that the loop leaves it, so the release replaced it.
 
 CI time: shortened records
 --------------------------

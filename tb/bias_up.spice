@@ -33,7 +33,8 @@ xdiode_cmp low low 0 0 sg13_lv_nmos w=13u l=1u ng=1
 * second copy released from its off state at full supply
 * A supply ramp from rest pulls VBP below VDD through its capacitance to
 * ground and can start the core without help. This copy starts with both
-* bias loops off, so only their start-up devices can turn them on.
+* bias loops off, so only their start-up devices can turn them on. It is
+* released a second time from its zero-current operating point.
 vdd_held vdd_held 0 {vdd}
 xbias_held vbp_held vbn_held vbpc_held vbnc_held vcm_held vdd_held 0 juradm_bias
 xload_n_held vdd_held vbn_held 0 0 sg13_lv_nmos w=70u l=1u ng=14
@@ -49,8 +50,11 @@ xunit_held drain_held vbn_held 0 0 sg13_lv_nmos w=5u l=1u ng=1
 vsense_cmp_held vdd_held source_cmp_held 0
 xsource_cmp_held low_held vbpc_held source_cmp_held source_cmp_held sg13_lv_pmos w=10u l=1u ng=1
 xdiode_cmp_held low_held low_held 0 0 sg13_lv_nmos w=13u l=1u ng=1
-.ic v(vbn_held)=0 v(vbp_held)={vdd} v(vbnc_held)=0 v(vbpc_held)={vdd}
-.ic v(xbias_held.follow)=0 v(xbias_held.vgs)=0 v(xbias_held.cref)={vdd}
+
+* zero-current state of both loops
+.ic v(vbn_held)=0 v(vbp_held)={vdd} v(xbias_held.casc)=0 v(xbias_held.drain2)=0
+.ic v(xbias_held.src)=0 v(vbnc_held)=0 v(vbpc_held)={vdd} v(xbias_held.follow)=0
+.ic v(xbias_held.vgs)=0 v(xbias_held.cref)={vdd} v(xbias_held.csink)=0
 
 * reference copy started in the conducting state
 * Its current at the end of each run is the settled value. A reference
@@ -73,6 +77,12 @@ xdiode_cmp_reference low_reference low_reference 0 0 sg13_lv_nmos w=13u l=1u ng=
 .ic v(vbn_reference)=0.4 v(vbp_reference)={vdd-0.55} v(vcm_reference)={vdd/2}
 .ic v(vbnc_reference)=0.4 v(vbpc_reference)={vdd-0.55} v(xbias_reference.cref)={vdd-0.45}
 .ic v(xbias_reference.follow)=0.75 v(xbias_reference.vgs)=0.35
+
+* ramped copy at rest in the release run
+* The release run sets its supply to 0 V. These values equal its uic start,
+* so the ramps do not change.
+.ic v(vbn)=0 v(vbp)=0 v(vcm)=0 v(vbnc)=0 v(vbpc)=0
+.ic v(xbias.cref)=0 v(xbias.follow)=0 v(xbias.vgs)=0
 
 .control
 set bias_up_ok = 1
@@ -197,6 +207,47 @@ foreach ramp_now 1e-6 100e-6
       set worst_vcm = "$&vcm_error"
     end
     let copy = copy + 1
+  end
+end
+
+* release from the zero-current operating point
+* A uic start leaves every node without an .ic at 0 V, and the currents of
+* that inconsistent state can start a loop that has no start-up device.
+* This run solves the operating point with the .ic nodes held, so the rest
+* of each copy is consistent with the zero-current state, and releases them
+* at t = 0. Gmin stepping, source stepping and the transient fallback each
+* leave that state and print only a note, so they are turned off, and an
+* operating point that plain Newton cannot reach fails the run.
+echo "bias_up: held copy released from its zero-current operating point"
+alter vdd dc = 0
+optran 1 0 0 0 10u 0
+tran 1n 1u
+if $sim_status ne 0
+  echo "bias_up: no operating point at the zero-current state"
+  set bias_up_ok = 0
+else
+  let zero_current = i(vsense_held)
+  let zero_current_cmp = i(vsense_cmp_held)
+  let zero_points = length(zero_current)
+  let zero_start = zero_current[0]
+  let zero_start_cmp = zero_current_cmp[0]
+  let zero_end = zero_current[zero_points - 1]
+  let zero_end_cmp = zero_current_cmp[zero_points - 1]
+  echo "bias_up: zero-current operating point draws $&zero_start A (OTA) and $&zero_start_cmp A (comparator)"
+  echo "bias_up: 1 us after release, $&zero_end A (OTA) and $&zero_end_cmp A (comparator)"
+  let i_zero_ua = zero_end * 1e6
+  let i_zero_cmp_ua = zero_end_cmp * 1e6
+  echo "i_zero_ua = $&i_zero_ua"
+  echo "i_zero_cmp_ua = $&i_zero_cmp_ua"
+
+  * A loop that rests there has no working start-up device.
+  if zero_end lt 0.9 * $reference
+    echo "bias_up: the OTA bias stays off after release from the zero-current state"
+    set bias_up_ok = 0
+  end
+  if zero_end_cmp lt 0.9 * $reference_cmp
+    echo "bias_up: the comparator bias stays off after release from the zero-current state"
+    set bias_up_ok = 0
   end
 end
 
