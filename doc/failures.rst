@@ -307,7 +307,9 @@ Hand runs of the same decks in ngspice, with one injector deleted from the cells
 more limits. Newton did not converge at slow with the fault, and it found the running state of
 the beta multiplier with the OTA's injector left out, where the release keeps that loop off
 (0.03 nA at tt after 2 us) at eight of the nine corners and crossings. A Newton solution shows
-only that a state exists, not that the loop leaves it, so the release replaced it.
+only that a state exists, not that the loop leaves it, so the release replaced it. bias_up on a
+copy without the OTA's injector now withholds ``t_start_us`` at tt, through the release (0.046 nA
+after 1 us), and at slow, through the ramps (``ramp_end_err_pct = 65.2``).
 
 CI time: shortened records
 --------------------------
