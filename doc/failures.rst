@@ -300,9 +300,9 @@ The release costs little CPU time. ngspice on the run.sp of each run folder, tim
 time at tt, slow, slow_hot and fast, against 6.22 s at tt for the deck before the change.
 
 The first attempt solved a plain operating point from nodesets at the zero-current state. With
-the fallbacks off, plain Newton from those nodesets did not converge
-at fast, fast_hot_low, fast_slowrc or fs_cold with the design (the same ``signoff sim``
-commands), and with the default fallbacks the answer depends on the route that ngspice takes.
+the fallbacks off, plain Newton from those nodesets did not converge at fast, fast_hot_low,
+fast_slowrc or fs_cold with the design (the same ``signoff sim`` commands). With the default
+fallbacks, ngspice would reach an answer by a route that the deck cannot see.
 Hand runs of the same decks in ngspice, with one injector deleted from the cells, showed two
 more limits. Newton did not converge at slow with the fault, and it found the running state of
 the beta multiplier with the OTA's injector left out, where the release keeps that loop off
