@@ -9,10 +9,13 @@ xfbn FB QB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xfbp FB QB VDD VDD sg13_lv_pmos w=5.5u l=0.13u ng=2
 
 * output inverter
-* A copy of the feedback inverter, so Q and QB carry equal loads and OUT
-* keeps the same rise and fall delays as FB.
-xoutn OUT Q VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xoutp OUT Q VDD VDD sg13_lv_pmos w=5.5u l=0.13u ng=2
+* OUT is taken from FB, so its duty is exactly the complement of the duty that
+* the loop holds on FB, short of this inverter's own skew. Taken from Q, it
+* missed every unequal rise and fall delay of QB and the feedback inverter,
+* which put 0.41 mV on the input at tt. Table row 2/4 um at 10 fF: 29 ps
+* fall, 26 ps rise (inverter_tt).
+xoutn OUT FB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xoutp OUT FB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
 * wire loads
 xwq Q VSS cparasitic c=3f
