@@ -61,9 +61,10 @@ xwqbo qbo 0 cparasitic c=3f
 xwfbdo fbdo 0 cparasitic c=8f
 xwouto outo 0 cparasitic c=5f
 
-* Start both comparators latched low, so the operating point never settles
-* on their metastable balance.
-.nodeset v(q)=0 v(qo)=0
+* Start both comparators latched low, and their drivers to match, so the
+* operating point never settles on their metastable balance. Without the
+* driver nets the slow corner failed once OUT was taken from FB.
+.nodeset v(q)=0 v(qo)=0 v(qb)={vdd} v(qbo)={vdd} v(fbd)=0 v(fbdo)=0 v(out)={vdd} v(outo)={vdd}
 
 * Guide the operating point at the slow corner, where gmin and source
 * stepping both fail without it and VINT settles 46 mV off.

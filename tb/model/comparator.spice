@@ -38,7 +38,9 @@ xwout out 0 cparasitic c=5f
 * reaches the state that the nodesets guess instead.
 .options sparse itl1=1000
 
-.nodeset v(vbn)=0.35 v(vbp)={vdd-0.5} v(vcm)={vdd/2} v(q)=0 v(qb)={vdd}
+* Give the driver nets too, because OUT follows FB and at slow the ramp
+* stopped on "timestep too small" as Q fell without them.
+.nodeset v(vbn)=0.35 v(vbp)={vdd-0.5} v(vcm)={vdd/2} v(q)=0 v(qb)={vdd} v(fb)=0 v(out)={vdd}
 
 .control
 * solve the operating point with the input low

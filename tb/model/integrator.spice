@@ -61,9 +61,9 @@ xwqb qb 0 cparasitic c=3f
 xwfbd fbd 0 cparasitic c=8f
 xwout out 0 cparasitic c=5f
 
-* Start the comparator latched low, so the operating point never settles
-* on its metastable balance.
-.nodeset v(q)=0 v(q_light)=0
+* Start the comparator latched low, and its driver to match, so the
+* operating point never settles on its metastable balance.
+.nodeset v(q)=0 v(q_light)=0 v(qb)={vdd} v(qb_light)={vdd} v(fbd)=0 v(fbd_light)=0 v(out)={vdd} v(out_light)={vdd}
 
 * Guide the operating point at the slow corner, where gmin and source
 * stepping both fail without it.

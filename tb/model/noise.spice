@@ -43,7 +43,8 @@ vcheck_vint check_vint 0 {vdd/2}
 xrc_check check_in check_fb check_x check_vint 0 juradm_rc
 lcheck check_x check_hold 1e6
 
-.nodeset v(q)=0
+* comparator latched low, driver to match
+.nodeset v(q)=0 v(qb)={vdd} v(fbd)=0 v(out)={vdd}
 .nodeset v(vbn)=0.42 v(vbp)=0.55 v(vint)={vdd/2} v(x)={vdd/2}
 
 .control
