@@ -180,8 +180,19 @@ $(DC_DIR)/loop_idle.%.log:
 $(SCHEMATIC_DIR)/%.log:
 	$(call sheet_run,$(basename $*) --corner $(patsubst .%,%,$(suffix $*)) --schematic)
 
-# CPU time of each bench in two sign-off runs, into doc/ci_time.rst:
-# make ci-time LANDED="FOLDER 'LABEL'" NEW="FOLDER 'LABEL'" [CI_TIME_OPTIONS="--compare LABEL LONG SHORT --spread LABEL FINE COARSE"]
+# CPU time of two whole CI runs, into doc/ci_time.rst: make ci-time LANDED=COMMIT
+# Both clones run .ci/run one after the other, so keep the machine otherwise idle.
+CI_TIME_DIR ?= /tmp/juradm-ci-time
 .PHONY: ci-time
-ci-time: $(STAMP)
-	$(PYTHON) doc/ci_time.py --landed $(LANDED) --new $(NEW) $(CI_TIME_OPTIONS)
+ci-time:
+	@[ -n "$(LANDED)" ] || { echo "ci-time: give the landed commit, make ci-time LANDED=COMMIT" >&2; exit 1; }
+	@case "$(abspath $(CI_TIME_DIR))/" in "$(CURDIR)"/*) echo "ci-time: CI_TIME_DIR must lie outside the work tree" >&2; exit 1;; esac
+	rm -rf $(CI_TIME_DIR)
+	mkdir -p $(CI_TIME_DIR)
+	git clone --quiet --no-checkout . $(CI_TIME_DIR)/landed
+	git -C $(CI_TIME_DIR)/landed checkout --quiet --detach $$(git rev-parse --verify $(LANDED)^{commit})
+	git clone --quiet --no-checkout . $(CI_TIME_DIR)/new
+	git -C $(CI_TIME_DIR)/new checkout --quiet --detach $$(git rev-parse --verify HEAD)
+	-$(PYTHON) doc/ci_time.py time $(CI_TIME_DIR)/landed env HOME=$$(mktemp -d) CI=true bash .ci/run
+	-$(PYTHON) doc/ci_time.py time $(CI_TIME_DIR)/new env HOME=$$(mktemp -d) CI=true bash .ci/run
+	$(PYTHON) doc/ci_time.py page $(CI_TIME_DIR)/landed $(CI_TIME_DIR)/new

@@ -1,8 +1,9 @@
-"""CPU time of sign-off run folders"""
+"""CPU time of two CI runs"""
 
 import importlib.util
 import os
-import time
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("ci_time", ROOT / "doc" / "ci_time.py")
 ci_time = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(ci_time)
+
+# A child that starts a grandchild, which burns one second of CPU
+BURN = ("import time\nstart = time.process_time()\n"
+        "while time.process_time() - start < 1.0:\n    pass\n")
+PARENT = f"import subprocess, sys\nsubprocess.run([sys.executable, '-c', {BURN!r}], check=True)\n"
 
 
 def log(path, seconds, text="done\n"):
@@ -22,137 +28,117 @@ def log(path, seconds, text="done\n"):
     return path
 
 
-def run_folder(base, name, times):
-    folder = base / name
-    folder.mkdir(parents=True)
-    (folder / ".signoff").touch()
-    for relative, seconds in times.items():
-        log(folder / relative, seconds)
-    return folder
+def clone(base, commit, seconds, cpu_s=600.0, wall_s=300.0, status=0):
+    """A fake clone with a time file and a sign-off folder of two configurations."""
+    signoff = base / commit / "build" / "signoff"
+    for name, times in seconds.items():
+        (signoff / name).mkdir(parents=True)
+        (signoff / name / ".signoff").touch()
+        for relative, length in times.items():
+            log(signoff / name / relative, length)
+    ci_time.write_times(base / commit / ci_time.TIME_FILE, commit, status, cpu_s - 60, 60, wall_s)
+    return base / commit
 
 
-@pytest.fixture
-def built(tmp_path):
-    # Two configurations with corners, samples, a model and a fault with its nested run
-    signoff = tmp_path / "signoff"
-    run_folder(signoff, "juradm", {
-        "spec/loop_idle/tt/run.log": 600,
-        "spec/loop_idle/tt_sample_1/run.log": 300,
-        "spec/model/tt/command.log": 120,
-        "faults/ota_cc_diode/build.log": 60,
-        "faults/ota_cc_diode/run/spec/ota_loop/tt/run.log": 30,
-        "faults/ota_cc_diode/run/spec/ota_loop/fast/run.log": 90,
-        "cells/juradm_cmp/extract.log": 5000,
-    })
-    (signoff / "juradm/faults/ota_cc_diode/run/.signoff").touch()
-    # The nested sign-off's own log spans its runs and must not count again.
-    log(signoff / "juradm/faults/ota_cc_diode/run.log", 7000)
-    run_folder(signoff, "juradm_core", {"spec/loop_idle/fast/run.log": 240})
-    # The post script's log extends its run by 60 s.
-    post = log(signoff / "juradm/spec/loop_idle/tt/post.log", 0)
-    end = (signoff / "juradm/spec/loop_idle/tt/run.log").stat().st_mtime + 60
+def pair(tmp_path, landed_idle, new_idle, landed_cpu, new_cpu):
+    landed = clone(tmp_path, "aaaaaaa", {
+        "juradm": {"spec/loop_idle/tt/run.log": landed_idle, "spec/loop_idle/tt_sample_1/run.log": landed_idle,
+                   "spec/model/tt/command.log": 120},
+        "juradm_core": {"spec/ota_loop/fast/run.log": 30},
+    }, landed_cpu)
+    new = clone(tmp_path, "bbbbbbb", {
+        "juradm": {"spec/loop_idle/tt/run.log": new_idle, "spec/loop_idle/tt_sample_1/run.log": new_idle,
+                   "spec/model/tt/command.log": 120,
+                   "faults/ota_cc_diode/build.log": 60,
+                   "faults/ota_cc_diode/run/spec/ota_loop/fast/run.log": 90,
+                   "faults/ota_cc_diode/run.log": 7000},
+        "juradm_core": {"spec/ota_loop/fast/run.log": 30},
+    }, new_cpu)
+    (new / "build/signoff/juradm/faults/ota_cc_diode/run/.signoff").touch()
+    return landed, new
+
+
+def test_runs_read_from_folders(tmp_path):
+    # A post script extends its run by 60 s, and a fault's nested run.log is not counted
+    _, new = pair(tmp_path, 300, 600, 600, 600)
+    point = new / "build/signoff/juradm/spec/loop_idle/tt"
+    post = log(point / "post.log", 0)
+    end = (point / "run.log").stat().st_mtime + 60
     os.utime(post, (end, end))
-    return signoff
+    runs = ci_time.read_runs(new / "build" / "signoff")
+    print([(run.configuration, run.row, run.seconds) for run in runs])
+    assert sorted(run.row for run in runs if run.origin) == ["fault build, fault ota_cc_diode",
+                                                               "ota_loop, fault ota_cc_diode"]
+    assert ci_time.cpu(runs) == pytest.approx(660 + 600 + 120 + 60 + 90 + 30, abs=10)
 
 
-def test_every_run_counted(built):
-    runs = ci_time.read_runs(built)
-    by_key = {(run.configuration, run.bench, run.origin, run.point): run for run in runs}
-    print(sorted(by_key))
-    assert len(runs) == 7
-    assert by_key[("juradm", "loop_idle", "", "tt")].seconds == pytest.approx(660, abs=2)
-    assert by_key[("juradm", "loop_idle", "", "tt_sample_1")].kind == "sample"
-    assert by_key[("juradm", "model", "", "tt")].seconds == pytest.approx(120, abs=2)
-    assert by_key[("juradm", "ota_loop", "ota_cc_diode", "fast")].kind == "fault"
-    assert by_key[("juradm", "fault build", "ota_cc_diode", "")].seconds == pytest.approx(60, abs=2)
-    assert by_key[("juradm_core", "loop_idle", "", "fast")].seconds == pytest.approx(240, abs=2)
-    assert ci_time.cpu(runs) == pytest.approx(660 + 300 + 120 + 60 + 30 + 90 + 240, abs=10)
-
-
-def test_page_totals(built, tmp_path):
-    page = tmp_path / "ci_time.rst"
-    ci_time.write_page(page, (built, "aaaaaaa"), (built, "bbbbbbb"), [], [])
-    text = page.read_text()
+def test_page_landed_larger(tmp_path):
+    landed, new = pair(tmp_path, 600, 300, 1200, 600)
+    text, ratio = ci_time.page_text(landed, new)
     print(text)
-    assert "Generated by doc/ci_time.py" in text
-    assert text.count("Total: 25.0 CPU-min") == 2
-    assert "takes 1.00 of the landed" in text
+    assert ratio == pytest.approx(0.5)
+    assert "Total: 20.0 CPU-min, 5.0 min wall" in text and "Total: 10.0 CPU-min, 5.0 min wall" in text
+    assert "The new run takes 0.50 of the landed run's CPU time." in text
+    assert "   * - juradm\n     - loop_idle\n     - 2/2\n     - 20.0\n     - 10.0" in text
+    assert "     - ota_loop, fault ota_cc_diode\n     - 0/1\n     - 0.0\n     - 1.5" in text
+    assert "slowest bench of the new run is loop_idle in juradm, 10.0 CPU-min" in text
 
 
-def test_missing_folder_fails(tmp_path, built):
+def test_page_new_larger(tmp_path):
+    landed, new = pair(tmp_path, 300, 900, 600, 1500)
+    text, ratio = ci_time.page_text(landed, new)
+    assert ratio == pytest.approx(2.5)
+    assert "The new run takes 2.50 of the landed run's CPU time." in text
+    assert "   * - juradm\n     - loop_idle\n     - 2/2\n     - 10.0\n     - 30.0" in text
+
+
+@pytest.mark.parametrize("text, message", [
+    ("commit = aaaaaaa\nstatus = 0\nuser_s = 540.00\nsystem_s = 60.00\nwall_s = 30", "truncated"),
+    ("commit = aaaaaaa\nstatus = 0\nuser_s = 540.00\n", "truncated time file, no system_s, wall_s"),
+    ("commit = aaaaaaa\nstatus = 0\nuser_s = five\nsystem_s = 60.00\nwall_s = 300.00\n", "could not convert"),
+    ("commit = aaaaaaa\nstatus: 0\nuser_s = 540.00\nsystem_s = 60.00\nwall_s = 300.00\n", "unreadable line"),
+])
+def test_garbled_time_file_fails(tmp_path, text, message):
+    landed, new = pair(tmp_path, 600, 300, 1200, 600)
+    (landed / ci_time.TIME_FILE).write_text(text)
+    with pytest.raises(ci_time.TimeError, match=message):
+        ci_time.page_text(landed, new)
+
+
+def test_failed_or_missing_run_fails(tmp_path):
+    landed, new = pair(tmp_path, 600, 300, 1200, 600)
+    ci_time.write_times(new / ci_time.TIME_FILE, "bbbbbbb", 2, 540, 60, 300)
+    with pytest.raises(ci_time.TimeError, match="failed with status 2"):
+        ci_time.page_text(landed, new)
+    (new / ci_time.TIME_FILE).unlink()
+    with pytest.raises(ci_time.TimeError, match="no time file"):
+        ci_time.page_text(landed, new)
+    with pytest.raises(ci_time.TimeError, match="no time file"):
+        ci_time.page_text(landed, tmp_path / "absent")
+
+
+def test_missing_run_folder_fails(tmp_path):
+    landed, new = pair(tmp_path, 600, 300, 1200, 600)
+    subprocess.run(["rm", "-r", str(new / "build" / "signoff")], check=True)
     with pytest.raises(ci_time.TimeError, match="no such folder"):
-        ci_time.read_runs(tmp_path / "absent")
-    empty = tmp_path / "empty"
-    empty.mkdir()
-    with pytest.raises(ci_time.TimeError, match="no sign-off run folder"):
-        ci_time.read_runs(empty)
+        ci_time.page_text(landed, new)
 
 
-def test_unreadable_log_fails(built):
-    # A run.log that can't be read, here a folder of that name, stops the count.
-    broken = built / "juradm/spec/loop_idle/slow/run.log"
-    broken.mkdir(parents=True)
-    with pytest.raises(ci_time.TimeError, match="unreadable log"):
-        ci_time.read_runs(built)
+def test_timer_counts_grandchildren(tmp_path):
+    status, user, system, wall = ci_time.timed([sys.executable, "-c", PARENT], tmp_path, tmp_path / "run.log")
+    print(status, user, system, wall)
+    assert status == 0
+    assert 1.0 <= user + system < 3.0
+    assert wall >= 1.0
 
 
-def test_command_line_fails_on_missing_folder(tmp_path, built, monkeypatch, capsys):
-    monkeypatch.setattr("sys.argv", ["ci_time.py", "--landed", str(built), "a", "--new", str(tmp_path / "absent"), "b",
-                                     "--out", str(tmp_path / "page.rst")])
-    assert ci_time.main() == 1
-    assert "no such folder" in capsys.readouterr().err
-    assert not (tmp_path / "page.rst").exists()
-
-
-def short_and_long(base):
-    for name, offset, seconds in (("long", -1.80, 130), ("short", -1.82, 40)):
-        point = base / name / "spec" / "loop_idle" / "tt"
-        log(point / "run.log", seconds, "No. of Data Rows : 10\n")
-        (point / "post.log").write_text(f"f0_mhz = 35.76\noffset_mv = {offset}\n")
-        os.utime(point / "post.log", ((point / "run.log").stat().st_mtime,) * 2)
-    return base / "long", base / "short"
-
-
-def test_compare_long_and_short(tmp_path):
-    # Same point in both folders, one figure moved by 0.02 mV
-    long_folder, short_folder = short_and_long(tmp_path)
-    rows = ci_time.compare_rows(long_folder, short_folder)
-    print(rows)
-    assert [row[:2] for row in rows] == [["tt", "f0_mhz"], ["tt", "offset_mv"]]
-    assert float(rows[1][4]) == pytest.approx(-0.02)
-    assert (int(rows[1][5]), int(rows[1][6])) == pytest.approx((130, 40), abs=2)
-
-
-def test_page_names_labels_not_folders(built, tmp_path):
-    # Folders outside the project appear by label and placeholder only
-    long_folder, short_folder = short_and_long(tmp_path / "sims")
-    page = tmp_path / "ci_time.rst"
-    ci_time.write_page(page, (built, "landed CI run of aaaaaaa"), (built, "CI run of bbbbbbb"),
-                       [("loop_idle at tt", long_folder, short_folder)], [("print step at tt", long_folder, short_folder)],
-                       others=[("1.4 us records at tt", tmp_path / "sims")])
-    text = page.read_text()
-    print(text)
-    assert str(tmp_path) not in text
-    assert "Landed CI run of aaaaaaa, in LANDED" in text
-    assert "--landed LANDED 'landed CI run of aaaaaaa'" in text
-    assert "--compare 'loop_idle at tt' RUN1/long RUN1/short" in text
-    assert "| RUN1" not in text and "   * - RUN1\n     - 1.4 us records at tt" in text
-    assert "Long record: 1.4 us records at tt (RUN1/long)" in text
-
-
-def test_unlabelled_folder_fails(built, tmp_path):
-    long_folder, short_folder = short_and_long(tmp_path / "sims")
-    with pytest.raises(ci_time.TimeError, match="no labelled folder"):
-        ci_time.write_page(tmp_path / "page.rst", (built, "landed"), (built, "new"),
-                           [("loop_idle at tt", long_folder, short_folder)], [])
-    assert not (tmp_path / "page.rst").exists()
-
-
-def test_late_post_script_not_counted(tmp_path):
-    # A post script that starts 2 s after its simulation ends and runs 1 s
-    point = tmp_path / "run" / "spec" / "loop_idle" / "tt"
-    run_log = log(point / "run.log", 0)
-    time.sleep(2.2)
-    post_log = log(point / "post.log", 1, "f0_mhz = 35.76\n")
-    print(os.stat(run_log).st_mtime, os.stat(post_log).st_mtime)
-    assert ci_time.run_seconds(point) == pytest.approx(1, abs=1)
+def test_timer_command_writes_record(tmp_path):
+    subprocess.run(["git", "init", "--quiet", str(tmp_path)], check=True)
+    subprocess.run(["git", "-C", str(tmp_path), "-c", "user.name=ci", "-c", "user.email=ci@localhost",
+                    "commit", "--quiet", "--allow-empty", "-m", "empty"], check=True)
+    done = subprocess.run([sys.executable, str(ROOT / "doc" / "ci_time.py"), "time", str(tmp_path),
+                           sys.executable, "-c", PARENT + "raise SystemExit(3)\n"], capture_output=True, text=True)
+    print(done.stderr)
+    assert done.returncode == 3
+    record = ci_time.read_times(tmp_path / ci_time.TIME_FILE)
+    assert record["status"] == 3 and record["user_s"] + record["system_s"] >= 1.0
