@@ -291,7 +291,7 @@ virtual ground, while the open-loop copy of ota_loop leaves the X plate of Cint 
      - slow
      - slow_hot
      - fast
-   * - Systematic offset at zero input
+   * - Systematic offset at zero input, before the change under `Systematic offset`_
      - mV
      - -1.76
      - -1.72
@@ -382,44 +382,183 @@ budget of 0.07 ns at slow.
 Systematic offset
 ~~~~~~~~~~~~~~~~~
 
-With no mismatch the loop reads about -1 to -2 mV at zero input. loop_idle splits this into
-three terms, because with Rin = Rfb the mean of FB must equal 2 X - VIN:
+With no mismatch the loop reads 0.00 mV at zero input at tt, and -0.48 to -0.07 mV at the other
+corners. In CI bf57fca it read -1.72 to -2.07 mV (-1.76 mV at tt, 0.57 of the mismatch sigma).
+loop_idle splits the offset into three terms, because with Rin = Rfb the mean of FB must equal
+2 X - VIN:
+
+- The OTA term (``offset_ota_mv``) is twice the mean error of X against VDD/2.
+- The FB term (``offset_fb_mv``) is the part of FB's mean that its duty does not explain, which
+  comes from its levels and edges.
+- The path term (``offset_path_mv``) is the amount by which the duties of OUT and FB fail to
+  add to one.
 
 .. list-table::
    :header-rows: 1
 
-   * - Term, mV (extracted, CI bf57fca)
+   * - Term, mV (extracted)
+     - Tree
      - tt
      - slow
      - slow_hot
      - fast
-   * - OTA: twice the mean error of X against VDD/2 (``offset_ota_mv``)
+   * - OTA
+     - bf57fca
      - -1.46
      - -1.61
      - -2.06
      - -0.98
-   * - FB levels and edges (``offset_fb_mv``)
+   * - OTA
+     - 7f451a1
+     - -0.15
+     - -0.77
+     - -0.32
+     - -0.07
+   * - FB levels and edges
+     - bf57fca
      - 0.11
      - 0.22
      - 0.14
      - -0.21
-   * - OUT against FB path (``offset_path_mv``)
+   * - FB levels and edges
+     - 7f451a1
+     - 0.12
+     - 0.22
+     - 0.17
+     - -0.22
+   * - OUT against FB path
+     - bf57fca
      - -0.41
      - -0.33
      - -0.14
      - -0.68
+   * - OUT against FB path
+     - 7f451a1
+     - 0.02
+     - 0.07
+     - 0.08
+     - -0.02
    * - Total (``offset_mv``)
+     - bf57fca
      - -1.76
      - -1.72
      - -2.07
      - -1.86
+   * - Total (``offset_mv``)
+     - 7f451a1
+     - 0.00
+     - -0.48
+     - -0.07
+     - -0.32
 
-The largest part is the systematic offset of the two-stage OTA, whose X sits 0.5 to 1 mV
-below VCM (ota_headroom prints a follower error of -0.72 mV at tt on the schematic), and the
-loop doubles that error at the input. The rest is the difference between the delays of the
-OUT and FB paths (OUT is one inverter after Q, FB two), which moves the duty of OUT against the
-duty that the loop holds on FB. The specification's offset row holds only the mismatch sigma.
-A fixed offset of 2 mV costs the 4 MHz band nothing once you remove DC.
+The OTA term is almost all DC. The OTA's sink sits at VDS = 0.6 V and its tail at 0.29 V, so
+the sink carried 2.92 tail currents at tt where its ten units against the tail's four set 2.5.
+The drive, five mirror widths, had to carry the extra current at a larger VSG, which left the
+first stage's output 15 mV below the mirror diode and X 0.72 mV below VCM. Twice that DC error
+(from ``vint_err_mv`` of ota_loop on the extraction) is -1.43, -1.58, -2.04 and -0.93 mV at the
+four corners, within 0.05 mV of the OTA term of the loop. The 17 mV steps that each FB edge puts
+on X add only that remainder. VCM sits 0.7 uV below VDD/2. The drive is now 46 um wide, which
+the gm/ID table gives for the sink's current at the diode's VSG, and its follower error on the
+schematic is -0.06, -0.37, -0.16 and -0.01 mV. The sink's ratio rises to 3.24 at slow, so that
+corner keeps half of its former error. The drive's gate loads the first stage and cost 0.2 to
+0.9 degrees of phase margin, which a Miller capacitor of 15.2 um instead of 15 um won back.
+
+The path term came from the driver. OUT was the inverter of Q, and FB the inverter of QB, which
+is one inverter later. At tt OUT fell 80.6 ps after Q rose and rose 46.0 ps after Q fell, while
+FB rose 139.0 ps after Q rose and fell 114.0 ps after Q fell. The 9.8 ps left over is 0.34e-3 of
+the period, or -0.41 mV. OUT is now the inverter of FB, so only that inverter's own skew is left
+(36.5 ps fall, 37.1 ps rise at tt). The FB term is that of the feedback inverter's levels, which
+the change leaves as it was. The specification's offset row holds only the mismatch sigma, and
+a fixed offset of 2 mV would cost the 4 MHz band nothing once you remove DC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted OTA and comparator)
+     - Tree
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - Phase margin, degrees
+     - bf57fca
+     - 78.0
+     - 83.2
+     - 84.5
+     - 69.2
+   * - Phase margin, degrees
+     - c9a9fd4
+     - 78.7
+     - 84.0
+     - 85.4
+     - 69.6
+   * - Open-loop gain-bandwidth, MHz
+     - c9a9fd4
+     - 166
+     - 122
+     - 122
+     - 234
+   * - Idle limit cycle f0, MHz
+     - 7f451a1
+     - 35.0
+     - 30.0
+     - 24.5
+     - 50.9
+   * - Comparator delay at 10 mV, ns
+     - 7f451a1
+     - 0.77
+     - 0.85
+     - 0.96
+     - 0.63
+   * - SNDR, transistor record with no device noise, dB
+     - bf57fca
+     - 70.1
+     - 67.0
+     - 67.6
+     - 69.4
+   * - SNDR, transistor record with no device noise, dB
+     - c9a9fd4
+     - 75.9
+     - 70.8
+     - 69.3
+     - 78.5
+   * - SNDR, model, dB
+     - c9a9fd4
+     - 60.3
+     - 60.0
+     - 56.0
+     - 64.0
+   * - Model f0 against the transistors' f0, %
+     - c9a9fd4
+     - 1.4
+     - 2.2
+     - 1.3
+     - 1.6
+   * - Oscillating after VDD crosses 1.08 V, us
+     - c9a9fd4
+     - 0
+     - 0.07
+     - 0
+     - 0.07
+
+Power at tt is 1.057 mW, as before. The first stage's output rises by up to 15 mV, which
+moves that much headroom from the mirror to the input pair against page "Headroom on the
+schematic". The least headroom of the OTA is still its tail's, 55.5 mV at slow_hot. DRC and
+LVS of the redrawn OTA pass (``signoff run signoff/juradm_core.toml --only drc,lvs``). The
+offset sigma was not rerun over 30 samples, because the pair and the mirror are unchanged.
+Moving OUT off Q lightens Q by one inverter, so the comparator's delay fell by 0.01 to 0.02
+ns, and its trip points did not move. The transistor record's SNDR rose by 1.7 to 9.1 dB,
+while the model, which holds the device noise, moved by at most 0.5 dB.
+
+The figures of bf57fca come from its CI run. The others come from ``signoff sim
+signoff/juradm.toml BENCH --corner C --samples 0 -j 1 --out build/sim-NAME`` on the tree of
+the commit named, after ``make layout``, one corner at a time. ota_headroom ran with
+``--schematic`` on 7f451a1, and ota_loop gave the DC errors of X before the change on
+7efd8a9, which holds the design of bf57fca. Commit c9a9fd4 adds to 7f451a1 only the nodesets
+of the driver nets in ota_loop and the model decks (page "Design failures"). The delays of Q,
+QB, FB and OUT and the mean of VCM come from copies of tb/loop_idle.spice that also save Q, QB
+and VCM, run the same way on the trees of 7efd8a9 and 7f451a1. Every other table of this
+datasheet still gives the CI run of bf57fca.
 
 DC transfer
 ~~~~~~~~~~~
@@ -648,8 +787,9 @@ Blocks
    * - juradm_ota
      - Two-stage Miller OTA. An NMOS input pair (24/1 um) over a 40 uA tail holds a
        mid-supply common mode at 1.08 V, a PMOS mirror loads it, and a PMOS common-source
-       stage with a 100 uA NMOS sink drives the integrator. The Miller capacitor is a
-       0.33 pF cap_cmim in series with a 3.4 kOhm rppd nulling resistor.
+       stage with a 114 uA NMOS sink drives the integrator. The drive is sized for the
+       sink's current at the mirror diode's VSG, so X sits on VCM. The Miller capacitor is a
+       0.35 pF cap_cmim in series with a 3.4 kOhm rppd nulling resistor.
    * - juradm_cmp
      - Continuous-time hysteretic comparator with no fold in its signal path. Three NMOS
        preamplifiers with rppd loads amplify linearly. Their gm R is 4.4, 3.2 and 2.5 at tt by
@@ -665,8 +805,8 @@ Blocks
        inverter's threshold, and two more inverters make Q and QB. The comparator takes its
        bias from its own branch in juradm_bias (VBPC and VBNC), and draws about 656 uA at tt.
    * - juradm_drv
-     - Feedback inverter QB to FB and output inverter Q to OUT, of equal size, so Q and QB carry
-       equal loads and OUT follows FB's edges.
+     - Feedback inverter QB to FB, and output inverter FB to OUT, so the duty of OUT is the
+       complement of the duty that the loop holds on FB.
    * - juradm_bias
      - Cascoded beta multiplier with a 7.5 kOhm rppd source resistor and a start-up that
        injects current while VBN is low. It sets 10 uA per unit mirror at tt and biases the

@@ -380,3 +380,40 @@ transient, and the bench accepts the fallback only while every one of them is wi
 of VDD of ground. The fault at slow then gave r_in_kohm = 32.97 and sndr_db = 26.9 dB
 (``signoff sim`` of the model bench on a copy with the patch applied and ``make layout``
 rerun).
+
+The nominal offset of -1.8 mV
+-----------------------------
+
+With no mismatch, loop_idle read -1.72 to -2.07 mV at zero input over the corners (CI bf57fca).
+The datasheet's section "Systematic offset" gives the terms and their sources. Each attempt
+below ran ``signoff sim signoff/juradm.toml BENCH --corner C --samples 0 -j 1 --out
+build/sim-NAME`` on a copy of the project with the change, after ``make layout``. The follower
+error is that of ota_headroom on the schematic, and the phase margin that of ota_loop on the
+extraction, which gave 78.0 and 69.2 degrees at tt and fast before the change.
+
+=======  =====================================================================  =============================  ==========================  ===============================================================
+Attempt  Change                                                                 Follower error, mV (tt, fast)  Margin, degrees (tt, fast)  Result
+=======  =====================================================================  =============================  ==========================  ===============================================================
+1        Drive 44 um, then 48 um, in place of 40 um                             -0.27, -0.15, then 0.13, 0.12  not run                     The table's 46 um lies between them
+2        Drive 46 um                                                            -0.06, -0.01                   77.5, 68.3                  Loop offset -0.43 mV at tt, margin lost at every corner
+3        2 with a nulling resistor of 11, 12, 14 or 15 um in place of 13 um     as 2                           75.4 to 77.6, 65.1 to 68.5  13 um stays the best
+4        2 with the sink at 55 um and the drive at 51 um                        -0.05, -0.01                   78.6, 68.8                  Fast still short, 11 uA more
+5        2 with the sink at 60 um and the drive at 56 um                        -0.03, 0.00                    79.1, 69.3                  23 uA more, over the power budget
+6        2 with Cc 15.2 um square                                               as 2                           78.7, 69.6                  Kept, 84.0 and 85.4 at slow and slow_hot
+7        2 with Cc 15.4 um square                                               as 2                           79.9, 70.8                  Gain-bandwidth 1.4% below 6, not needed
+8        6 with OUT from FB through a copy of the feedback inverter (2/5.5 um)  as 2                           not run                     Path term -0.24 mV at tt, OUT falls 5.7 ps slower than it rises
+9        8 with an OUT inverter of 1/2.75 um                                    as 2                           not run                     Path term -0.42 mV at tt
+10       8 with an OUT inverter of 2/4 um, the table row                        as 2                           78.7, 69.6                  Kept, offset 0.00 mV at tt
+=======  =====================================================================  =============================  ==========================  ===============================================================
+
+ota_loop and the model decks lost their operating point at slow
+---------------------------------------------------------------
+
+Once OUT followed FB, ota_loop at slow stopped with "Transient op failed, timestep too small"
+(trouble with node vbn), and so did the model bench: first its comparator deck in the slow
+ramp as Q fell, then its integrator deck in the operating point. The nodesets put Q low but
+left QB, FB and OUT to the solver.
+
+*Fix:* every deck that holds the driver in an operating point also sets QB high, FB low and
+OUT high in its nodesets. ota_loop then gave 84.0 degrees at slow and the model bench
+f0_err_pct = 2.19 at slow (``signoff sim signoff/juradm.toml model --corner slow``).
