@@ -53,7 +53,7 @@ class Run:
         if not self.origin:
             return self.bench
         if self.origin.startswith("clean-"):
-            return f"{self.bench}, clean rerun for fault {self.origin.removeprefix('clean-')}"
+            return f"{self.bench}, clean rerun of the {self.origin.removeprefix('clean-')} check"
         return f"{self.bench}, fault {self.origin}"
 
 

@@ -51,10 +51,12 @@ def pair(tmp_path, landed_idle, new_idle, landed_cpu, new_cpu):
                    "spec/model/tt/command.log": 120,
                    "faults/ota_cc_diode/build.log": 60,
                    "faults/ota_cc_diode/run/spec/ota_loop/fast/run.log": 90,
-                   "faults/ota_cc_diode/run.log": 7000},
+                   "faults/ota_cc_diode/run.log": 7000,
+                   "faults/clean-spec/run/spec/loop_idle/tt/run.log": 45},
         "juradm_core": {"spec/ota_loop/fast/run.log": 30},
     }, new_cpu)
-    (new / "build/signoff/juradm/faults/ota_cc_diode/run/.signoff").touch()
+    for fault in ("ota_cc_diode", "clean-spec"):
+        (new / f"build/signoff/juradm/faults/{fault}/run/.signoff").touch()
     return landed, new
 
 
@@ -68,8 +70,9 @@ def test_runs_read_from_folders(tmp_path):
     runs = ci_time.read_runs(new / "build" / "signoff")
     print([(run.configuration, run.row, run.seconds) for run in runs])
     assert sorted(run.row for run in runs if run.origin) == ["fault build, fault ota_cc_diode",
+                                                               "loop_idle, clean rerun of the spec check",
                                                                "ota_loop, fault ota_cc_diode"]
-    assert ci_time.cpu(runs) == pytest.approx(660 + 600 + 120 + 60 + 90 + 30, abs=10)
+    assert ci_time.cpu(runs) == pytest.approx(660 + 600 + 120 + 60 + 90 + 45 + 30, abs=10)
 
 
 def test_page_landed_larger(tmp_path):
