@@ -25,7 +25,9 @@ DEVICES = [ROOT / "build" / "gds" / "devices"]
 # ptap1). A row may mix nmos, pmos and resistors, and each run of pmos units
 # and their ties gets its own well. gap=N leaves N um empty. A mirrored row
 # has its gates below and its sources and drains above. A leading ^ turns one
-# MOS over within its row, or swaps the ends of one resistor segment. With
+# MOS over within its row, or swaps the ends of one resistor segment. A + joins
+# the gate bar of a MOS to that of the MOS before it on Metal1, and the group
+# then keeps one gate pin, or none if it holds a strapped diode. With
 # "shared", the rows above and below a channel both reach its tracks, so a
 # net between neighbouring rows needs no spine.
 #
@@ -55,10 +57,10 @@ PLACEMENT = {
                  "mirror tie ^xa1loadp dummy xa1p.1 xa1n.1 xa1n.2 xa1p.2 dummy xa1loadn xa1top tie"
                  " xa3loadp.1 xa3loadp.2 xa3top ^xa3loadn.2 xa3loadn.1",
                  "gap=4 tie xhysn ^xa2p ^xa2n xhysp xa2loadn.3 xa2loadn.2 xa2loadn.1 xa2top"
-                 " xa2loadp.1 xa2loadp.2 xa2loadp.3 xa3n xa3p ^xlastp ^xlastn ^xbleedl ^xbleedr tie",
-                 "tie ^xinv3n xinv2n xmirrord xmirrors ^xinv1n tie tie ^xinv1p xsourcel xsourcer xinv2p ^xinv3p"
-                 " xdiodel xcrossl xcrossr xdioder tie",
-                 "gap=9 xfeedback.3 xfeedback.2 xfeedback.1 xfeedback.6 xfeedback.5 xfeedback.4"],
+                 " xa2loadp.1 xa2loadp.2 xa2loadp.3 xa3n xa3p gap=0.2 ^xlastp ^xlastn ^xbleedl ^xbleedr tie",
+                 "tie xinv3n ^xinv2n xinv1n ^xmirrors ^+xmirrord tie gap=0.4 tie ^xsourcer ^xsourcel xinv1p ^xinv2p xinv3p"
+                 " xdiodel +xcrossr xcrossl +xdioder tie",
+                 "gap=9 xfeedback.3 xfeedback.2 xfeedback.1 ^xfeedback.6 xfeedback.5 xfeedback.4"],
         "caps": [],
         "shared": True,
         "clearance": 0.3,
@@ -214,7 +216,8 @@ def mos_unit(model, w, l, ng, nets, diode_strap=False):
     pins = [((left + right) / 2, bar + 0.18, "up", gate, False)]
 
     # Join a diode's gate bar to its drain strips on Metal1, so that its gate needs no track
-    if diode_strap and gate == drain:
+    strapped = diode_strap and gate == drain
+    if strapped:
         pins = []
         for x0, y0, x1, y1 in shapes(cell, METAL1):
             if strips.index(x0) % 2:
@@ -232,6 +235,7 @@ def mos_unit(model, w, l, ng, nets, diode_strap=False):
         pins.append((x0 + 0.08, 0.2, "down", net, True))
     unit = Unit(cell, pins, extra, well=kind == "pmos")
     unit.rail_ok, unit.depth = height >= 1.0, height - 0.95
+    unit.gate, unit.gate_pin, unit.strapped = gate, not strapped, strapped
     return unit
 
 
@@ -408,7 +412,7 @@ def draw(cell_name, netlist):
         place(cell, x, y, rotation)
 
     # Check the table against the netlist
-    placed = {token.lstrip("^").split(".")[0] for row in placement["rows"] for token in row.split()
+    placed = {token.lstrip("^+").split(".")[0] for row in placement["rows"] for token in row.split()
               if not token.startswith("gap=")}
     placed = (placed - {"tie", "dummy", "mirror"}) | set(placement["caps"])
     if placed != set(devices):
@@ -421,9 +425,16 @@ def draw(cell_name, netlist):
         tokens = text.split()
         mirror = tokens[0] == "mirror"
         tokens = tokens[1:] if mirror else tokens
-        turned = {position for position, token in enumerate(tokens) if token.startswith("^")}
-        tokens = [token.lstrip("^") for token in tokens]
+        turned = {position for position, token in enumerate(tokens) if "^" in token[:2]}
+        joined = {position for position, token in enumerate(tokens) if "+" in token[:2]}
+        tokens = [token.lstrip("^+") for token in tokens]
         units = build_row(tokens, devices, sides, mirror, turned, placement.get("diode_strap", False))
+        for position in joined:
+            first, second = units[position - 1], units[position]
+            if getattr(first, "gate", None) is None or getattr(second, "gate", None) != first.gate:
+                raise SystemExit(f"layout: {cell_name}: {tokens[position]} cannot share a gate bar with"
+                                 f" {tokens[position - 1]}")
+            second.join = first
         if mirror:
             for unit in units:
                 unit.mirror, unit.shift = not unit.mirror, -unit.shift
@@ -432,6 +443,23 @@ def draw(cell_name, netlist):
                              for x, y, side, net, turn in unit.pins]
                 unit.extra = [(layer, ((x0, -y1), (x1, -y0))) for layer, ((x0, y0), (x1, y1)) in unit.extra]
         rows.append(units)
+
+        # Drop the gate pins that a joined gate bar makes redundant
+        groups = []
+        for unit in units:
+            if getattr(unit, "join", None) is not None:
+                groups[-1].append(unit)
+            else:
+                groups.append([unit])
+        for group in groups:
+            if len(group) < 2:
+                continue
+            keep = not any(unit.strapped for unit in group)
+            for unit in group:
+                if unit.gate_pin and not keep:
+                    unit.pins = [pin for pin in unit.pins if pin[3] != unit.gate or pin[4]]
+                    unit.gate_pin = False
+                keep = keep and not unit.gate_pin
 
     # Place the units of each row left to right, with room for the well's edge.
     # With shared channels, the rows above and below a channel both reach it.
@@ -461,6 +489,30 @@ def draw(cell_name, netlist):
                 channels[-1]["pins"] += pins
             else:
                 channels.append({"step": step, "pins": pins})
+
+    # Metal1 between joined gate bars. Where one device is shorter, the link
+    # rises beside its bar to the height of the taller one's bar, because the
+    # taller device's strips lie beside the shorter one's bar.
+    for units in rows:
+        for unit in units:
+            first = getattr(unit, "join", None)
+            if first is None:
+                continue
+            (ax0, ay0), (ax1, ay1) = first.extra[1][1]
+            (bx0, by0), (bx1, by1) = unit.extra[1][1]
+            ax0, ax1 = ax0 + first.origin, ax1 + first.origin
+            bx0, bx1 = bx0 + unit.origin, bx1 + unit.origin
+            links = []
+            if min(ay1, by1) - max(ay0, by0) >= 0.26:
+                links.append((ax1 - 0.1, max(ay0, by0), bx0 + 0.1, min(ay1, by1)))
+            elif unit.y0 <= ay0 and ay1 <= unit.y1:
+                links.append((ax1 - 0.26, min(ay0, by0), ax1, max(ay1, by1)))
+                links.append((ax1 - 0.26, by0, bx0 + 0.1, by1))
+            else:
+                links.append((bx0, min(ay0, by0), bx0 + 0.26, max(ay1, by1)))
+                links.append((ax1 - 0.1, ay0, bx0 + 0.26, ay1))
+            for x0, y0, x1, y1 in links:
+                unit.extra.append((METAL1, ((x0 - unit.origin, y0), (x1 - unit.origin, y1))))
 
     # Nets that leave a channel run on a vertical Metal4 spine
     caps = [devices[name] for name in placement["caps"]]

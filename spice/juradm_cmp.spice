@@ -20,10 +20,12 @@ xa1p a1n INP a1tail VSS sg13_lv_nmos w=40u l=0.3u ng=4
 xa1n a1p INN a1tail VSS sg13_lv_nmos w=40u l=0.3u ng=4
 * sixteen low-density units of 13 um, 160 uA at tt
 xa1tail a1tail low VSS VSS sg13_lv_nmos w=208u l=1u ng=16
-* 2.8 kOhm loads, gm R of 4.4 from the table row above
+* 2.8 kOhm loads, gm R of 4.4 from the table row above. The loads are
+* 0.5 um wide at half the length, which quarters their body capacitance on
+* a1p and a1n.
 xa1top VDD a1top VSS rppd w=1u l=2.3u
-xa1loadp a1top a1p VSS rppd w=1u l=10.5u
-xa1loadn a1top a1n VSS rppd w=1u l=10.5u
+xa1loadp a1top a1p VSS rppd w=0.5u l=5.17u
+xa1loadn a1top a1n VSS rppd w=0.5u l=5.17u
 
 * hysteresis current
 * Q and QB steer 36 uA (low-density units, 0.77 uA/um) into one load of
@@ -43,8 +45,8 @@ xa2n a2p a1n a2tail VSS sg13_lv_nmos w=6u l=0.13u ng=2
 xa2tail a2tail low VSS VSS sg13_lv_nmos w=156u l=1u ng=12
 * 3.9 kOhm loads, gm R of 3.2 from the table row above
 xa2top VDD a2top VSS rppd w=1u l=4.5u
-xa2loadp a2top a2p VSS rppd w=1u l=15u
-xa2loadn a2top a2n VSS rppd w=1u l=15u
+xa2loadp a2top a2p VSS rppd w=0.5u l=7.44u
+xa2loadn a2top a2n VSS rppd w=0.5u l=7.44u
 
 * third preamplifier
 * gmid_nmos_tt, L = 0.13 um: 10 uA/um, gm/ID 13.1, fT 70 GHz. The narrow
@@ -57,8 +59,8 @@ xa3tail a3tail VBN VSS VSS sg13_lv_nmos w=40u l=1u ng=8
 * drops the most of the three, which lowers the last pair's sources and
 * gives that pair its headroom at slow.
 xa3top VDD a3top VSS rppd w=1u l=10u
-xa3loadp a3top a3p VSS rppd w=1u l=18u
-xa3loadn a3top a3n VSS rppd w=1u l=18u
+xa3loadp a3top a3p VSS rppd w=0.5u l=8.96u
+xa3loadn a3top a3n VSS rppd w=0.5u l=8.96u
 
 * The top resistors drop each stage's whole tail current, 0.12 to 0.21 V
 * at tt. A switched stage then leaves its off side that far below VDD,
@@ -94,11 +96,12 @@ xbleedr right VBN VSS VSS sg13_lv_nmos w=10u l=1u ng=2
 * single-ended stage
 * Each source copies its diode. The mirror runs near 36 uA/um at
 * L = 0.2 um, gm/ID 7.5 and fT 42 GHz (gmid_nmos_tt). Its output device
-* is 1.2 times the diode, which evens out the rise and fall of single.
+* is 1.4 times the diode. The stronger pull-down speeds up the falling
+* edge of Q, the slower one at slow_hot, at some cost to the rising one.
 xsourcel single left VDD VDD sg13_lv_pmos w=5.5u l=0.13u ng=2
 xsourcer mirror right VDD VDD sg13_lv_pmos w=5.5u l=0.13u ng=2
 xmirrord mirror mirror VSS VSS sg13_lv_nmos w=2.5u l=0.2u ng=2
-xmirrors single mirror VSS VSS sg13_lv_nmos w=3u l=0.2u ng=2
+xmirrors single mirror VSS VSS sg13_lv_nmos w=3.5u l=0.2u ng=2
 
 * inverter chain
 * 1.5 times the table row 2/4 um, which gives 56 ps and 51 ps into 20 fF
@@ -112,7 +115,9 @@ xinv1p middle single VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 * keeps single far enough from the threshold that the inverter draws
 * little crossover current once the stage has switched.
 xfeedback middle single VSS rppd w=0.5u l=30u
-xinv2n Q middle VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
+* The NMOS that pulls Q down is 2.25 times the table row (4.5 um), for
+* the same reason, with its drain shared between two fingers.
+xinv2n Q middle VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=2
 xinv2p Q middle VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 xinv3n QB Q VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xinv3p QB Q VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
