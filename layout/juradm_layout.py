@@ -66,6 +66,9 @@ PLACEMENT = {
         "clearance": 0.3,
         "pitch": 1.0,
         "rails": ("VDD", "VSS", "a1tail", "a2tail", "a3tail", "tail", "hystail", "VBN", "low"),
+        "near": ("single", "mirror", "a2p", "a2n"),
+        "spines": {"VSS": 13.6, "VDD": 18.1, "a2tail": 34.6},
+        "drain_metal": {"xa1p": 4.0, "xa1n": 4.0},
         "diode_strap": True,
     },
 }
@@ -193,7 +196,7 @@ class Unit:
                       for layer, ((x0, y0), (x1, y1)) in self.extra]
 
 
-def mos_unit(model, w, l, ng, nets, diode_strap=False):
+def mos_unit(model, w, l, ng, nets, diode_strap=False, drain_metal=None):
     """A MOS with a poly bar over its gates; source and drain strips go down, the gate up."""
     kind = "nmos" if model.endswith("nmos") else "pmos"
     cell = pcell(kind, {"w": size(w), "l": size(l), "ng": ng})
@@ -202,6 +205,23 @@ def mos_unit(model, w, l, ng, nets, diode_strap=False):
     height = max(box[3] for box in shapes(cell, METAL1))
     fingers = [box for box in shapes(cell, GATPOLY) if box[3] > height]
     centers = [(box[0] + box[2]) / 2 for box in fingers]
+
+    # Cut the drain strips' Metal1 and contacts to their lower end. The
+    # silicided drain carries the current the rest of the way, and the strip
+    # no longer runs beside the source strips over the whole finger.
+    if drain_metal is not None:
+        cell = cell.copy(f"{cell.name}_drain{round(drain_metal * 1000)}")
+        cut = on_grid(min(box[1] for box in shapes(cell, METAL1)) + drain_metal)
+        drains = [(x0, x1) for x0, y0, x1, y1 in shapes(cell, METAL1) if strips.index(x0) % 2]
+        for polygon in list(cell.polygons):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            if not any(left - 1e-6 <= x0 and x1 <= right + 1e-6 for left, right in drains):
+                continue
+            if polygon.layer == METAL1[0] and y1 > cut:
+                cell.remove(polygon)
+                cell.add(gdstk.rectangle((x0, y0), (x1, cut), layer=polygon.layer, datatype=polygon.datatype))
+            elif (polygon.layer, polygon.datatype) == CONT and y1 > cut - 0.06:
+                cell.remove(polygon)
 
     # Gate bar on poly and Metal1
     left = min(min(box[0] for box in fingers), centers[0] - 0.15)
@@ -267,7 +287,7 @@ def nearest_mos(tokens, position, devices):
     return None
 
 
-def build_row(tokens, devices, placed_sides, mirror, turned=(), diode_strap=False):
+def build_row(tokens, devices, placed_sides, mirror, turned=(), diode_strap=False, drain_metal=None):
     """Units of one row, left to right, with the row's nets on each side."""
     counts = {}
     for token in tokens:
@@ -308,7 +328,7 @@ def build_row(tokens, devices, placed_sides, mirror, turned=(), diode_strap=Fals
             if finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
                 raise SystemExit(f"layout: {name} has a finger of {finger:g} um, which the kit's PCell cannot draw")
             units.append(mos_unit(device["model"], params["w"] / parts, params["l"], ng // parts, nets,
-                                  diode_strap))
+                                  diode_strap, (drain_metal or {}).get(name)))
             if position in turned:
                 units[-1].turn((units[-1].y0 + units[-1].y1) / 2)
         elif device["model"] == "rppd":
@@ -355,12 +375,13 @@ def pack(intervals):
     return tracks
 
 
-def pack_between(intervals, lower, upper):
+def pack_between(intervals, lower, upper, near=()):
     """Track assignment in a channel that two rows share, counted from the lower row.
 
     A strap that rises from the lower row and one that falls from the upper row
     at the same place would touch, so the lower one's net must take the lower
-    track (lower and upper are pins (x, net)).
+    track (lower and upper are pins (x, net)). The nets in near take the tracks
+    next to the row that holds most of their pins, ahead of all others.
     """
     below = {net: set() for net, _, _ in intervals}
     for x_low, net_low in lower:
@@ -375,6 +396,10 @@ def pack_between(intervals, lower, upper):
     def order(item):
         net, left, right = item
         group = (net not in lower_nets) - (net not in upper_nets)
+        if net in near:
+            pins_low = sum(pin_net == net for _, pin_net in lower)
+            pins_high = sum(pin_net == net for _, pin_net in upper)
+            group = -2 if pins_low >= pins_high else 2
         return (group, (right - left) * (-1 if group > 0 else 1), left)
 
     tracks, index = {}, 0
@@ -428,7 +453,8 @@ def draw(cell_name, netlist):
         turned = {position for position, token in enumerate(tokens) if "^" in token[:2]}
         joined = {position for position, token in enumerate(tokens) if "+" in token[:2]}
         tokens = [token.lstrip("^+") for token in tokens]
-        units = build_row(tokens, devices, sides, mirror, turned, placement.get("diode_strap", False))
+        units = build_row(tokens, devices, sides, mirror, turned, placement.get("diode_strap", False),
+                          placement.get("drain_metal"))
         for position in joined:
             first, second = units[position - 1], units[position]
             if getattr(first, "gate", None) is None or getattr(second, "gate", None) != first.gate:
@@ -454,11 +480,13 @@ def draw(cell_name, netlist):
         for group in groups:
             if len(group) < 2:
                 continue
+            # A short device whose gate strap is gone can take its supply pins to the rails
             keep = not any(unit.strapped for unit in group)
             for unit in group:
                 if unit.gate_pin and not keep:
                     unit.pins = [pin for pin in unit.pins if pin[3] != unit.gate or pin[4]]
                     unit.gate_pin = False
+                    unit.rail_ok = True
                 keep = keep and not unit.gate_pin
 
     # Place the units of each row left to right, with room for the well's edge.
@@ -532,6 +560,7 @@ def draw(cell_name, netlist):
             pins_x.setdefault(pin[3], []).append(pin[0])
     wanted = {net: sorted(pins_x[net])[len(pins_x[net]) // 2] if net in pins_x else -2.0
               for net in spine_nets}
+    wanted.update((net, x) for net, x in placement.get("spines", {}).items() if net in wanted)
     cap_nets = {net for cap in caps for net in cap["nodes"]}
     reach = {net: (0, len(channels)) if net in cap_nets or net not in seen
              else (min(seen[net]), max(seen[net])) for net in spine_nets}
@@ -646,7 +675,8 @@ def draw(cell_name, netlist):
                                  max(right, spine_x.get(net, right)) + 0.4)
                                 for net, (left, right) in spans.items()]
         if channel.get("lower"):
-            channel["tracks"] = pack_between(channel["intervals"], channel["lower"], channel["upper"])
+            channel["tracks"] = pack_between(channel["intervals"], channel["lower"], channel["upper"],
+                                             placement.get("near", ()))
         else:
             channel["tracks"] = pack(channel["intervals"])
         channel["depth"] = (max(channel["tracks"].values()) + 1) * pitch if channel["tracks"] else 0.0
