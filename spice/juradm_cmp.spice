@@ -115,10 +115,10 @@ xinv1p middle single VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 * keeps single far enough from the threshold that the inverter draws
 * little crossover current once the stage has switched.
 xfeedback middle single VSS rppd w=0.5u l=30u
-* The NMOS that pulls Q down is 2.25 times the table row (4.5 um), for
-* the same reason, with its drain shared between two fingers.
-xinv2n Q middle VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=2
-xinv2p Q middle VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
+* The second inverter is skewed to 6/5 um (3 and 1.25 times the row) for
+* the same reason, with its NMOS drain shared between two fingers.
+xinv2n Q middle VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+xinv2p Q middle VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2
 xinv3n QB Q VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xinv3p QB Q VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 .ends juradm_cmp
