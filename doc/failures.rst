@@ -380,3 +380,147 @@ transient, and the bench accepts the fallback only while every one of them is wi
 of VDD of ground. The fault at slow then gave r_in_kohm = 32.97 and sndr_db = 26.9 dB
 (``signoff sim`` of the model bench on a copy with the patch applied and ``make layout``
 rerun).
+
+The comparator's margin at slow_hot
+-----------------------------------
+
+At 7efd8a9 the extracted comparator read 0.976 ns at slow_hot against 0.837 ns on the schematic,
+so the layout added 0.139 ns where 0.07 ns was budgeted. Ten mismatch samples there gave 0.948
+to 1.000 ns (sigma 17.4 ps). The design target is 0.90 ns nominal on the extraction at every
+locked corner, with every one of 30 mismatch samples at slow_hot at most 1.0 ns. Each attempt
+below ran ``make layout && signoff sim signoff/juradm.toml comp_step --corner slow_hot --samples
+0 -j 1`` on the extraction, and the same with ``--schematic`` where the schematic changed.
+Delays are the worse edge in ns, with the other edge in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 14 14 18
+
+   * - Attempt
+     - Change
+     - Schematic
+     - Extracted
+     - Result
+   * - 5.0
+     - The drawn cell of 7efd8a9
+     - 0.837 (0.793)
+     - 0.976 (0.914)
+     - Base
+   * - 5.1
+     - The fourth row turned so that left and right reach only the channel below it, and
+       single and mirror only the channel above. Each cross-coupled device and the mirror's
+       output device share the gate bar of their diode on Metal1, so their gates need no
+       strap. The single end of the feedback resistor turned toward that row.
+     - 0.837
+     - 0.963 (0.902)
+     - Kept. mirror 6.1 to 3.5 fF, left 10.4 to 8.9 fF, middle 7.7 to 6.4 fF, Q 6.6 to 7.3 fF
+   * - 5.2
+     - Preamplifier loads 0.5 um wide at about half the length, same resistance
+     - 0.826 (0.782)
+     - 0.953 (0.894)
+     - Kept
+   * - 5.3
+     - Mirror output device 1.4 times the diode instead of 1.2, NMOS of the second inverter
+       4.5 um on two fingers instead of 3 um on one
+     - 0.807 (0.805)
+     - 0.941 (0.927)
+     - Kept. The falling edge of Q was the slower one
+   * - 5.4
+     - The tracks next to their row given to single, mirror, a2p and a2n
+     - not run
+     - 0.941 (0.927)
+     - Kept. A2 and single faster, Q slower
+   * - 5.5
+     - Two fingers on every inverter device
+     - not run
+     - 0.944 (0.932)
+     - Reverted
+   * - 5.6
+     - The VSS, VDD and a2tail spines placed beside the fourth row's wells, and the
+       cross-coupled devices' sources on the Metal5 rail. The supply tracks along the
+       channels next to the fourth row shrink to a stub at the VDD spine.
+     - not run
+     - 0.933 (0.916)
+     - Kept. The channels below and above the third row from 6 to 5 and from 9 to 7 tracks
+   * - 5.7
+     - Metal1 and contacts of the first pair's drain strips over the lower 4 um of each
+       10 um finger only
+     - not run
+     - 0.923 (0.907)
+     - Kept. a1p to a1tail 3.0 to 1.6 fF
+   * - 5.8
+     - Second inverter 6/5 um
+     - 0.816 (0.802)
+     - 0.919 (0.919)
+     - Kept
+   * - 5.9
+     - Load lengths set so that each narrow load gives the 1 um one's value at the fast
+       corner (5.15, 7.41 and 8.94 um)
+     - 0.815 (0.802)
+     - 0.918 (0.918)
+     - Final cell
+
+Steps that were tried and not kept: drain strips of 2.5 um on the first pair (0.917 ns), the A2
+loads beside the A2 pair (the router then put a3p, a3n, a3tail and VSS back into the channels
+beside the third row), and mirror ratios of 1.44 and 1.52 (at most 1.5 ps better) or 1.6 (8 ps
+worse). Two layout runs stopped with "the straps of ... cross in a shared channel" where a
+resized row moved a pin under another net's pin, and a small gap in that row cleared it.
+
+The Metal1 cut on the first pair leaves the silicided drain to carry the current over the upper
+6 um of each finger. Neither the capacitance-only extraction nor the device model, whose drain
+sheet resistance is zero, includes that resistance, so this share of the gain rests on it being
+small against the 2.8 kOhm load.
+
+The final cell read as follows (``signoff sim signoff/juradm.toml comp_step --corner C``, and
+``signoff sim design/crossings.toml comp_step --corner C`` for the crossings).
+
+=================  ===================  =====================  ====================
+Corner             Schematic (ns)       Extracted (ns)         Extracted at 7efd8a9
+=================  ===================  =====================  ====================
+tt                 0.670                0.751                  0.779
+slow               0.757                0.849                  0.864
+slow_hot           0.815                0.918                  0.976
+fast               0.572                0.637                  0.638
+slow_cold_fastrc   not run              0.752                  0.776
+fast_hot_low       not run              0.772                  0.811
+fast_slowrc        not run              0.734                  0.735
+sf_cold            not run              0.808                  0.810
+fs_cold            not run              0.828                  0.842
+=================  ===================  =====================  ====================
+
+Over mismatch (``--samples 30 -j 4``, fixed seeds) the extracted cell gave 0.910 to 0.958 ns at
+slow_hot (sigma 10.7 ps, mean 0.929 ns), of which the first ten samples gave 0.910 to 0.940 ns
+(sigma 10.2 ps), and 0.739 to 0.780 ns at tt (sigma 9.4 ps). At slow_hot the rising and the
+falling step alone spread with sigma 13.5 and 10.9 ps. The comparator draws 658 uA at tt, and
+loop_idle gave 1.061 mW at tt with f0 of 35.2, 24.6 and 51.1 MHz at tt, slow_hot and fast. The
+least headroom of any pair or tail (cmp_headroom on the schematic) is 29.9, -2.7, 10.6 and -11.9
+mV at tt, slow, slow_hot and fast, against 28.1, -2.7, 10.6 and -12.8 mV on the landed page.
+
+*Missed:* 0.918 ns at slow_hot against the 0.90 ns target. The layout still adds 0.103 ns there
+against 0.07 ns budgeted. Removing the wire capacitors of one node pair from the extracted
+netlist of 5.7 (``signoff sim`` run folder, ngspice on an edited copy of cells.spice) gave 39 ps
+for single and mirror, 34 ps for a2p and a2n, 33 ps for a1p and a1n, 28 ps for left and right,
+27 ps for middle, 24 ps for Q and QB and 18 ps for a3p and a3n. What is left is spread over
+every signal net, and each further routing step gained 1 to 3 ps. Current buys little at fixed
+hysteresis. In the edited netlists of 5.1 and 5.4, 10% more tail current gave 5 ps in A2 and 4.5
+ps in the last stage, and 25% more bleed current gave 10 ps for 23 uA more supply current at
+slow_hot, which would also take headroom from the last pair because the diodes then need more
+source-gate voltage. 10% more A1 current gave 28 ps, but mostly because the hysteresis fell from
+26.7 to 24.2 mV, and 17% less hysteresis current alone gave 39 ps at 20.7 mV of hysteresis. The
+delay follows the hysteresis closely, because every step starts 10 mV beyond the other trip
+point and each stage first comes back from a swing that grows with the hysteresis. A smaller
+hysteresis moves f0 at every corner and was not made here.
+
+cmp_headroom found no operating point with Q high at slow
+----------------------------------------------------------
+
+With the skewed inverters and the 1.4 mirror together, the second operating point of
+cmp_headroom at slow (input 80 mV above VCM) failed in gmin and source stepping and in the
+transient fallback. Each change alone converged, so the failure was numerical. Its figures were
+left empty, and the bench printed a least headroom that came from the state with Q low only.
+
+*Fix:* the bench reaches the state with Q high by a step of the input in a 300 ns transient that
+starts from the first operating point, and reads every figure at its end. At tt, slow_hot and
+fast, where the operating point still converges, the two agree within 0.1 mV on the final cell,
+and all four locked corners now give both states (``signoff sim signoff/juradm.toml
+cmp_headroom --corner C --schematic``).

@@ -29,7 +29,10 @@ DEVICES = [ROOT / "build" / "gds" / "devices"]
 # the gate bar of a MOS to that of the MOS before it on Metal1, and the group
 # then keeps one gate pin, or none if it holds a strapped diode. With
 # "shared", the rows above and below a channel both reach its tracks, so a
-# net between neighbouring rows needs no spine.
+# net between neighbouring rows needs no spine. The nets in "near" take the
+# tracks next to the row that holds most of their pins, "spines" fixes the
+# position of some spines, and "drain_metal" keeps the Metal1 of a device's
+# drain strips only over that many um next to their pins.
 #
 # The comparator runs its signal up through the rows and back. The first pair
 # (two-finger units, which share each drain strip and so halve the junction
@@ -40,6 +43,14 @@ DEVICES = [ROOT / "build" / "gds" / "devices"]
 # pair, and the single-ended stage and the inverters return to the left end,
 # above the hysteresis switches that Q and QB drive. The supplies, tails and
 # bias nets ("rails") run on Metal5 over their rows, clear of the channels.
+#
+# In the fourth row, left and right reach only the channel below and single
+# and mirror only the channel above, because each cross-coupled device and
+# the mirror's output device share the gate bar of their diode. The supply
+# spines stand beside this row's wells, so that its rails reach them without
+# crossing each other and its channels keep only a short VDD stub. The first
+# pair's drain strips carry Metal1 over their lower 4 um only, because over
+# the whole 10 um finger they coupled 3 fF from each of a1p and a1n to a1tail.
 PLACEMENT = {
     "juradm_rc": {
         "rows": ["tie xdummy1 xrfb8 xrin8 xrfb7 xrin7 xrfb6 xrin6 xrfb5 xrin5"
@@ -57,9 +68,10 @@ PLACEMENT = {
                  "mirror tie ^xa1loadp dummy xa1p.1 xa1n.1 xa1n.2 xa1p.2 dummy xa1loadn xa1top tie"
                  " xa3loadp.1 xa3loadp.2 xa3top ^xa3loadn.2 xa3loadn.1",
                  "gap=4 tie xhysn ^xa2p ^xa2n xhysp xa2loadn.3 xa2loadn.2 xa2loadn.1 xa2top"
-                 " xa2loadp.1 xa2loadp.2 xa2loadp.3 xa3n xa3p gap=0.2 ^xlastp ^xlastn ^xbleedl ^xbleedr tie",
-                 "tie xinv3n ^xinv2n xinv1n ^xmirrors ^+xmirrord tie gap=0.4 tie ^xsourcer ^xsourcel xinv1p ^xinv2p xinv3p"
-                 " xdiodel +xcrossr xcrossl +xdioder tie",
+                 " xa2loadp.1 xa2loadp.2 xa2loadp.3 xa3n xa3p gap=0.2"
+                 " ^xlastp ^xlastn ^xbleedl ^xbleedr tie",
+                 "tie xinv3n ^xinv2n xinv1n ^xmirrors ^+xmirrord tie gap=0.4"
+                 " tie ^xsourcer ^xsourcel xinv1p ^xinv2p xinv3p xdiodel +xcrossr xcrossl +xdioder tie",
                  "gap=9 xfeedback.3 xfeedback.2 xfeedback.1 ^xfeedback.6 xfeedback.5 xfeedback.4"],
         "caps": [],
         "shared": True,
@@ -480,12 +492,12 @@ def draw(cell_name, netlist):
         for group in groups:
             if len(group) < 2:
                 continue
-            # A short device whose gate strap is gone can take its supply pins to the rails
             keep = not any(unit.strapped for unit in group)
             for unit in group:
                 if unit.gate_pin and not keep:
                     unit.pins = [pin for pin in unit.pins if pin[3] != unit.gate or pin[4]]
                     unit.gate_pin = False
+                    # A short device with no gate strap can take its supplies to the rails
                     unit.rail_ok = True
                 keep = keep and not unit.gate_pin
 

@@ -20,12 +20,14 @@ xa1p a1n INP a1tail VSS sg13_lv_nmos w=40u l=0.3u ng=4
 xa1n a1p INN a1tail VSS sg13_lv_nmos w=40u l=0.3u ng=4
 * sixteen low-density units of 13 um, 160 uA at tt
 xa1tail a1tail low VSS VSS sg13_lv_nmos w=208u l=1u ng=16
-* 2.8 kOhm loads, gm R of 4.4 from the table row above. The loads are
-* 0.5 um wide at half the length, which quarters their body capacitance on
-* a1p and a1n.
+* 2.8 kOhm loads, gm R of 4.4 from the table row above. The three stages'
+* loads are 0.5 um wide at about half the length of a 1 um one, which
+* quarters their area on the signal nodes. Each length gives the 1 um
+* resistor's value within 0.2% at the fast corner and up to 0.9% less at
+* the other corners, where the narrow rppd's end resistance weighs more.
 xa1top VDD a1top VSS rppd w=1u l=2.3u
-xa1loadp a1top a1p VSS rppd w=0.5u l=5.17u
-xa1loadn a1top a1n VSS rppd w=0.5u l=5.17u
+xa1loadp a1top a1p VSS rppd w=0.5u l=5.15u
+xa1loadn a1top a1n VSS rppd w=0.5u l=5.15u
 
 * hysteresis current
 * Q and QB steer 36 uA (low-density units, 0.77 uA/um) into one load of
@@ -45,8 +47,8 @@ xa2n a2p a1n a2tail VSS sg13_lv_nmos w=6u l=0.13u ng=2
 xa2tail a2tail low VSS VSS sg13_lv_nmos w=156u l=1u ng=12
 * 3.9 kOhm loads, gm R of 3.2 from the table row above
 xa2top VDD a2top VSS rppd w=1u l=4.5u
-xa2loadp a2top a2p VSS rppd w=0.5u l=7.44u
-xa2loadn a2top a2n VSS rppd w=0.5u l=7.44u
+xa2loadp a2top a2p VSS rppd w=0.5u l=7.41u
+xa2loadn a2top a2n VSS rppd w=0.5u l=7.41u
 
 * third preamplifier
 * gmid_nmos_tt, L = 0.13 um: 10 uA/um, gm/ID 13.1, fT 70 GHz. The narrow
@@ -59,8 +61,8 @@ xa3tail a3tail VBN VSS VSS sg13_lv_nmos w=40u l=1u ng=8
 * drops the most of the three, which lowers the last pair's sources and
 * gives that pair its headroom at slow.
 xa3top VDD a3top VSS rppd w=1u l=10u
-xa3loadp a3top a3p VSS rppd w=0.5u l=8.96u
-xa3loadn a3top a3n VSS rppd w=0.5u l=8.96u
+xa3loadp a3top a3p VSS rppd w=0.5u l=8.94u
+xa3loadn a3top a3n VSS rppd w=0.5u l=8.94u
 
 * The top resistors drop each stage's whole tail current, 0.12 to 0.21 V
 * at tt. A switched stage then leaves its off side that far below VDD,
@@ -115,8 +117,9 @@ xinv1p middle single VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 * keeps single far enough from the threshold that the inverter draws
 * little crossover current once the stage has switched.
 xfeedback middle single VSS rppd w=0.5u l=30u
-* The second inverter is skewed to 6/5 um (3 and 1.25 times the row) for
-* the same reason, with its NMOS drain shared between two fingers.
+* The second inverter is skewed to 6/5 um, 3 and 1.25 times the row 2/4 um
+* of inverter_slow_hot, because the falling edge of Q is the slower one
+* there. Its NMOS drain is shared between two fingers.
 xinv2n Q middle VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
 xinv2p Q middle VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2
 xinv3n QB Q VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1

@@ -11,7 +11,7 @@ vdig vdd_dig 0 {vdd_dig}
 xbias vbp vbn vbpc vbnc vcm vdd 0 juradm_bias
 
 * input 80 mV below VCM, beyond the low trip point
-vsig source 0 {vdd/2-0.08}
+vsig source 0 pwl(0 {vdd/2-0.08} 1 {vdd/2-0.08})
 rsource source inp 50
 
 * comparator with its driver and output cell
@@ -124,12 +124,18 @@ end
 set least = "$&least"
 
 * input above the high trip point, Q high
+* The input steps up in a transient that starts from the first operating
+* point, and the figures are read at its end. A second operating point
+* search with the input high failed at the slow corner.
 let level = v(vcm) + 0.08
-alter vsig dc = $&level
-op
-echo "cmp_headroom: Q high at $&v(q) V"
+let low = v(source)
+alter @vsig[pwl] = [ 0 $&low 10n $&low 11n $&level 1 $&level ]
+tran 1n 300n 0 1n
+let last = length(v(q)) - 1
+let q_end = v(q)[last]
+echo "cmp_headroom: Q high at $&q_end V"
 let least = $least
-let a1_cm = (v(xdut.a1p) + v(xdut.a1n)) / 2
+let a1_cm = (v(xdut.a1p)[last] + v(xdut.a1n)[last]) / 2
 set a1_cm_q_high_v = "$&a1_cm"
 
 * VDS - VDS,sat of every pair device and tail
