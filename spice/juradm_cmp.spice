@@ -30,10 +30,12 @@ xa1loadp a1top a1p VSS rppd w=0.5u l=5.15u
 xa1loadn a1top a1n VSS rppd w=0.5u l=5.15u
 
 * hysteresis current
-* Q and QB steer 36 uA (low-density units, 0.77 uA/um) into one load of
-* the first stage, so the trip points sit near +-I_h/gm1 and the current
-* switches only after Q has.
-xhystail hystail low VSS VSS sg13_lv_nmos w=46.8u l=1u ng=4
+* Q and QB steer 30 uA (three low-density units, 0.77 uA/um) into one
+* load of the first stage, so the trip points sit near +-I_h/gm1 and the
+* current switches only after Q has. Each step starts from beyond the
+* other trip point, so a smaller hysteresis shortens the delay, and f0
+* rises with it at every corner.
+xhystail hystail low VSS VSS sg13_lv_nmos w=39u l=1u ng=3
 xhysp a1n Q hystail VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xhysn a1p QB hystail VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
