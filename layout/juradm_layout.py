@@ -25,9 +25,14 @@ DEVICES = [ROOT / "build" / "gds" / "devices"]
 # ptap1). A row may mix nmos, pmos and resistors, and each run of pmos units
 # and their ties gets its own well. gap=N leaves N um empty. A mirrored row
 # has its gates below and its sources and drains above. A leading ^ turns one
-# MOS over within its row, or swaps the ends of one resistor segment. With
+# MOS over within its row, or swaps the ends of one resistor segment. A + joins
+# the gate bar of a MOS to that of the MOS before it on Metal1, and the group
+# then keeps one gate pin, or none if it holds a strapped diode. With
 # "shared", the rows above and below a channel both reach its tracks, so a
-# net between neighbouring rows needs no spine.
+# net between neighbouring rows needs no spine. The nets in "near" take the
+# tracks next to the row that holds most of their pins, "spines" fixes the
+# position of some spines, and "drain_metal" keeps the Metal1 of a device's
+# drain strips only over that many um next to their pins.
 #
 # The comparator runs its signal up through the rows and back. The first pair
 # (two-finger units, which share each drain strip and so halve the junction
@@ -38,6 +43,14 @@ DEVICES = [ROOT / "build" / "gds" / "devices"]
 # pair, and the single-ended stage and the inverters return to the left end,
 # above the hysteresis switches that Q and QB drive. The supplies, tails and
 # bias nets ("rails") run on Metal5 over their rows, clear of the channels.
+#
+# In the fourth row, left and right reach only the channel below and single
+# and mirror only the channel above, because each cross-coupled device and
+# the mirror's output device share the gate bar of their diode. The supply
+# spines stand beside this row's wells, so that its rails reach them without
+# crossing each other and its channels keep only a short VDD stub. The first
+# pair's drain strips carry Metal1 over their lower 4 um only, because over
+# the whole 10 um finger they coupled 3 fF from each of a1p and a1n to a1tail.
 PLACEMENT = {
     "juradm_rc": {
         "rows": ["tie xdummy1 xrfb8 xrin8 xrfb7 xrin7 xrfb6 xrin6 xrfb5 xrin5"
@@ -55,15 +68,19 @@ PLACEMENT = {
                  "mirror tie ^xa1loadp dummy xa1p.1 xa1n.1 xa1n.2 xa1p.2 dummy xa1loadn xa1top tie"
                  " xa3loadp.1 xa3loadp.2 xa3top ^xa3loadn.2 xa3loadn.1",
                  "gap=4 tie xhysn ^xa2p ^xa2n xhysp xa2loadn.3 xa2loadn.2 xa2loadn.1 xa2top"
-                 " xa2loadp.1 xa2loadp.2 xa2loadp.3 xa3n xa3p ^xlastp ^xlastn ^xbleedl ^xbleedr tie",
-                 "tie ^xinv3n xinv2n xmirrord xmirrors ^xinv1n tie tie ^xinv1p xsourcel xsourcer xinv2p ^xinv3p"
-                 " xdiodel xcrossl xcrossr xdioder tie",
-                 "gap=9 xfeedback.3 xfeedback.2 xfeedback.1 xfeedback.6 xfeedback.5 xfeedback.4"],
+                 " xa2loadp.1 xa2loadp.2 xa2loadp.3 xa3n xa3p gap=0.2"
+                 " ^xlastp ^xlastn ^xbleedl ^xbleedr tie",
+                 "tie xinv3n ^xinv2n xinv1n ^xmirrors ^+xmirrord tie gap=0.4"
+                 " tie ^xsourcer ^xsourcel xinv1p ^xinv2p xinv3p xdiodel +xcrossr xcrossl +xdioder tie",
+                 "gap=9 xfeedback.3 xfeedback.2 xfeedback.1 ^xfeedback.6 xfeedback.5 xfeedback.4"],
         "caps": [],
         "shared": True,
         "clearance": 0.3,
         "pitch": 1.0,
         "rails": ("VDD", "VSS", "a1tail", "a2tail", "a3tail", "tail", "hystail", "VBN", "low"),
+        "near": ("single", "mirror", "a2p", "a2n"),
+        "spines": {"VSS": 13.6, "VDD": 18.1, "a2tail": 34.6},
+        "drain_metal": {"xa1p": 4.0, "xa1n": 4.0},
         "diode_strap": True,
     },
 }
@@ -191,7 +208,7 @@ class Unit:
                       for layer, ((x0, y0), (x1, y1)) in self.extra]
 
 
-def mos_unit(model, w, l, ng, nets, diode_strap=False):
+def mos_unit(model, w, l, ng, nets, diode_strap=False, drain_metal=None):
     """A MOS with a poly bar over its gates; source and drain strips go down, the gate up."""
     kind = "nmos" if model.endswith("nmos") else "pmos"
     cell = pcell(kind, {"w": size(w), "l": size(l), "ng": ng})
@@ -200,6 +217,23 @@ def mos_unit(model, w, l, ng, nets, diode_strap=False):
     height = max(box[3] for box in shapes(cell, METAL1))
     fingers = [box for box in shapes(cell, GATPOLY) if box[3] > height]
     centers = [(box[0] + box[2]) / 2 for box in fingers]
+
+    # Cut the drain strips' Metal1 and contacts to their lower end. The
+    # silicided drain carries the current the rest of the way, and the strip
+    # no longer runs beside the source strips over the whole finger.
+    if drain_metal is not None:
+        cell = cell.copy(f"{cell.name}_drain{round(drain_metal * 1000)}")
+        cut = on_grid(min(box[1] for box in shapes(cell, METAL1)) + drain_metal)
+        drains = [(x0, x1) for x0, y0, x1, y1 in shapes(cell, METAL1) if strips.index(x0) % 2]
+        for polygon in list(cell.polygons):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            if not any(left - 1e-6 <= x0 and x1 <= right + 1e-6 for left, right in drains):
+                continue
+            if polygon.layer == METAL1[0] and y1 > cut:
+                cell.remove(polygon)
+                cell.add(gdstk.rectangle((x0, y0), (x1, cut), layer=polygon.layer, datatype=polygon.datatype))
+            elif (polygon.layer, polygon.datatype) == CONT and y1 > cut - 0.06:
+                cell.remove(polygon)
 
     # Gate bar on poly and Metal1
     left = min(min(box[0] for box in fingers), centers[0] - 0.15)
@@ -214,7 +248,8 @@ def mos_unit(model, w, l, ng, nets, diode_strap=False):
     pins = [((left + right) / 2, bar + 0.18, "up", gate, False)]
 
     # Join a diode's gate bar to its drain strips on Metal1, so that its gate needs no track
-    if diode_strap and gate == drain:
+    strapped = diode_strap and gate == drain
+    if strapped:
         pins = []
         for x0, y0, x1, y1 in shapes(cell, METAL1):
             if strips.index(x0) % 2:
@@ -232,6 +267,7 @@ def mos_unit(model, w, l, ng, nets, diode_strap=False):
         pins.append((x0 + 0.08, 0.2, "down", net, True))
     unit = Unit(cell, pins, extra, well=kind == "pmos")
     unit.rail_ok, unit.depth = height >= 1.0, height - 0.95
+    unit.gate, unit.gate_pin, unit.strapped = gate, not strapped, strapped
     return unit
 
 
@@ -263,7 +299,7 @@ def nearest_mos(tokens, position, devices):
     return None
 
 
-def build_row(tokens, devices, placed_sides, mirror, turned=(), diode_strap=False):
+def build_row(tokens, devices, placed_sides, mirror, turned=(), diode_strap=False, drain_metal=None):
     """Units of one row, left to right, with the row's nets on each side."""
     counts = {}
     for token in tokens:
@@ -304,7 +340,7 @@ def build_row(tokens, devices, placed_sides, mirror, turned=(), diode_strap=Fals
             if finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
                 raise SystemExit(f"layout: {name} has a finger of {finger:g} um, which the kit's PCell cannot draw")
             units.append(mos_unit(device["model"], params["w"] / parts, params["l"], ng // parts, nets,
-                                  diode_strap))
+                                  diode_strap, (drain_metal or {}).get(name)))
             if position in turned:
                 units[-1].turn((units[-1].y0 + units[-1].y1) / 2)
         elif device["model"] == "rppd":
@@ -351,12 +387,13 @@ def pack(intervals):
     return tracks
 
 
-def pack_between(intervals, lower, upper):
+def pack_between(intervals, lower, upper, near=()):
     """Track assignment in a channel that two rows share, counted from the lower row.
 
     A strap that rises from the lower row and one that falls from the upper row
     at the same place would touch, so the lower one's net must take the lower
-    track (lower and upper are pins (x, net)).
+    track (lower and upper are pins (x, net)). The nets in near take the tracks
+    next to the row that holds most of their pins, ahead of all others.
     """
     below = {net: set() for net, _, _ in intervals}
     for x_low, net_low in lower:
@@ -371,6 +408,10 @@ def pack_between(intervals, lower, upper):
     def order(item):
         net, left, right = item
         group = (net not in lower_nets) - (net not in upper_nets)
+        if net in near:
+            pins_low = sum(pin_net == net for _, pin_net in lower)
+            pins_high = sum(pin_net == net for _, pin_net in upper)
+            group = -2 if pins_low >= pins_high else 2
         return (group, (right - left) * (-1 if group > 0 else 1), left)
 
     tracks, index = {}, 0
@@ -408,7 +449,7 @@ def draw(cell_name, netlist):
         place(cell, x, y, rotation)
 
     # Check the table against the netlist
-    placed = {token.lstrip("^").split(".")[0] for row in placement["rows"] for token in row.split()
+    placed = {token.lstrip("^+").split(".")[0] for row in placement["rows"] for token in row.split()
               if not token.startswith("gap=")}
     placed = (placed - {"tie", "dummy", "mirror"}) | set(placement["caps"])
     if placed != set(devices):
@@ -421,9 +462,17 @@ def draw(cell_name, netlist):
         tokens = text.split()
         mirror = tokens[0] == "mirror"
         tokens = tokens[1:] if mirror else tokens
-        turned = {position for position, token in enumerate(tokens) if token.startswith("^")}
-        tokens = [token.lstrip("^") for token in tokens]
-        units = build_row(tokens, devices, sides, mirror, turned, placement.get("diode_strap", False))
+        turned = {position for position, token in enumerate(tokens) if "^" in token[:2]}
+        joined = {position for position, token in enumerate(tokens) if "+" in token[:2]}
+        tokens = [token.lstrip("^+") for token in tokens]
+        units = build_row(tokens, devices, sides, mirror, turned, placement.get("diode_strap", False),
+                          placement.get("drain_metal"))
+        for position in joined:
+            first, second = units[position - 1], units[position]
+            if getattr(first, "gate", None) is None or getattr(second, "gate", None) != first.gate:
+                raise SystemExit(f"layout: {cell_name}: {tokens[position]} cannot share a gate bar with"
+                                 f" {tokens[position - 1]}")
+            second.join = first
         if mirror:
             for unit in units:
                 unit.mirror, unit.shift = not unit.mirror, -unit.shift
@@ -432,6 +481,25 @@ def draw(cell_name, netlist):
                              for x, y, side, net, turn in unit.pins]
                 unit.extra = [(layer, ((x0, -y1), (x1, -y0))) for layer, ((x0, y0), (x1, y1)) in unit.extra]
         rows.append(units)
+
+        # Drop the gate pins that a joined gate bar makes redundant
+        groups = []
+        for unit in units:
+            if getattr(unit, "join", None) is not None:
+                groups[-1].append(unit)
+            else:
+                groups.append([unit])
+        for group in groups:
+            if len(group) < 2:
+                continue
+            keep = not any(unit.strapped for unit in group)
+            for unit in group:
+                if unit.gate_pin and not keep:
+                    unit.pins = [pin for pin in unit.pins if pin[3] != unit.gate or pin[4]]
+                    unit.gate_pin = False
+                    # A short device with no gate strap can take its supplies to the rails
+                    unit.rail_ok = True
+                keep = keep and not unit.gate_pin
 
     # Place the units of each row left to right, with room for the well's edge.
     # With shared channels, the rows above and below a channel both reach it.
@@ -462,6 +530,30 @@ def draw(cell_name, netlist):
             else:
                 channels.append({"step": step, "pins": pins})
 
+    # Metal1 between joined gate bars. Where one device is shorter, the link
+    # rises beside its bar to the height of the taller one's bar, because the
+    # taller device's strips lie beside the shorter one's bar.
+    for units in rows:
+        for unit in units:
+            first = getattr(unit, "join", None)
+            if first is None:
+                continue
+            (ax0, ay0), (ax1, ay1) = first.extra[1][1]
+            (bx0, by0), (bx1, by1) = unit.extra[1][1]
+            ax0, ax1 = ax0 + first.origin, ax1 + first.origin
+            bx0, bx1 = bx0 + unit.origin, bx1 + unit.origin
+            links = []
+            if min(ay1, by1) - max(ay0, by0) >= 0.26:
+                links.append((ax1 - 0.1, max(ay0, by0), bx0 + 0.1, min(ay1, by1)))
+            elif unit.y0 <= ay0 and ay1 <= unit.y1:
+                links.append((ax1 - 0.26, min(ay0, by0), ax1, max(ay1, by1)))
+                links.append((ax1 - 0.26, by0, bx0 + 0.1, by1))
+            else:
+                links.append((bx0, min(ay0, by0), bx0 + 0.26, max(ay1, by1)))
+                links.append((ax1 - 0.1, ay0, bx0 + 0.26, ay1))
+            for x0, y0, x1, y1 in links:
+                unit.extra.append((METAL1, ((x0 - unit.origin, y0), (x1 - unit.origin, y1))))
+
     # Nets that leave a channel run on a vertical Metal4 spine
     caps = [devices[name] for name in placement["caps"]]
     seen = {}
@@ -480,6 +572,7 @@ def draw(cell_name, netlist):
             pins_x.setdefault(pin[3], []).append(pin[0])
     wanted = {net: sorted(pins_x[net])[len(pins_x[net]) // 2] if net in pins_x else -2.0
               for net in spine_nets}
+    wanted.update((net, x) for net, x in placement.get("spines", {}).items() if net in wanted)
     cap_nets = {net for cap in caps for net in cap["nodes"]}
     reach = {net: (0, len(channels)) if net in cap_nets or net not in seen
              else (min(seen[net]), max(seen[net])) for net in spine_nets}
@@ -594,7 +687,8 @@ def draw(cell_name, netlist):
                                  max(right, spine_x.get(net, right)) + 0.4)
                                 for net, (left, right) in spans.items()]
         if channel.get("lower"):
-            channel["tracks"] = pack_between(channel["intervals"], channel["lower"], channel["upper"])
+            channel["tracks"] = pack_between(channel["intervals"], channel["lower"], channel["upper"],
+                                             placement.get("near", ()))
         else:
             channel["tracks"] = pack(channel["intervals"])
         channel["depth"] = (max(channel["tracks"].values()) + 1) * pitch if channel["tracks"] else 0.0
