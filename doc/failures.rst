@@ -541,7 +541,20 @@ Delays are the worse edge in ns, with the other edge in parentheses.
        corner (5.15, 7.41 and 8.94 um)
      - 0.815 (0.802)
      - 0.918 (0.918)
-     - Final cell
+     - Kept
+   * - 5.10
+     - Hysteresis current of three low-density units, 30 uA instead of 36 uA. The hysteresis
+       at slow_hot falls from 26.7 to 23.4 mV, and loop_idle gave f0 = 26.8 and 55.0 MHz at
+       slow_hot and fast, against 24.6 and 51.1 MHz
+     - not run
+     - 0.905 (0.897)
+     - Kept. 0.739, 0.841 and 0.627 ns at tt, slow and fast
+   * - 5.11
+     - 5.10 with the driver of the nominal offset fix, whose output inverter hangs on FB,
+       so Q drives one inverter less
+     - 0.781 (0.770)
+     - 0.886 (0.886)
+     - Final cell. 0.727, 0.827 and 0.618 ns at tt, slow and fast
 
 Steps that were tried and not kept: drain strips of 2.5 um on the first pair (0.917 ns), the A2
 loads beside the A2 pair (the router then put a3p, a3n, a3tail and VSS back into the channels
@@ -551,8 +564,10 @@ resized row moved a pin under another net's pin, and a small gap in that row cle
 
 The Metal1 cut on the first pair leaves the silicided drain to carry the current over the upper
 6 um of each finger. Neither the capacitance-only extraction nor the device model, whose drain
-sheet resistance is zero, includes that resistance, so this share of the gain rests on it being
-small against the 2.8 kOhm load.
+sheet resistance is zero, includes that resistance. A schematic run at slow_hot with 100 Ohm in
+series with each drain of the first pair, more than the silicided strip can add over 6 um, read
+0.785 ns against 0.781 ns without it (cell 5.11, ``signoff sim signoff/juradm.toml comp_step
+--corner slow_hot --schematic`` on a copy with the two resistors), so the cut keeps its gain.
 
 The final cell read as follows (``signoff sim signoff/juradm.toml comp_step --corner C``, and
 ``signoff sim design/crossings.toml comp_step --corner C`` for the crossings).

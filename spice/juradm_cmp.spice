@@ -109,8 +109,8 @@ xmirrors single mirror VSS VSS sg13_lv_nmos w=3.5u l=0.2u ng=2
 
 * inverter chain
 * 1.5 times the table row 2/4 um, which gives 56 ps and 51 ps into 20 fF
-* (inverter_slow). Q drives the output inverter, QB and one hysteresis
-* switch, and QB drives the feedback inverter and the other.
+* (inverter_slow). Q drives QB and one hysteresis switch, and QB drives
+* the feedback inverter and the other.
 xinv1n middle single VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 xinv1p middle single VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 * The 15.5 kOhm feedback resistor holds single within about 0.2 V of the
