@@ -736,8 +736,8 @@ target takes ``JOBS`` (default 2) for the number of simulations at once.
 
 .. figure:: mismatch.png
 
-   Input offset and comparator delay of the 30 mismatch samples at tt, extracted, from the
-   sign-off run.
+   Input offset of the 30 mismatch samples at tt, and comparator delay of the same 30 draws at
+   tt and at slow_hot, extracted, from the sign-off run.
 
 .. figure:: corners.png
 
@@ -751,7 +751,8 @@ What was not simulated
 - A real supply. Every bench feeds VDD from an ideal source, so the coupling of the
   comparator's supply step (about 71 uA between the states of Q at tt) through a supply
   impedance is not simulated.
-- Mismatch at a corner other than tt. The 30 samples run at tt only.
+- Mismatch at slow, fast and the crossings. The comparator's 30 samples run at tt and
+  slow_hot, and the offset's at tt only.
 - Tones other than 1 MHz, in the model or on transistors. The transistor records hold 5 tone
   periods, and the longer records of 100 periods use the model.
 - A layout of the bias and the driver. They are simulated as schematics with estimated wire
@@ -796,14 +797,14 @@ Blocks
        the sizing tables. A shared rppd above each pair of loads lowers the stage's output
        common mode, so the next pair stays in saturation once the chain has switched. The
        first works at the mid-supply common mode over a wide low-density tail, and its pair
-       (40/0.3 um) is common-centroid with dummies in the layout. Q and QB steer a 36 uA
+       (40/0.3 um) is common-centroid with dummies in the layout. Q and QB steer a 30 uA
        current into one load of the first stage, so the trip points sit at about ±I_h/gm1
        and the current switches only after Q has. A last NMOS pair works into PMOS diodes
        with cross-coupled devices of 0.13 times their width, which raise its gain without
        storing a state, and two PMOS copies of its load currents and an NMOS mirror give a
        single-ended node. A 15.5 kOhm rppd around the first inverter keeps that node near the
        inverter's threshold, and two more inverters make Q and QB. The comparator takes its
-       bias from its own branch in juradm_bias (VBPC and VBNC), and draws about 656 uA at tt.
+       bias from its own branch in juradm_bias (VBPC and VBNC), and draws about 654 uA at tt.
    * - juradm_drv
      - Feedback inverter QB to FB, and output inverter FB to OUT, so the duty of OUT is the
        complement of the duty that the loop holds on FB.
@@ -836,6 +837,17 @@ and its bleeds, each pair turned against the one before it so that each stage me
 one channel. The diode, cross-coupled, source, mirror and inverter devices follow, and the
 feedback resistor is folded in the top row. VDD, VSS, the tails and the bias nets reach Metal5
 rails over their rows, so that the channels between rows carry only signal nets.
+
+Four details of the comparator's layout shorten its signal nets. Each cross-coupled device and
+the mirror's output device share the gate bar of their diode on Metal1, so left and right reach
+only the channel below the fourth row, and single and mirror only the channel above it. The
+supply spines stand beside that row's wells. single, mirror, a2p and a2n take the tracks next to
+their rows. The first pair's drain strips carry Metal1 and contacts over their lower 4 um only,
+which takes 1.4 fF off a1p and a1n against the tail, and the silicided drain carries the current
+over the rest of each 10 um finger. That resistance is in neither the capacitance-only
+extraction nor the device model. A schematic run with 100 Ohm in series with each drain, more
+than the strip can add, moved the delay at slow_hot by 4 ps (page "Design failures"). The cell is
+85.2 x 70.3 um.
 
 The extraction's wire capacitance on the comparator's nets is design information, not a row.
 ``make net-capacitance`` prints it from the extracted netlist, counting every extracted

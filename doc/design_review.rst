@@ -6,7 +6,7 @@ case, and the plan carries its fix. Findings R1 to R9 came from the first review
 second reading of the plan. Findings R10 to R16 came from the review of the revised comparator
 and of the drawn core, after the first comparator missed its delay. R17 to R19 were found while
 the model and its bench were built. R20 to R25 came from the review of the comparator's
-extraction and of the I/Q pair, with the whole specification built and only comp_delay open. R26 came from a later review of the start-up bench. The last column names the row, test or run that covers it. Rows
+extraction and of the I/Q pair, with the whole specification built and only comp_delay open. R26 and R27 came from a later review of the signed-off core, with every row met. The last column names the row, test or run that covers it. Rows
 marked *pending* stand in ``signoff/pending`` until their part is built.
 
 .. list-table::
@@ -231,3 +231,16 @@ marked *pending* stand in ``signoff/pending`` until their part is built.
        current 1 us later is under 90% of the conducting copy's, or when that operating
        point fails.
      - bias_start at every corner, and the fault ``cmp_bias_startup``.
+   * - R27
+     - The comparator met 1.0 ns at slow_hot on the extraction by 2.4% (0.976 ns), and ten
+       mismatch samples there gave 0.948 to 1.000 ns (sigma 17.4 ps), so about one part in
+       twelve would miss it. The project row sampled mismatch at tt only.
+     - A yield loss at the worst corner.
+     - A design target of 0.90 ns nominal on the extraction at every corner. The redraw took
+       the wire on left, right, a1p, a1n, mirror, middle and QB down by 1.5 to 3 fF each
+       (shared gate bars, narrow preamplifier loads, short first-pair drain strips, near
+       tracks), the back end was skewed toward the slower edge, the hysteresis current went
+       from 36 to 30 uA, and Q lost the output inverter to FB. The extraction now reads
+       0.886 ns at slow_hot, and the layout adds 0.105 ns there.
+     - comp_delay at every corner, and comp_delay_mismatch over the same 30 draws at tt and at
+       slow_hot.

@@ -622,3 +622,23 @@ starts from the first operating point, and reads every figure at its end. At tt,
 fast, where the operating point still converges, the two agree within 0.1 mV on the final cell,
 and all four locked corners now give both states (``signoff sim signoff/juradm.toml
 cmp_headroom --corner C --schematic``).
+
+comp_step stopped on mismatch samples at slow_hot and tt
+--------------------------------------------------------
+
+The first CI run with the slow_hot samples (``make ci-time`` on dfdef66) failed, because sample 18
+of comp_step at slow_hot stopped with "timestep too small" at node inp, 2.58 us into the slow
+ramp, as Q fell at the lower trip point. Rerun from its run folder, the sample ran to the end
+with every step limit from 0.25 to 2 ns other than the deck's 0.5 ns, and with a tighter abstol,
+trtol or vntol. Each deck-wide change then stopped another draw at the same place in the ramp:
+a 1e-13 abstol stopped sample 6 at tt, a 1 TOhm rshunt on every node sample 10 at tt, and the KLU
+solver sample 3 at tt. A larger Newton limit per time point (itl4 = 100) stopped all three. The
+step size falls to 6e-22 s without convergence, so the stop lies in a device evaluation at that
+bias and not in the step control, and no cause was found.
+
+*Fix:* the slow ramp runs with a 1 ns step limit. The 30 samples at tt and at slow_hot, the four
+corners and the five crossings then ran to the end (``signoff sim signoff/juradm.toml comp_step
+--corner C --samples 30 -j 2``, ``signoff sim design/crossings.toml comp_step --corner C``), with
+the same delays as the other passing variants to 0.1 ps. A step limit of 0.4 ns was not run to
+the end. The deck's comment asks for the same rerun after any change of the cell or the deck,
+because another draw may stop at another step limit.

@@ -534,26 +534,40 @@ def draw_dc(long_folder, dc_folder, points):
     return measured
 
 
+def mismatch_delays(values, corner):
+    """Comparator delay of each mismatch sample at one corner, from the sign-off's values."""
+    samples = values.get("comp_delay_mismatch", {})
+    delays = np.array([value for where, value in samples.items() if where.startswith(f"{corner}_sample_")])
+    if delays.size == 0:
+        raise InputError(f"the sign-off run has no comp_delay_mismatch samples at {corner}")
+    return delays
+
+
 def draw_mismatch(folder, values, signoff_name):
     offsets = offset_samples(folder)
-    delays = np.array(list(values.get("comp_delay_mismatch", {}).values()))
-    if delays.size == 0:
-        raise InputError("the sign-off run has no comp_delay_mismatch samples")
     figure, (offset, delay) = plt.subplots(1, 2, figsize=FIGURE_SIZE)
     offset.hist(offsets, bins=10, color="C0", edgecolor="white")
-    offset.set_xlabel("input offset (mV)")
+    offset.set_xlabel("input offset at tt (mV)")
     offset.set_ylabel("samples")
     offset.set_title(f"{offsets.size} samples, mean {offsets.mean():.2f} mV, sigma {np.std(offsets, ddof=1):.2f} mV",
                      fontsize=9)
-    delay.hist(delays, bins=10, color="C1", edgecolor="white")
+
+    # Delay histograms of both corners on one axis
+    worst = []
+    for corner, colour in (("tt", "C1"), ("slow_hot", "C3")):
+        delays = mismatch_delays(values, corner)
+        delay.hist(delays, bins=10, color=colour, edgecolor="white", alpha=0.8,
+                   label=f"{corner}: {delays.size} samples, worst {delays.max():.3f} ns")
+        worst.append(delays.max())
     delay.axvline(1.0, color="grey", ls="--", lw=0.8)
     delay.set_xlabel("comparator delay at 10 mV (ns)")
-    delay.set_title(f"{delays.size} samples, worst {delays.max():.3f} ns", fontsize=9)
+    delay.legend(fontsize=7, loc="upper left")
     for axes in (offset, delay):
         axes.grid(alpha=0.3)
-    figure.suptitle(f"Mismatch at tt, extracted: loop_idle and comp_step\n{signoff_name}", fontsize=9)
+    figure.suptitle(f"Mismatch, extracted: loop_idle at tt and comp_step at tt and slow_hot\n{signoff_name}",
+                    fontsize=9)
     save(figure, "mismatch.png")
-    return offsets
+    return offsets, worst
 
 
 def draw_corners(schematic_folder, values, signoff_name):

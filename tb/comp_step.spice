@@ -66,9 +66,11 @@ echo "comp_step: VCM $vcm_dc V, threshold for Q $vhalf V"
 * trip points from the slow ramp
 echo "comp_step: slow ramp at 0.1 mV/ns"
 save v(inp) v(q) i(vcmp_supply)
-* Step limits of 1 and 2 ns each stopped a run with "timestep too small" as
-* Q flipped (a mismatch sample, and slow_cold_fastrc), so the limit is 0.5 ns.
-tran 1n 3220n 0 0.5n
+* The slow ramp can stop with "timestep too small" at inp as Q falls, on
+* about one draw in sixty, and each step limit, tolerance or solver stops a
+* different draw. 1 ns runs every corner, crossing and the 30 draws at tt
+* and slow_hot of this cell to the end. Rerun all of them after any change.
+tran 1n 3220n 0 1n
 let inp_hi = 1e30
 let inp_lo = 1e30
 meas tran inp_hi find v(inp) when v(q)=$vhalf rise=1

@@ -95,6 +95,15 @@ def test_page_new_larger(tmp_path):
     assert "   * - juradm\n     - loop_idle\n     - 2/2\n     - 10.0\n     - 30.0" in text
 
 
+def test_page_note_follows_the_method(tmp_path):
+    landed, new = pair(tmp_path, 600, 300, 1200, 600)
+    text, _ = ci_time.page_text(landed, new, "The first new run stopped and was made again.")
+    assert "compare the two runs only as a ratio" in text.split("The first new run stopped")[0]
+    assert "The first new run stopped and was made again.\n\nLanded run" in text
+    plain, _ = ci_time.page_text(landed, new)
+    assert "stopped" not in plain
+
+
 @pytest.mark.parametrize("text, message", [
     ("commit = aaaaaaa\nstatus = 0\nuser_s = 540.00\nsystem_s = 60.00\nwall_s = 30", "truncated"),
     ("commit = aaaaaaa\nstatus = 0\nuser_s = 540.00\n", "truncated time file, no system_s, wall_s"),
