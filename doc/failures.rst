@@ -642,3 +642,29 @@ corners and the five crossings then ran to the end (``signoff sim signoff/juradm
 the same delays as the other passing variants to 0.1 ps. A step limit of 0.4 ns was not run to
 the end. The deck's comment asks for the same rerun after any change of the cell or the deck,
 because another draw may stop at another step limit.
+
+CI time: 0.82 of the landed run with the slow_hot samples
+---------------------------------------------------------
+
+The first whole CI of the comparator with its margin at slow_hot (2c2ade6, ``make ci-time``
+conditions: a clean clone with an empty HOME, right after the landed run of 8c0aac5 on the same
+machine) took 110.8 CPU-minutes against 134.4, so 0.82 where at most 0.80 is allowed. The 30
+comp_step samples at slow_hot added 12 CPU-minutes, and loop_sine and power_up rose by 3.5 and
+2.7 CPU-minutes, because f0 at tt rose from 35.0 to 38.1 MHz with the smaller hysteresis, so each
+record holds more edges.
+
+=======  ============================================================================  ===============================================================
+Attempt  Change                                                                        Result
+=======  ============================================================================  ===============================================================
+1        comp_step's step run with a 50 ps or 100 ps step limit instead of 20 ps,      A run took 30 to 50% less CPU time, but the step delays read up
+         from its run folders at the four corners                                      to 3 ps and the ramp delays up to 23 ps shorter. Not kept.
+2        loop_idle record of 1.2 us instead of 1.4 us, measured from 0.8 us            f0 within 0.001 MHz and offsets within 0.009 mV at the corners,
+                                                                                       offset sigma 2.6766 against 2.6767 mV, each sample within
+                                                                                       0.005 mV. Replaced by 3.
+3        loop_idle record of 1.1 us, measured from 0.7 us                              f0 within 0.003 MHz and offsets within 0.011 mV at the corners,
+                                                                                       offset sigma 2.6767 mV, each sample within 0.011 mV. Kept.
+=======  ============================================================================  ===============================================================
+
+Each attempt on loop_idle ran ``signoff sim signoff/juradm.toml loop_idle --corner C --samples 0``
+at the four corners and ``--corner tt --samples 30``, set against the CI run of 2c2ade6. The
+figure that the new run gives is on the page "CI time".

@@ -537,7 +537,7 @@ def draw_dc(long_folder, dc_folder, points):
 def mismatch_delays(values, corner):
     """Comparator delay of each mismatch sample at one corner, from the sign-off's values."""
     samples = values.get("comp_delay_mismatch", {})
-    delays = np.array([value for where, value in samples.items() if where.startswith(f"{corner}_sample_")])
+    delays = np.array([value for where, value in samples.items() if where.startswith(f"{corner} sample ")])
     if delays.size == 0:
         raise InputError(f"the sign-off run has no comp_delay_mismatch samples at {corner}")
     return delays

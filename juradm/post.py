@@ -10,7 +10,7 @@ import numpy as np
 from . import edges, rawfile, spectrum
 
 SETTLE = 1.5e-6
-IDLE_SETTLE = 0.8e-6
+IDLE_SETTLE = 0.7e-6
 F0_SETTLE = 0.7e-6
 SUPPLY_MIN = 1.08
 STEADY_WINDOW = 1e-6

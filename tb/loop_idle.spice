@@ -23,13 +23,11 @@ xload out_buffered out vdd_dig 0 sg13g2_buf_1
 * Start from rest with the loop nets at mid-supply. The loop has no stable
 * operating point, and the search for one fails at some corners.
 .ic v(vcm)={vdd/2} v(xdut.x)={vdd/2} v(xdut.vint)={vdd/2}
-* Keep the 100 ps print step of the 4 us sign-off record, so the first 1.4 us
-* follow the same trajectory. Cutting that record at 1.4 us moved the offset by
-* at most 0.012 mV over the corners and 30 samples, half the change from a
-* 50 ps print step. 150 ps shifted some samples' offsets by up to 0.041 mV.
-* The loop is steady from 0.6 us at every corner, and the post script
-* measures the whole periods from 0.8 us to the end.
-.tran 100p 1.4u uic
+* Keep the 100 ps print step of the 4 us sign-off record, so the first 1.1 us
+* follow the same trajectory. A 150 ps step shifted some samples' offsets by
+* up to 0.041 mV. The loop is steady from 0.6 us at every corner, and the
+* post script measures the whole periods from 0.7 us to the end.
+.tran 100p 1.1u uic
 .control
 save v(out) i(vdd) v(xdut.x) v(xdut.fb)
 run
