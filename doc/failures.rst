@@ -657,7 +657,7 @@ record holds more edges.
 Attempt  Change                                                                        Result
 =======  ============================================================================  ===============================================================
 1        comp_step's step run with a 50 ps or 100 ps step limit instead of 20 ps,      A run took 30 to 50% less CPU time, but the step delays read up
-         from its run folders at the four corners                                      to 3 ps and the ramp delays up to 23 ps shorter. Not kept.
+         from its run folders at the four corners                                      to 3 ps and the ramp delays up to 33 ps shorter. Not kept.
 2        loop_idle record of 1.2 us instead of 1.4 us, measured from 0.8 us            f0 within 0.001 MHz and offsets within 0.009 mV at the corners,
                                                                                        offset sigma 2.6766 against 2.6767 mV, each sample within
                                                                                        0.005 mV. Replaced by 3.
