@@ -109,11 +109,12 @@ estimated wire loads. "Schematic" means the hand-written SPICE of every block wi
 wire loads. "Model" means the event-driven model of the loop, whose parameters the model bench
 measures on block decks of the same netlists at the same corner.
 
-Every row comes from ``.ci/run`` on a clean clone at commit bf57fca, which ran ``signoff run``
-on signoff/juradm.toml and signoff/juradm_core.toml (run "CI bf57fca" in the table). The
-model rows come from the model bench of that run, at each corner. The offset
-sigma and the comparator's mismatch row come from 30 fixed-seed mismatch samples at tt. An
-empty cell was not simulated at that corner.
+Every row comes from ``.ci/run`` on a clean clone at commit db3218e, which ran ``signoff run``
+on signoff/juradm.toml and signoff/juradm_core.toml (run "CI db3218e" in the table). Both
+configurations ended SIGNOFF PASS. The model rows come from the model bench of that run, at each
+corner. The offset sigma comes from 30 fixed-seed mismatch samples at tt, and the comparator's
+mismatch row from the same 30 draws at tt and at slow_hot. An empty cell was not simulated at
+that corner.
 
 .. list-table::
    :header-rows: 1
@@ -131,38 +132,38 @@ empty cell was not simulated at that corner.
    * - Idle limit cycle f0, MHz
      - 20 to 70
      - extracted
-     - 35.0
-     - 30.0
-     - 24.5
-     - 51.0
-     - CI bf57fca
+     - 38.1
+     - 32.1
+     - 26.8
+     - 54.9
+     - CI db3218e
      - met
    * - Comparator delay at 10 mV beyond the trip point, worse edge, ns
      - at most 1.0
      - extracted
-     - 0.78
-     - 0.86
-     - 0.98
-     - 0.64
-     - CI bf57fca
+     - 0.73
+     - 0.83
+     - 0.89
+     - 0.62
+     - CI db3218e
      - met
    * - Loop input-referred offset sigma, 30 samples, mV
      - at most 4.0
      - extracted
-     - 3.09
+     - 2.68
      -
      -
      -
-     - CI bf57fca
+     - CI db3218e
      - met
    * - OTA phase margin in the loaded integrator, deg
      - at least 55
      - extracted
-     - 78.0
-     - 83.2
-     - 84.5
-     - 69.2
-     - CI bf57fca
+     - 79.2
+     - 84.1
+     - 85.5
+     - 69.6
+     - CI db3218e
      - met
    * - Oscillating after VDD crosses 1.08 V, us
      - at most 2.0
@@ -170,8 +171,8 @@ empty cell was not simulated at that corner.
      - 0
      - 0.07
      - 0
-     - 0.07
-     - CI bf57fca
+     - 0.06
+     - CI db3218e
      - met
    * - Total power, idle, mW
      - at most 1.2
@@ -180,34 +181,34 @@ empty cell was not simulated at that corner.
      -
      -
      -
-     - CI bf57fca
+     - CI db3218e
      - met
    * - SNDR, 1 MHz at -6 dBFS, 4 MHz band, dB
      - at least 46
      - model
+     - 60.3
      - 60.2
-     - 60.2
-     - 56.0
-     - 63.5
-     - CI bf57fca
+     - 56.4
+     - 64.0
+     - CI db3218e
      - met at slow and slow_hot
    * - Model f0 against the transistors' f0, %
      - at most 10
      - model
-     - 1.9
-     - 2.7
-     - 1.8
+     - 1.3
      - 2.2
-     - CI bf57fca
+     - 1.3
+     - 1.5
+     - CI db3218e
      - met
    * - SNDR, transistor record with no device noise, dB
      - at least 46
      - extracted
-     - 70.1
-     - 67.0
-     - 67.6
-     - 69.4
-     - CI bf57fca
+     - 76.9
+     - 71.6
+     - 71.1
+     - 73.7
+     - CI db3218e
      - met
    * - Bias current within 10% after VDD crosses 1.08 V, us
      - at most 1.0
@@ -216,7 +217,7 @@ empty cell was not simulated at that corner.
      - 0.21
      - 0.16
      - 0.09
-     - CI bf57fca
+     - CI db3218e
      - met
    * - Bias current at the end of a supply ramp against a started copy, %
      - at most 10
@@ -225,34 +226,34 @@ empty cell was not simulated at that corner.
      - 0.0005
      - 0.0003
      - 0.0002
-     - CI bf57fca
+     - CI db3218e
      - met
    * - Comparator delay, worst of 30 mismatch samples, ns
      - at most 1.0
      - extracted
-     - 0.81
+     - 0.74
      -
+     - 0.93
      -
-     -
-     - CI bf57fca
-     - met
+     - CI db3218e
+     - met at tt and slow_hot
    * - SNDR, model, stretch, dB
      - at least 52
      - model
+     - 60.3
      - 60.2
-     - 60.2
-     - 56.0
-     - 63.5
-     - CI bf57fca
+     - 56.4
+     - 64.0
+     - CI db3218e
      - met
    * - Comparator delay, stretch, ns
      - at most 0.5
      - extracted
-     - 0.78
-     - 0.86
-     - 0.98
-     - 0.64
-     - CI bf57fca
+     - 0.73
+     - 0.83
+     - 0.89
+     - 0.62
+     - CI db3218e
      - missed
 
 The specification holds the model's SNDR at the slow corners only, and the power at tt only.
@@ -261,23 +262,52 @@ simulates the drawn OTA, comparator and passives from their extraction in every 
 appear, so both were judged on the extracted blocks.
 
 The comparator meets the specification's delay limit at every corner and at the five crossings
-of the ranges (0.73 to 0.84 ns, page "Crossings of the ranges"). Its margin is smallest at
-slow_hot, 0.98 ns against 1.0 ns, where the design targets 0.90 ns. On the schematic the same
-comparator takes 0.84 ns there, so the layout adds 0.14 ns (see `Schematic and extraction`_).
-The page "Design failures" records the attempts and where the time goes.
+of the ranges (0.71 to 0.80 ns, page "Crossings of the ranges"), and it meets the design target
+of 0.90 ns at every corner. Its margin is smallest at slow_hot, 0.886 ns. Over the 30 fixed-seed
+mismatch samples the extracted delay spreads as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator delay over 30 mismatch samples, extracted (CI db3218e)
+     - tt
+     - slow_hot
+   * - Nominal, ns
+     - 0.727
+     - 0.886
+   * - Lowest and highest sample, ns
+     - 0.714, 0.743
+     - 0.882, 0.925
+   * - Mean and sigma, ns
+     - 0.729, 0.0074
+     - 0.896, 0.0086
+
+The worst sample at slow_hot keeps 7.5% under the limit. On the schematic the comparator takes
+0.781 ns at slow_hot, so the layout adds 0.105 ns there (see `Schematic and extraction`_). The
+page "Design failures" records the attempts and where the time goes.
 
 The start-up time is 0 where the loop already oscillated steadily before VDD reached 1.08 V.
+The bias start-up row takes the later of two supply ramps (1 us and 100 us) and of a copy released
+at full supply. bias_up also solves the operating point of both bias loops with their nodes held
+at the zero-current state and then releases them. 1 us later both sources carry their settled
+current at every corner (9.95 and 9.91 uA at tt for the OTA and the comparator, CI db3218e), and
+t_start_us is withheld when either carries less than 90% of it, so a missing start-up device
+fails the row. A transient from a ``uic`` start alone cannot show this, because its inconsistent
+first state turns the loops on by itself. The same release showed that the OTA's beta multiplier
+also stays off without its own injector (page "Design failures").
 Figures at the five crossings of the ranges are on the generated page "Crossings of the
 ranges", and the headroom of every pair, tail and mirror of the comparator and the OTA on the
-schematic is on the generated page "Headroom on the schematic". At the operating point with
-the input 80 mV below VCM, the first tail is 2.7 mV out of saturation at slow, and the last pair
-is 9 mV in triode at fs_cold (the crossing of fast NMOS and slow PMOS). Both stages still
-switch, and the delay row holds there.
+schematic is on the generated page "Headroom on the schematic". With the input 80 mV below VCM,
+the first tail is 2.3 mV out of saturation at slow, and the second pair is 16 to 17 mV in
+triode at fast, slow_cold_fastrc and fast_slowrc, where the first stage's output common mode
+sits highest. The last pair is 9 mV in triode at fs_cold (the crossing of fast NMOS and slow
+PMOS). Each of these stages still switches, and the delay row holds there.
 
 Further figures
 ~~~~~~~~~~~~~~~
 
-These figures hold no limit. They come from the same CI run, on the extracted blocks. The
+These figures hold no limit. They come from the same CI run (CI db3218e), on the extracted
+blocks. The
 model uses the second gain-bandwidth, because in the loop the OTA drives all of Cint into the
 virtual ground, while the open-loop copy of ota_loop leaves the X plate of Cint floating.
 
@@ -291,54 +321,54 @@ virtual ground, while the open-loop copy of ota_loop leaves the X plate of Cint 
      - slow
      - slow_hot
      - fast
-   * - Systematic offset at zero input, before the change under `Systematic offset`_
+   * - Systematic offset at zero input (see `Systematic offset`_)
      - mV
-     - -1.76
-     - -1.72
-     - -2.07
-     - -1.86
+     - -0.03
+     - -0.50
+     - -0.11
+     - -0.34
    * - Comparator delay on a 5 mV/ns ramp
      - ns
-     - 0.83
-     - 1.01
-     - 1.05
-     - 0.70
+     - 0.76
+     - 0.95
+     - 0.96
+     - 0.65
    * - Comparator trip points
      - mV
-     - +27.2 / -21.6
-     - +21.0 / -19.3
-     - +29.1 / -24.2
-     - +24.2 / -19.0
+     - +26.0 / -17.0
+     - +19.8 / -16.3
+     - +27.9 / -18.9
+     - +23.0 / -15.3
    * - Comparator supply current
      - uA
      - 654
      - 580
-     - 572
-     - 760
+     - 571
+     - 764
    * - OTA gain-bandwidth, open loop, ota_loop
      - MHz
-     - 166
-     - 123
-     - 123
-     - 238
+     - 168
+     - 122
+     - 122
+     - 234
    * - OTA gain-bandwidth driving Cint into a held X, model bench
      - MHz
-     - 85.9
-     - 67.6
-     - 67.1
-     - 112.9
+     - 86.3
+     - 67.9
+     - 67.4
+     - 113.3
    * - OTA DC gain
      - dB
-     - 51.2
-     - 52.5
-     - 48.9
-     - 54.0
+     - 51.8
+     - 53.0
+     - 49.5
+     - 54.5
 
 Schematic and extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make schematic-corners`` runs loop_idle and comp_step on the schematic at the four corners,
-with no mismatch. The extracted figures are those of the CI run above.
+with no mismatch. The extracted figures are those of CI db3218e.
 
 .. list-table::
    :header-rows: 1
@@ -351,39 +381,41 @@ with no mismatch. The extracted figures are those of the CI run above.
      - fast
    * - Idle limit cycle f0, MHz
      - schematic
-     - 35.8
-     - 30.6
-     - 25.0
-     - 52.3
+     - 38.9
+     - 32.8
+     - 27.4
+     - 56.3
    * - Idle limit cycle f0, MHz
      - extracted
-     - 35.0
-     - 30.0
-     - 24.5
-     - 51.0
+     - 38.1
+     - 32.1
+     - 26.8
+     - 54.9
    * - Comparator delay at 10 mV, ns
      - schematic
-     - 0.67
-     - 0.74
-     - 0.84
-     - 0.56
+     - 0.645
+     - 0.732
+     - 0.781
+     - 0.553
    * - Comparator delay at 10 mV, ns
      - extracted
-     - 0.78
-     - 0.86
-     - 0.98
-     - 0.64
+     - 0.727
+     - 0.827
+     - 0.886
+     - 0.618
 
-The schematic figures come from ``make datasheet`` on commit bf57fca. That run rewrote the long
-records page before the schematic runs, so the plots name the tree bf57fca-dirty. The extraction
-adds 0.11, 0.12, 0.14 and 0.08 ns to the comparator delay (tt, slow, slow_hot, fast), against a
-budget of 0.07 ns at slow.
+The schematic figures come from ``make schematic-corners`` on commit 3a5d5ab, whose netlists and
+benches are those of db3218e. The extraction adds 0.082, 0.095, 0.105 and 0.065 ns to the
+comparator delay (tt, slow, slow_hot, fast), against a budget of 0.07 ns at slow. At 7efd8a9 it
+added 0.11, 0.12, 0.14 and 0.08 ns.
 
 Systematic offset
 ~~~~~~~~~~~~~~~~~
 
 With no mismatch the loop reads 0.00 mV at zero input at tt, and -0.48 to -0.07 mV at the other
 corners. In CI bf57fca it read -1.72 to -2.07 mV (-1.76 mV at tt, 0.57 of the mismatch sigma).
+CI db3218e, with the comparator of the slow_hot margin, reads -0.03, -0.50, -0.11 and -0.34 mV
+(tt, slow, slow_hot, fast), with OTA terms of -0.16, -0.78, -0.33 and -0.08 mV.
 loop_idle splits the offset into three terms, because with Rin = Rfb the mean of FB must equal
 2 X - VIN:
 
@@ -545,7 +577,8 @@ Power at tt is 1.057 mW, as before. The first stage's output rises by up to 15 m
 moves that much headroom from the mirror to the input pair against page "Headroom on the
 schematic". The least headroom of the OTA is still its tail's, 55.5 mV at slow_hot. DRC and
 LVS of the redrawn OTA pass (``signoff run signoff/juradm_core.toml --only drc,lvs``). The
-offset sigma was not rerun over 30 samples, because the pair and the mirror are unchanged.
+offset sigma was not rerun over 30 samples on that tree, because the pair and the mirror are
+unchanged. CI db3218e later gave 2.68 mV.
 Moving OUT off Q lightens Q by one inverter, so the comparator's delay fell by 0.01 to 0.02
 ns, and its trip points did not move. The transistor record's SNDR rose by 1.7 to 9.1 dB,
 while the model, which holds the device noise, moved by at most 0.5 dB.
@@ -557,8 +590,9 @@ the commit named, after ``make layout``, one corner at a time. ota_headroom ran 
 7efd8a9, which holds the design of bf57fca. Commit c9a9fd4 adds to 7f451a1 only the nodesets
 of the driver nets in ota_loop and the model decks (page "Design failures"). The delays of Q,
 QB, FB and OUT and the mean of VCM come from copies of tb/loop_idle.spice that also save Q, QB
-and VCM, run the same way on the trees of 7efd8a9 and 7f451a1. Every other table of this
-datasheet still gives the CI run of bf57fca.
+and VCM, run the same way on the trees of 7efd8a9 and 7f451a1. The comparator of the slow_hot
+margin came after these runs, so the tables under Performance give CI db3218e, and the DC
+transfer and the long records below still give bf57fca.
 
 DC transfer
 ~~~~~~~~~~~
@@ -620,7 +654,9 @@ Dynamic range
 ~~~~~~~~~~~~~
 
 The long records sweep a 1 MHz tone from -60 to 0 dBFS in the model at each corner. Every
-figure of that sweep is on the generated page "Long records".
+figure of that sweep is on the generated page "Long records". They were made on bf57fca and were
+not rerun on db3218e, whose model SNDR at -6 dBFS lies within 0.4 dB of bf57fca's at every
+corner (the table under Performance).
 
 .. list-table::
    :header-rows: 1
@@ -665,7 +701,7 @@ the model bench estimates from .noise analyses of its block decks:
 .. list-table::
    :header-rows: 1
 
-   * - Estimate from .noise, uV rms (model bench, CI bf57fca)
+   * - Estimate from .noise, uV rms (model bench, CI db3218e)
      - tt
      - slow
      - slow_hot
@@ -681,10 +717,10 @@ the model bench estimates from .noise analyses of its block decks:
      - 104.8
      - 75.2
    * - Comparator, input-referred (``noise_comparator_uv``)
-     - 210
-     - 153
-     - 252
-     - 162
+     - 212
+     - 154
+     - 255
+     - 163
 
 The model adds the input noise to the reconstructed output unshaped, and applies the
 comparator noise as a seeded random error of each trip point, which the loop shapes. At
@@ -704,6 +740,11 @@ long records, the DC sweep and the schematic corners and redraw every curve with
 
 ``make datasheet-plots`` alone redraws the curves from the runs already in build/. Each run
 target takes ``JOBS`` (default 2) for the number of simulations at once.
+
+The mismatch and corner plots were redrawn from CI db3218e and ``make schematic-corners`` on
+3a5d5ab, by the plot functions of doc/plots.py alone. The SNDR, spectrum, waveform and DC transfer
+plots still come from the runs of bf57fca, as their titles say, because the long records and the
+DC sweep were not rerun on db3218e.
 
 .. figure:: sndr_level.png
 
@@ -749,7 +790,7 @@ What was not simulated
 
 - Device noise in a transient. The noise figures are .noise estimates, as described above.
 - A real supply. Every bench feeds VDD from an ideal source, so the coupling of the
-  comparator's supply step (about 71 uA between the states of Q at tt) through a supply
+  comparator's supply step (about 70 uA between the states of Q at tt) through a supply
   impedance is not simulated.
 - Mismatch at slow, fast and the crossings. The comparator's 30 samples run at tt and
   slow_hot, and the offset's at tt only.
@@ -764,14 +805,19 @@ What was not simulated
 Open items
 ----------
 
-Every row of the specification is met in CI bf57fca. signoff/pending holds two kinds of item.
-The planted fault that leaves out the start-up injector of the comparator bias is not caught,
-because the supply resistor of the VGS/R loop starts that loop without it (0.93 us at slow,
-within the 1 us of the start-up row), so it stands as a listed miss. The I/Q pair of the
-specification's later work is not built yet.
+Every row of the specification is met in CI db3218e, and both configurations end SIGNOFF PASS.
+The three circuit faults and the layout fault are caught. The planted fault that leaves out the
+start-up injector of the comparator bias fails bias_start at every corner, because bias_up
+releases both bias loops from their zero-current operating point and finds the comparator's
+loop still off there (0.15 nA at tt and 1.4 pA at slow on a patched copy, page "Design
+failures"). signoff/pending holds only the parts of
+the I/Q pair of the specification's later work, which is not built yet.
 
-The model rows are met at every corner in CI bf57fca. The model's SNDR rests on the noise
+The model rows are met at every corner in CI db3218e. The model's SNDR rests on the noise
 estimates from .noise, so it is an estimate as well.
+
+The design target of 0.90 ns for the comparator at every corner is met (0.886 ns at slow_hot).
+The layout still adds 0.105 ns there against the 0.07 ns budget.
 
 Blocks
 ------
@@ -851,7 +897,9 @@ than the strip can add, moved the delay at slow_hot by 4 ps (page "Design failur
 
 The extraction's wire capacitance on the comparator's nets is design information, not a row.
 ``make net-capacitance`` prints it from the extracted netlist, counting every extracted
-capacitor on the net. The figures below come from ``make net-capacitance`` at commit f55028b.
+capacitor on the net. The figures below come from ``make net-capacitance`` on the extraction of
+db3218e (``signoff extract signoff/juradm_core.toml juradm_cmp`` in the clone of CI db3218e), with
+the totals at f55028b beside them.
 
 .. list-table::
    :header-rows: 1
@@ -860,43 +908,53 @@ capacitor on the net. The figures below come from ``make net-capacitance`` at co
      - To VDD and VSS, fF
      - To other nets, fF
      - Total, fF
+     - Total at f55028b, fF
    * - a1p, a1n
-     - 2.0, 1.8
-     - 5.1, 5.2
+     - 1.5, 2.5
+     - 3.3, 3.1
+     - 4.8, 5.6
      - 7.1, 7.1
    * - a2p, a2n
-     - 1.4, 1.5
-     - 3.6, 3.0
+     - 1.3, 1.3
+     - 3.1, 2.7
+     - 4.3, 4.1
      - 5.0, 4.5
    * - a3p, a3n
-     - 1.5, 1.2
-     - 1.6, 1.6
+     - 1.2, 1.1
+     - 1.5, 1.6
+     - 2.8, 2.7
      - 3.0, 2.8
    * - left, right
-     - 6.6, 6.8
-     - 3.8, 3.2
+     - 4.1, 4.4
+     - 3.2, 3.4
+     - 7.3, 7.8
      - 10.4, 10.0
    * - single, mirror
-     - 4.5, 4.9
-     - 1.1, 1.2
+     - 3.3, 3.2
+     - 1.7, 0.9
+     - 5.0, 4.1
      - 5.6, 6.1
    * - middle
-     - 4.6
-     - 3.1
+     - 3.8
+     - 2.7
+     - 6.5
      - 7.7
    * - Q, QB
-     - 4.5, 4.1
-     - 2.1, 2.8
+     - 5.4, 2.9
+     - 2.3, 2.4
+     - 7.7, 5.3
      - 6.6, 7.0
    * - a1tail, a2tail, a3tail, tail
-     - 11.2, 8.8, 5.3, 7.6
-     - 15.0, 8.6, 4.1, 5.7
+     - 10.9, 8.8, 5.0, 7.6
+     - 12.3, 8.7, 4.1, 5.7
+     - 23.2, 17.5, 9.0, 13.3
      - 26.2, 17.3, 9.4, 13.3
 
-Part of each figure is the devices' own Metal1 strips (about 3 fF between a1p and a1tail in the
-first pair, and 4.5 fF between left and VDD in the load devices). The plan's budget of 3 fF on
-each signal node is met only on a3p and a3n, and the extraction adds 0.12 to 0.14 ns to the
-delay at the slow corners against 0.07 ns budgeted.
+Part of each figure is the devices' own Metal1 strips. The plan's budget of 3 fF on each signal
+node is met only on a3p and a3n, and the extraction adds 0.065 to 0.105 ns to the delay against
+0.07 ns budgeted. The largest shares at slow_hot are those of single and mirror, of the first
+and second preamplifier outputs, and of left and right, each worth 28 to 39 ps if its wire were
+zero on the cell of attempt 5.7 (page "Design failures").
 
 .. list-table::
    :header-rows: 1
@@ -910,15 +968,15 @@ delay at the slow corners against 0.07 ns budgeted.
      - 124
      - pass
    * - juradm_ota
-     - 2465
-     - 92
+     - 2515
+     - 93
      - pass
    * - juradm_cmp
-     - 6658
-     - 280
+     - 5993
+     - 254
      - pass
 
-The figures come from the run of signoff/juradm_core.toml in CI bf57fca. Density and antenna
+The figures come from the run of signoff/juradm_core.toml in CI db3218e. Density and antenna
 rules were not run.
 
 .. figure:: layout_juradm_rc.png

@@ -30,46 +30,49 @@ curves.
 
 ## Results
 
-Every figure comes from `.ci/run` on a clean clone at commit bf57fca (`signoff run` on
-signoff/juradm.toml and signoff/juradm_core.toml). "Extracted" means that juradm_cmp,
-juradm_ota and juradm_rc were simulated from the extraction of their layouts, with the bias
-and driver as schematics with estimated wire loads. signoff's own table calls such mixed runs
-"on the schematic". "Model" means the event-driven model of the loop, whose parameters the
-model bench measures at each corner on block decks of the same netlists. Its noise is an
-estimate from .noise.
+Every figure comes from `.ci/run` on a clean clone at commit db3218e (`signoff run` on
+signoff/juradm.toml and signoff/juradm_core.toml, run "CI db3218e"). "Extracted" means that
+juradm_cmp, juradm_ota and juradm_rc were simulated from the extraction of their layouts, with
+the bias and driver as schematics with estimated wire loads. signoff's own table calls such
+mixed runs "on the schematic". "Model" means the event-driven model of the loop, whose
+parameters the model bench measures at each corner on block decks of the same netlists. Its
+noise is an estimate from .noise.
 
-| Row | Limit | View | tt | slow | slow_hot | fast | Status |
-|---|---|---|---|---|---|---|---|
-| Idle limit cycle f0 (MHz) | 20 to 70 | extracted | 35.0 | 30.0 | 24.5 | 51.0 | met |
-| Comparator delay at 10 mV (ns) | at most 1.0 | extracted | 0.78 | 0.86 | 0.98 | 0.64 | met |
-| Comparator delay, 30 mismatch samples (ns) | at most 1.0 | extracted | 0.81 | | | | met (project row) |
-| Offset sigma, 30 mismatch samples (mV) | at most 4.0 | extracted | 3.09 | | | | met |
-| OTA phase margin (deg) | at least 55 | extracted | 78.0 | 83.2 | 84.5 | 69.2 | met |
-| Oscillating after VDD crosses 1.08 V (us) | at most 2.0 | extracted | 0 | 0.07 | 0 | 0.07 | met |
-| Power (mW) | at most 1.2 | extracted | 1.06 | | | | met |
-| SNDR, 1 MHz at -6 dBFS, transistors (dB) | at least 46 | extracted | 70.1 | 67.0 | 67.6 | 69.4 | met |
-| Bias start-up (us) | at most 1.0 | schematic | 0.12 | 0.21 | 0.16 | 0.09 | met |
-| SNDR, 1 MHz at -6 dBFS (dB) | at least 46 at the slow corners | model | 60.2 | 60.2 | 56.0 | 63.5 | met |
-| Model f0 against transistors (%) | at most 10 | model | 1.9 | 2.7 | 1.8 | 2.2 | met |
+| Row | Limit | View | Run | tt | slow | slow_hot | fast | Status |
+|---|---|---|---|---|---|---|---|---|
+| Idle limit cycle f0 (MHz) | 20 to 70 | extracted | CI db3218e | 38.1 | 32.1 | 26.8 | 54.9 | met |
+| Comparator delay at 10 mV (ns) | at most 1.0 | extracted | CI db3218e | 0.73 | 0.83 | 0.89 | 0.62 | met |
+| Comparator delay, worst of 30 mismatch samples (ns) | at most 1.0 | extracted | CI db3218e | 0.74 | | 0.93 | | met (project row) |
+| Offset sigma, 30 mismatch samples (mV) | at most 4.0 | extracted | CI db3218e | 2.68 | | | | met |
+| OTA phase margin (deg) | at least 55 | extracted | CI db3218e | 79.2 | 84.1 | 85.5 | 69.6 | met |
+| Oscillating after VDD crosses 1.08 V (us) | at most 2.0 | extracted | CI db3218e | 0 | 0.07 | 0 | 0.06 | met |
+| Power (mW) | at most 1.2 | extracted | CI db3218e | 1.06 | | | | met |
+| SNDR, 1 MHz at -6 dBFS, transistors (dB) | at least 46 | extracted | CI db3218e | 76.9 | 71.6 | 71.1 | 73.7 | met |
+| Bias start-up (us) | at most 1.0 | schematic | CI db3218e | 0.12 | 0.21 | 0.16 | 0.09 | met |
+| SNDR, 1 MHz at -6 dBFS (dB) | at least 46 at the slow corners | model | CI db3218e | 60.3 | 60.2 | 56.4 | 64.0 | met |
+| Model f0 against transistors (%) | at most 10 | model | CI db3218e | 1.3 | 2.2 | 1.3 | 1.5 | met |
 
-The comparator takes its bias from a VGS/R branch of its own, which holds 0.88 of its tt
-current at slow, and it is drawn in signal order with its supplies and tails on Metal5 rails.
-Its delay also holds at the five crossings of the ranges (0.73 to 0.84 ns, doc/crossings.rst).
-The extraction still adds 0.12 ns at slow and 0.14 ns at slow_hot, so slow_hot keeps only 2%
-margin under the limit.
+The comparator meets the design target of 0.90 ns at every corner on the extraction, and its
+delay holds at the five crossings of the ranges (0.71 to 0.80 ns, doc/crossings.rst). The same
+30 mismatch draws run at tt and at slow_hot, where the worst gives 0.925 ns, 7.5% under the
+limit. On the schematic it takes 0.781 ns at slow_hot, so the layout adds 0.105 ns there. With no
+mismatch the loop's offset is -0.03 mV at tt, because the OTA's drive is sized for its sink's
+current and OUT is taken from FB.
 
-signoff/juradm_core.toml ends SIGNOFF PASS. signoff/juradm.toml ends SIGNOFF OPEN, because one
-planted fault is a listed miss in [signoff/pending](signoff/pending): with the start-up injector
-of the comparator bias left out, the supply resistor of its VGS/R loop still starts it within
-the start-up row. The other faults are caught. Rin at half length drops the model's SNDR to
-28.0 dB at slow and 22.7 dB at slow_hot, the Miller capacitor on the mirror diode fails the
-phase margin, and a crossed common-centroid unit fails LVS. DRC and LVS pass on the three drawn
-cells.
+Both configurations end SIGNOFF PASS and hold no open item. Every planted fault is caught. Rin at
+half length drops the model's SNDR to 26.5 dB at slow and 26.2 dB at slow_hot, the
+Miller capacitor on the mirror diode fails the phase margin, the comparator bias without its
+start-up injector fails bias_start at every corner, and a crossed common-centroid unit fails LVS.
+bias_up releases both bias loops from their zero-current operating point, which a transient
+from a `uic` start cannot replace. DRC and LVS pass on the three drawn cells.
+[signoff/pending](signoff/pending) lists only the I/Q pair of the specification's later work,
+under keys with no colon, because it is not built yet.
 
-That CI run took 29 minutes pinned to five cores of this machine, and 111 CPU-minutes of
-simulation by the run folders. The landed run before the shortened records took 143.6
-CPU-minutes the same way, so the new run takes 0.77 of it (doc/ci_time.rst). The I/Q pair of the specification's later work is not built yet and stands in
-signoff/pending.
+The CI of 8c0aac5 and of db3218e ran as `.ci/run` on clean clones on one machine in one session
+(`make ci-time LANDED=8c0aac5`, then `doc/ci_time.py time` for the later new runs). The new run
+took 102.5 CPU-minutes and 17.0 minutes, against 134.4 and 22.2, so it takes 0.76 of the landed
+run's CPU time (doc/ci_time.rst). The slowest bench is comp_step at 27.8 CPU-minutes over 64
+runs, about 26 s a run, and loop_idle follows at 25.8 over 34 runs.
 
 | juradm_rc | juradm_ota | juradm_cmp |
 |---|---|---|
@@ -106,8 +109,10 @@ the extraction of those three cells. `make layout-pictures` redraws the pictures
 and `make net-capacitance` prints the wire capacitance of each comparator net from its
 extraction.
 
-`make ci-time LANDED="FOLDER 'LABEL'" NEW="FOLDER 'LABEL'"` writes doc/ci_time.rst, the CPU
-time of each bench in two sign-off runs read from their run folders, with their ratio.
+`make ci-time LANDED=COMMIT` clones the project at COMMIT and at HEAD into CI_TIME_DIR (by
+default /tmp/juradm-ci-time), runs `.ci/run` in each with an empty HOME, one after the other,
+and writes doc/ci_time.rst: the CPU and wall time of both whole runs, their ratio, and the CPU
+time of each bench from the run folders. Keep the machine otherwise idle while it runs.
 
 The model bench (`python3 -m juradm.model_bench`, bench model of signoff/juradm.toml) runs
 the block decks of tb/model/ at each corner through the header and netlist that signoff
