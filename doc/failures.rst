@@ -569,7 +569,7 @@ series with each drain of the first pair, more than the silicided strip can add 
 0.785 ns against 0.781 ns without it (cell 5.11, ``signoff sim signoff/juradm.toml comp_step
 --corner slow_hot --schematic`` on a copy with the two resistors), so the cut keeps its gain.
 
-The final cell read as follows (``signoff sim signoff/juradm.toml comp_step --corner C``, and
+Cell 5.9 read as follows (``signoff sim signoff/juradm.toml comp_step --corner C``, and
 ``signoff sim design/crossings.toml comp_step --corner C`` for the crossings).
 
 =================  ===================  =====================  ====================
@@ -586,7 +586,7 @@ sf_cold            not run              0.808                  0.810
 fs_cold            not run              0.828                  0.842
 =================  ===================  =====================  ====================
 
-Over mismatch (``--samples 30 -j 4``, fixed seeds) the extracted cell gave 0.910 to 0.958 ns at
+Over mismatch (``--samples 30 -j 4``, fixed seeds) cell 5.9 gave 0.910 to 0.958 ns at
 slow_hot (sigma 10.7 ps, mean 0.929 ns), of which the first ten samples gave 0.910 to 0.940 ns
 (sigma 10.2 ps), and 0.739 to 0.780 ns at tt (sigma 9.4 ps). At slow_hot the rising and the
 falling step alone spread with sigma 13.5 and 10.9 ps. The comparator draws 658 uA at tt, and
@@ -594,7 +594,7 @@ loop_idle gave 1.061 mW at tt with f0 of 35.2, 24.6 and 51.1 MHz at tt, slow_hot
 least headroom of any pair or tail (cmp_headroom on the schematic) is 29.9, -2.7, 10.6 and -11.9
 mV at tt, slow, slow_hot and fast, against 28.1, -2.7, 10.6 and -12.8 mV on the landed page.
 
-*Missed:* 0.918 ns at slow_hot against the 0.90 ns target. The layout still adds 0.103 ns there
+Cell 5.9 missed the target with 0.918 ns at slow_hot. The layout still added 0.103 ns there
 against 0.07 ns budgeted. Removing the wire capacitors of one node pair from the extracted
 netlist of 5.7 (``signoff sim`` run folder, ngspice on an edited copy of cells.spice) gave 39 ps
 for single and mirror, 34 ps for a2p and a2n, 33 ps for a1p and a1n, 28 ps for left and right,
@@ -606,8 +606,14 @@ slow_hot, which would also take headroom from the last pair because the diodes t
 source-gate voltage. 10% more A1 current gave 28 ps, but mostly because the hysteresis fell from
 26.7 to 24.2 mV, and 17% less hysteresis current alone gave 39 ps at 20.7 mV of hysteresis. The
 delay follows the hysteresis closely, because every step starts 10 mV beyond the other trip
-point and each stage first comes back from a swing that grows with the hysteresis. A smaller
-hysteresis moves f0 at every corner and was not made here.
+point and each stage first comes back from a swing that grows with the hysteresis.
+
+*Fix:* attempts 5.10 and 5.11, the smaller hysteresis current and the driver that takes OUT from
+FB. The final cell reads 0.727, 0.827, 0.886 and 0.618 ns on the extraction (tt, slow, slow_hot,
+fast) and 0.71 to 0.80 ns at the five crossings. Over the same 30 draws it gives 0.714 to 0.743 ns
+at tt and 0.882 to 0.925 ns at slow_hot (sigma 7.4 and 8.6 ps), all in CI db3218e. f0 rose to
+38.1, 32.1, 26.8 and 54.9 MHz, inside its 10% margins at slow_hot and fast, and power at tt is
+1.057 mW. The layout adds 0.105 ns at slow_hot, still above the 0.07 ns budget.
 
 cmp_headroom found no operating point with Q high at slow
 ----------------------------------------------------------
