@@ -59,7 +59,8 @@ limit. On the schematic it takes 0.781 ns at slow_hot, so the layout adds 0.105 
 mismatch the loop's offset is -0.03 mV at tt, because the OTA's drive is sized for its sink's
 current and OUT is taken from FB.
 
-Both configurations end SIGNOFF PASS and hold no open item. Every planted fault is caught. Rin at
+Both configurations end SIGNOFF PASS, hold no open item and pass `signoff run --release`. Every
+planted fault is caught. Rin at
 half length drops the model's SNDR to 26.5 dB at slow and 26.2 dB at slow_hot, the
 Miller capacitor on the mirror diode fails the phase margin, the comparator bias without its
 start-up injector fails bias_start at every corner, and a crossed common-centroid unit fails LVS.
