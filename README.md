@@ -60,9 +60,8 @@ mismatch the loop's offset is -0.03 mV at tt, because the OTA's drive is sized f
 current and OUT is taken from FB.
 
 Both configurations end SIGNOFF PASS, hold no open item and pass `signoff run --release`. Every
-planted fault is caught. Rin at
-half length drops the model's SNDR to 26.5 dB at slow and 26.2 dB at slow_hot, the
-Miller capacitor on the mirror diode fails the phase margin, the comparator bias without its
+planted fault is caught. Rin at half length drops the model's SNDR to 26.5 dB at slow and 26.2 dB
+at slow_hot, the Miller capacitor on the mirror diode fails the phase margin, the comparator bias without its
 start-up injector fails bias_start at every corner, and a crossed common-centroid unit fails LVS.
 bias_up releases both bias loops from their zero-current operating point, which a transient
 from a `uic` start cannot replace. DRC and LVS pass on the three drawn cells.
