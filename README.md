@@ -28,6 +28,33 @@ with α the time OUT is high. Full scale is VDD/2 peak, ratiometric to the suppl
 in [doc/datasheet.rst](doc/datasheet.rst) gives the ports, the operating conditions and the
 curves.
 
+Two channels form the I/Q pair juradm_iq (spice/juradm_iq.spice). Each channel is a whole
+juradm with its own bias and VCM divider, so the two share only the supply, on which the pair
+carries 10.1 pF of cap_cmim decoupling. Their gains differ only by the mismatch of each
+channel's Rfb/Rin and driver, so the image that the pair leaves on the wanted signal follows
+from that mismatch.
+
+```
+          ┌──────────────────── juradm_iq ────────────────────┐
+  VINI ───┤ juradm, channel I (own bias and VCM divider) ├──── OUTI, VCMI
+  VINQ ───┤ juradm, channel Q (own bias and VCM divider) ├──── OUTQ, VCMQ
+  VDD ────┤──┬─────── both channels                           │
+          │ ═╪═ 10.1 pF cap_cmim                              │
+  VSS ────┤──┴─────── both channels                           │
+          └───────────────────────────────────────────────────┘
+```
+
+| Cell | Port | Direction | Function |
+|---|---|---|---|
+| juradm | VIN | input | baseband input, centred on VDD/2, full scale VDD/2 peak, into Rin (60 kOhm) |
+| juradm | OUT | output | one-bit output, rail to rail, for one standard-cell input |
+| juradm | VCM | output | the channel's VDD/2, for the common mode of the stage ahead, no DC load |
+| juradm | VDD, VSS | supply | 1.08 to 1.32 V, ground |
+| juradm_iq | VINI, VINQ | input | baseband I and Q, each as VIN of its channel |
+| juradm_iq | OUTI, OUTQ | output | each channel's OUT |
+| juradm_iq | VCMI, VCMQ | output | each channel's own VCM, no DC load |
+| juradm_iq | VDD, VSS | supply | shared by both channels and the decoupling |
+
 ## Results
 
 Every figure comes from `.ci/run` on a clean clone at commit db3218e (`signoff run` on
@@ -136,7 +163,7 @@ crossings of the specification's ranges (doc/crossings.rst).
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block, and the top cell juradm |
+| spice/ | one subcircuit a block, the top cell juradm and the I/Q pair juradm_iq |
 | tb/ | ngspice testbenches, one for each deck bench of signoff/juradm.toml, and the model bench's block decks in tb/model/ |
 | juradm/ | raw-file reader, edge times, duty, SNDR, the post scripts of the loop benches, the event-driven model and its bench |
 | sizing/ | gm/ID and inverter delay sweeps, their generator and the generated tables |
