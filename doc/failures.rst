@@ -27,7 +27,7 @@ a 1 MH inductor, never settled, so ``gbw_mhz`` had no crossing and ``a0_db`` rea
 now converges with no stepping, and ``vint_err_mv`` is -0.8 mV at the slow corner.
 
 The loop benches found no operating point
-----------------------------------------
+-----------------------------------------
 
 With the second comparator, loop_idle at tt stopped in its operating point ("Transient op
 failed, timestep too small"). The closed loop has no stable DC solution, because a latched
@@ -674,3 +674,68 @@ Attempt  Change                                                                 
 Each attempt on loop_idle ran ``signoff sim signoff/juradm.toml loop_idle --corner C --samples 0``
 at the four corners and ``--corner tt --samples 30``, set against the CI run of 2c2ade6. The
 figure that the new run gives is on the page "CI time".
+
+The pair's benches started with their capacitors empty
+------------------------------------------------------
+
+The first iq_tone started from rest (``uic``) as loop_sine does, with VDD, both VCM nets, X and
+VINT set by ``.ic``. The first regular edge of OUTI came only at 118 ns. VDD at the pair fell to
+0 V and rang up to 1.36 V within 0.5 ns, and VINT of I ran to 1.16 V and took 100 ns to come
+back from the rail. Adding the running levels of every bias net to the ``.ic`` lines changed
+nothing. The kit's cap_cmim is a 55 mOhm resistor in series with the capacitor, and ``uic`` puts
+the inner node between them at 0 V. So every cap_cmim (Cint, the OTA's Cc, the VCM capacitors and
+the decoupling) started discharged, whatever the ``.ic`` lines set on its outer net. loop_idle,
+loop_sine and power_up start the same way and were not changed here.
+
+*Fix:* iq_tone and iq_idle solve an operating point without ``uic``, with X held at VCM and VINT
+held 40 mV beyond a trip point in each channel, and with nodesets on the four bias lines. Each
+comparator then starts decided and each loop starts at the first edge of its limit cycle. The
+first edges come at 9 to 38 ns, and from the first period on, the periods follow the input. At
+tt and slow_hot the operating point is reached by source stepping after gmin stepping fails.
+
+iq_tone over its CPU budget
+---------------------------
+
+iq_tone must stay under 8 CPU-minutes a run at tt and at slow_hot. Its record is five tone periods
+after the reconstruction filter has settled. The pair costs 2.7 times a single channel per
+simulated microsecond. loop_sine took 4.93 minutes for 6.6 us at tt in the same session (0.75
+min/us, 3.8 ms a time point), and the pair took 2.08 min/us (8.6 ms a time point, with 18% more
+time points from the edges of both channels). Each attempt was run with ``signoff sim`` on a
+configuration that includes signoff/juradm.toml and adds the trial deck, and CPU time is the
+span from the birth of run.log to its last change.
+
+=======  ============================================================================  ===============================================================
+Attempt  Change                                                                        Result
+=======  ============================================================================  ===============================================================
+1        The deck of loop_sine doubled: ``uic`` start, the default sparse solver,      19.6 CPU-min for 7 us at tt (2.8 min/us), and the loops
+         100 ps print step                                                             steady only from 0.3 us.
+2        Start from the operating point (previous entry) and ``.options klu``          12.9 CPU-min for 6.2 us at tt, 10.5 at slow_hot. Over 0.3 us
+                                                                                       the factor time fell from 24.6 to 1.7 s, and the device
+                                                                                       evaluation (32 of 36 s) is what is left. The edges moved at
+                                                                                       most 13 ps in 1 us against the sparse solver. Kept.
+3        Step limit of 150 ps and 200 ps, print step still 100 ps                      150 ps saved 9% (110 s against 121 s for 1 us at tt), but the
+                                                                                       edges drifted by up to 0.42 ns in 1 us, 0.04% of f0. 200 ps
+                                                                                       stopped at 0.72 us with "Timestep too small" at node package.
+                                                                                       Not kept.
+4        The filter settles for 1.0 us instead of loop_sine's 1.5 us, record 6.05 us   12.35 CPU-min at tt, 10.2 at slow_hot (run below). Kept, and
+                                                                                       the target is still missed.
+=======  ============================================================================  ===============================================================
+
+The settling time came from the 6.2 us records of attempt 2, with the window held at 1.15 us
+and the filter started earlier by the settle given. The SNDR moves by less than 0.5 dB from 1.0
+to 1.15 us, more than 24 dB above the row.
+
+===========  ======  ======  ======  ======  ======  =======
+SNDR (dB)    0.6 us  0.7 us  0.8 us  0.9 us  1.0 us  1.15 us
+===========  ======  ======  ======  ======  ======  =======
+tt, I        68.75   68.69   71.81   71.60   72.69   73.15
+tt, Q        62.98   65.83   74.13   74.93   75.54   75.74
+slow_hot, I  58.26   63.52   70.24   70.57   70.40   70.66
+slow_hot, Q  62.01   66.95   67.96   70.20   72.33   72.00
+===========  ======  ======  ======  ======  ======  =======
+
+A deck-wide ``reltol=1e-3`` cut the iterations by a
+third but the time by only 15% over 0.3 us at tt, and it loosens the project's own setting, so it
+was not kept. The runs of the final decks were ``signoff sim signoff/juradm.toml iq_tone --corner
+C --samples 0 -j 1`` at tt and slow_hot and the same for iq_idle at tt. iq_idle took 6.25
+CPU-min for its 2.6 us record.

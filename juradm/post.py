@@ -120,6 +120,17 @@ def power_up_figures(plot, vdd):
     }
 
 
+def print_figures(name, measure):
+    """Print the figures that measure returns as name = value, or exit non-zero with the reason it failed."""
+    try:
+        figures = measure()
+    except (OSError, ValueError) as error:
+        print(f"Error: {name}: {error}", file=sys.stderr)
+        sys.exit(1)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="figures of a loop bench")
     parser.add_argument("bench", choices=("idle", "f0", "sine", "power_up"))
@@ -132,16 +143,9 @@ def main():
     raw = arguments.raw or folder / f"{name}.raw"
     vdd = arguments.vdd if arguments.vdd is not None else float(os.environ["SIGNOFF_VDD"])
 
-    try:
-        plot = rawfile.read(raw)
-        measure = {"idle": idle_figures, "f0": f0_figures, "sine": sine_figures, "power_up": power_up_figures}[arguments.bench]
-        settle = {} if arguments.settle is None or arguments.bench == "power_up" else {"settle": arguments.settle}
-        figures = measure(plot, vdd, **settle)
-    except (OSError, ValueError) as error:
-        print(f"Error: {name}: {error}", file=sys.stderr)
-        sys.exit(1)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure = {"idle": idle_figures, "f0": f0_figures, "sine": sine_figures, "power_up": power_up_figures}[arguments.bench]
+    settle = {} if arguments.settle is None or arguments.bench == "power_up" else {"settle": arguments.settle}
+    print_figures(name, lambda: measure(rawfile.read(raw), vdd, **settle))
 
 
 if __name__ == "__main__":

@@ -8,21 +8,32 @@ TONE = 1e6
 CARRIER = 40e6
 
 
-def pwm_edges(signal, stop):
-    """Edges of naturally sampled double-edge PWM, whose baseband is exactly the signal."""
-    half = 0.5 / CARRIER
+def pwm_edges(signal, stop, carrier=CARRIER, change=np.inf, carrier_after=None):
+    """Edges of naturally sampled double-edge PWM, whose baseband is exactly the signal.
 
-    def carrier(time):
-        phase = (time * CARRIER) % 1.0
-        return 4 * abs(phase - 0.5) - 1
+    The carrier runs at carrier until change and at carrier_after from then on.
+    """
+    after = carrier if carrier_after is None else carrier_after
+
+    def phase(time):
+        return carrier * time if time < change else carrier * change + after * (time - change)
+
+    def moment(half):
+        cycles = half / 2
+        return cycles / carrier if cycles < carrier * change else change + (cycles - carrier * change) / after
+
+    def triangle(time):
+        return 4 * abs(phase(time) % 1.0 - 0.5) - 1
 
     rises, falls = [], []
-    for index in range(int(stop / half)):
-        start, end = index * half, (index + 1) * half
-        difference = lambda time: signal(time) - carrier(time)
-        moment = brentq(difference, start + 1e-15, end - 1e-15, xtol=1e-18)
+    index = 0
+    while moment(index + 1) <= stop:
+        start, end = moment(index), moment(index + 1)
+        difference = lambda time: signal(time) - triangle(time)
+        edge = brentq(difference, start + 1e-15, end - 1e-15, xtol=1e-18)
         # the carrier falls in the first half period, so the output rises there
-        (rises if index % 2 == 0 else falls).append(moment)
+        (rises if index % 2 == 0 else falls).append(edge)
+        index += 1
     return np.array(rises), np.array(falls)
 
 
