@@ -738,4 +738,6 @@ A deck-wide ``reltol=1e-3`` cut the iterations by a
 third but the time by only 15% over 0.3 us at tt, and it loosens the project's own setting, so it
 was not kept. The runs of the final decks were ``signoff sim signoff/juradm.toml iq_tone --corner
 C --samples 0 -j 1`` at tt and slow_hot and the same for iq_idle at tt. iq_idle took 6.25
-CPU-min for its 2.6 us record.
+CPU-min for its 2.6 us record. The same three runs repeated on the committed decks gave the same
+figures in 10.70, 8.77 and 5.00 CPU-min, again three at once, so a run's CPU time varies by
+about 15% between runs.
