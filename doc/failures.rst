@@ -719,6 +719,10 @@ Attempt  Change                                                                 
                                                                                        Not kept.
 4        The filter settles for 1.0 us instead of loop_sine's 1.5 us, record 6.05 us   12.35 CPU-min at tt, 10.2 at slow_hot (run below). Kept, and
                                                                                        the target is still missed.
+5        Three tone periods instead of five, record 4.05 us. The same trajectory, so   7.65 CPU-min at tt (``signoff sim signoff/juradm.toml iq_tone
+         the 6.05 us records of attempt 4 read over three periods give the figures     --corner tt``, two other simulations beside it). SNDR 71.72 and
+         of the new deck: SNDR -0.8 to -1.6 dB against five periods, irr_db 87.7 dB    74.05 dB, irr_db 87.74 dB, as read from the long record. Kept,
+         at tt and 90.5 dB at slow_hot                                                 and the target is met.
 =======  ============================================================================  ===============================================================
 
 The settling time came from the 6.2 us records of attempt 2, with the window held at 1.15 us

@@ -11,7 +11,7 @@ from . import edges, rawfile, spectrum
 from .post import output_edges, print_figures
 
 TONE_HZ = 1e6
-TONE_PERIODS = 5
+TONE_PERIODS = 3
 TONE_START = 1.0e-6
 TONE_FILTER_SETTLE = 1.0e-6
 

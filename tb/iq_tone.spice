@@ -40,12 +40,13 @@ xloadq outq_buffered outq vdd_dig 0 sg13g2_buf_1
 .ic v(xdut.xq.x)={vdd/2} v(xdut.xq.vint)={vdd/2-0.04}
 
 * The loops run steady from the first edge, so the record holds 1 us for the
-* reconstruction filter to settle and then five tone periods, with a margin
-* for the last edge. KLU factors the pair's matrix in a fourteenth of the
+* reconstruction filter to settle and then three tone periods, with a margin
+* for the last edge. Five periods, as loop_sine reads, cost 10.7 CPU-minutes
+* at tt and moved each SNDR by less than 1.6 dB. KLU factors the pair's matrix in a fourteenth of the
 * time of the default solver. Keep the print step at 100 ps, because at 200
 * ps the time step collapses at the package node.
 .options klu
-.tran 100p 6.05u
+.tran 100p 4.05u
 .control
 save v(outi) v(outq) i(vdd)
 run

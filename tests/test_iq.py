@@ -150,7 +150,7 @@ def test_step_that_does_not_detune_fails(tmp_path):
 
 
 def test_short_record_fails(tmp_path):
-    raw = rawfile.read(tone_record(tmp_path / "iq_tone.raw", stop=iq.TONE_START + 4e-6))
+    raw = rawfile.read(tone_record(tmp_path / "iq_tone.raw", stop=iq.TONE_START + (iq.TONE_PERIODS - 1) / TONE))
     with pytest.raises(iq.WindowError, match="before the window ends"):
         iq.tone_figures(raw, VDD)
     raw = rawfile.read(idle_record(tmp_path / "iq_idle.raw", 36.5e6, 38e6, 0.0, 0.0, stop=STEP + 1.5e-6))
