@@ -21,6 +21,8 @@ TIME_FILE = "ci_time.txt"
 LOG_FILE = "ci_time.log"
 TIME_KEYS = ("commit", "status", "user_s", "system_s", "wall_s")
 TIME_LINE = re.compile(r"^(\w+) = (\S+)$")
+PAIR_BENCHES = ("iq_gain", "iq_tone", "iq_idle")
+PAIR_FAULTS = ("pair_coupling",)
 
 ABOUT = """\
 Both runs are the whole CI script, ``bash .ci/run``, in clean clones of commits {landed}
@@ -202,6 +204,11 @@ def cpu(runs):
     return sum(run.seconds for run in runs)
 
 
+def pair_runs(runs):
+    """The runs of the I/Q pair's benches, and every run that its fault makes."""
+    return [run for run in runs if run.bench in PAIR_BENCHES or run.origin in PAIR_FAULTS]
+
+
 def bench_rows(landed, new):
     """Configuration, bench, runs and CPU minutes of both runs, the slowest of the new run first in each configuration."""
     groups = defaultdict(lambda: ([], []))
@@ -230,6 +237,17 @@ def clone_figures(clone):
     return record, read_runs(Path(clone) / "build" / "signoff")
 
 
+def pair_line(landed, new_runs):
+    """The share of the I/Q pair's simulations in the new run, against the landed run's total."""
+    runs = pair_runs(new_runs)
+    if not runs:
+        return []
+    share = cpu(runs) / (landed["user_s"] + landed["system_s"])
+    return [f"The I/Q pair's benches ({', '.join(PAIR_BENCHES)}) and its fault ({', '.join(PAIR_FAULTS)}) "
+            f"take {cpu(runs) / 60:.1f} CPU-min over {len(runs)} simulations in the new run, {share:.2f} of the "
+            "landed run's CPU time.", ""]
+
+
 def page_text(landed_clone, new_clone, note=""):
     landed, landed_runs = clone_figures(landed_clone)
     new, new_runs = clone_figures(new_clone)
@@ -243,6 +261,7 @@ def page_text(landed_clone, new_clone, note=""):
              f"Landed run, commit {landed['commit']}:", "", total_line(landed), "",
              f"New run, commit {new['commit']}:", "", total_line(new), "",
              f"The new run takes {ratio:.2f} of the landed run's CPU time.", "",
+             *pair_line(landed, new_runs),
              "Benches", "-------", "",
              "Runs gives the count of the landed and of the new run. A fault reruns its row at every corner "
              "of the row and has rows of its own, and a clean rerun repeats a check without the fault where "

@@ -154,3 +154,22 @@ def test_timer_command_writes_record(tmp_path):
     assert done.returncode == 3
     record = ci_time.read_times(tmp_path / ci_time.TIME_FILE)
     assert record["status"] == 3 and record["user_s"] + record["system_s"] >= 1.0
+
+
+def test_page_pair_share(tmp_path):
+    # 300 s of iq_tone, 120 s of iq_idle and 90 s under the pair's fault, against 1200 CPU-s landed
+    landed, new = pair(tmp_path, 600, 300, 1200, 900)
+    signoff = new / "build/signoff/juradm"
+    log(signoff / "spec/iq_tone/tt/run.log", 300)
+    log(signoff / "spec/iq_idle/tt/run.log", 120)
+    log(signoff / "faults/pair_coupling/run/spec/iq_idle/tt/run.log", 90)
+    (signoff / "faults/pair_coupling/run/.signoff").touch()
+    text, _ = ci_time.page_text(landed, new)
+    print(text)
+    assert "take 8.5 CPU-min over 3 simulations in the new run, 0.42 of the landed run's CPU time." in text
+
+
+def test_page_without_pair_has_no_share(tmp_path):
+    landed, new = pair(tmp_path, 600, 300, 1200, 600)
+    text, _ = ci_time.page_text(landed, new)
+    assert "I/Q pair" not in text
