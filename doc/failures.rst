@@ -741,3 +741,71 @@ C --samples 0 -j 1`` at tt and slow_hot and the same for iq_idle at tt. iq_idle 
 CPU-min for its 2.6 us record. The same three runs repeated on the committed decks gave the same
 figures in 10.70, 8.77 and 5.00 CPU-min, again three at once, so a run's CPU time varies by
 about 15% between runs.
+
+CI time: loop_idle from its running state
+-----------------------------------------
+
+loop_idle started from rest with ``uic``, was steady only from 0.6 us, and measured 0.7 to
+1.1 us. It runs 34 times in CI, 30 of them mismatch samples at tt. It now solves an operating
+point with X held at VCM, VINT 10 mV above VCM and Q held low, with nodesets on the four bias
+lines and KLU, and measures the whole periods from 0.25 to 0.68 us. The post script refuses a
+run whose log shows the transient fallback or a skipped operating point, whose Q starts between
+the rails, or whose first edge comes after 0.1 us. Each attempt ran by hand in ngspice on the
+run.sp of a ``signoff sim`` run folder. The kept deck ran as ``signoff sim signoff/juradm.toml
+loop_idle --corner C --samples 0 -j 1`` at the four corners and ``--corner tt --samples 30 -j
+3``, beside the same runs of the deck before the change in one session.
+
+=======  ============================================================================  ===============================================================
+Attempt  Change                                                                        Result
+=======  ============================================================================  ===============================================================
+1        The start of the pair benches: VINT 40 mV above VCM, Q free                   At slow, gmin and source stepping failed and the transient
+                                                                                       fallback stopped with "Transient op failed". With KLU it failed
+                                                                                       the same way at tt. Not kept.
+2        VINT 40 mV below VCM, beyond the lower trip point at every corner             Converged at the four corners with either solver. The first half
+                                                                                       period pulled VCM by 0.41 mV at tt, and X followed it until
+                                                                                       about 0.35 us. Measured from 0.2 us, offset_mv moved by up to
+                                                                                       0.019 mV at slow. A window that starts once X has settled would
+                                                                                       cost about 0.8 of the old run. Not kept.
+3        2 with ``.options klu``                                                       A 0.63 us run took 27.0 s against 30.0 s at tt, three runs at a
+                                                                                       time. Kept.
+4        VINT 10 mV above VCM, inside the hysteresis, with Q and QB held by ``.ic``    VCM pulled by 0.04 mV at tt. Measured from 0.15 to 0.58 us, the
+                                                                                       OTA term of mismatch sample 26 read 0.0065 mV above its value
+                                                                                       over 0.7 to 1.1 us. Not kept.
+5        4 measured from 0.25 to 0.68 us, 11 whole periods at slow_hot                 Kept. Figures below.
+=======  ============================================================================  ===============================================================
+
+The spread of a figure is the largest change among runs of the old deck at a 50 ps print step,
+with KLU and over 1.6 to 2.0 us of a 2 us record, and among 0.43 us windows of a 1.1 us run of
+the new deck that start between 0.25 and 0.67 us. The offset read over one window carries a
+ripple of its own, so the last term sets most spreads of offset_mv (0.009 to 0.041 mV over the
+corners, 0.020 mV for sample 5). The old deck's OTA term was still settling at slow and
+slow_hot, where its own later window moved it by -0.0057 and -0.0074 mV. Every change in the
+table lies within its spread. The comparator, OTA and RC are extracted, and the bias and driver
+come from their schematics. Offsets and terms are in mV.
+
+==========  =========================  =====================  =====================  =======================  =======================
+Corner      f0 (MHz), old / new        offset, old / new      OTA term, old / new    FB term, old / new       path term, old / new
+==========  =========================  =====================  =====================  =======================  =======================
+tt          38.0834 / 38.0832          -0.0271 / -0.0289      -0.1587 / -0.1591      0.1164 / 0.1154          0.0220 / 0.0208
+slow        32.0794 / 32.0740          -0.4976 / -0.5016      -0.7761 / -0.7817      0.2102 / 0.2139          0.0710 / 0.0673
+slow_hot    26.7928 / 26.7936          -0.1148 / -0.1169      -0.3334 / -0.3398      0.1526 / 0.1531          0.0724 / 0.0745
+fast        54.8989 / 54.8965          -0.3403 / -0.3400      -0.0822 / -0.0821      -0.2304 / -0.2315        -0.0187 / -0.0186
+==========  =========================  =====================  =====================  =======================  =======================
+
+power_mw moved by at most 4e-6 mW (1.05702 mW at tt). Over the 30 samples, offset_sigma went
+from 2.6767 to 2.6774 mV, and every operating point converged by dynamic gmin stepping. Each
+sample's offset moved by at most 0.0132 mV (sample 5) and its OTA term by at most 0.0019 mV
+(sample 6, -0.0005 mV on average). Spreads were measured for samples 5, 14, 26 and 30 only, and
+the offsets of all four lie within theirs.
+
+CPU time is the span from the birth of run.log to its last change. The 30 samples took 792 s
+against 1235 s (0.64), and the corners 25, 23, 22 and 29 s against 39, 44, 41 and 52 s (tt,
+slow, slow_hot, fast), so the 34 runs of CI take 891 s against 1411 s (0.63). The operating
+point takes 0.65 s of a run. Three samples run with the old and the new deck side by side gave
+0.70, 0.63 and 0.63, so the saving is a little over a third, and separate runs spread by a few
+percent.
+
+``make dc-sweep`` runs the same deck. At dc = 0.75 and -0.75 of full scale the first edge came
+in time and the figures read 16.33 and 16.69 MHz, with duties of 0.8768 and 0.1232. At the five
+crossings (``signoff sim design/crossings.toml loop_idle --corner C``) every operating point
+converged without the fallback, and the offsets lie within 0.004 mV of the page "Crossings".

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,13 +11,18 @@ import numpy as np
 from . import edges, rawfile, spectrum
 
 SETTLE = 1.5e-6
-IDLE_SETTLE = 0.7e-6
+IDLE_SETTLE = 0.25e-6
+FIRST_EDGE_MAX = 0.1e-6
 F0_SETTLE = 0.7e-6
 SUPPLY_MIN = 1.08
 STEADY_WINDOW = 1e-6
 STEADY_BAND = 0.1
 TONE_HZ = 1e6
 TONE_PERIODS = 5
+
+
+class StartError(ValueError):
+    """A loop bench that did not start from a solved operating point with Q decided."""
 
 
 def output_edges(plot, vdd, node="v(out)"):
@@ -56,9 +62,30 @@ def offset_terms(plot, vdd, duty, start, stop, settle=IDLE_SETTLE):
     }
 
 
+def check_log(path):
+    """Raise unless the simulator's log shows an operating point solved without its transient fallback."""
+    text = path.read_text(errors="replace")
+    if re.search(r"skipped by 'uic'", text, re.I):
+        raise StartError(f"{path}: the run skipped its operating point")
+    if re.search(r"transient op", text, re.I):
+        raise StartError(f"{path}: the operating point converged only through the transient fallback, "
+                         "which can leave the latch metastable")
+
+
+def check_start(plot, vdd, rises, falls):
+    """Raise unless Q starts at a rail and OUT has its first edge within FIRST_EDGE_MAX."""
+    start = plot["v(xdut.q)"].real[0]
+    if min(abs(start), abs(vdd - start)) > 0.1 * vdd:
+        raise StartError(f"Q starts at {start:.3f} V, between the rails")
+    first = min([*rises[:1], *falls[:1]], default=np.inf)
+    if first > FIRST_EDGE_MAX:
+        raise StartError(f"the first edge of OUT comes at {first * 1e6:.3f} us, after {FIRST_EDGE_MAX * 1e6:.2f} us")
+
+
 def idle_figures(plot, vdd, settle=IDLE_SETTLE):
-    """Figures over the whole periods from settle to the end of the record."""
+    """Figures over the whole periods from settle to the end of the record, once the start is checked."""
     rises, falls = output_edges(plot, vdd)
+    check_start(plot, vdd, rises, falls)
     duty, frequency = edges.duty_frequency(rises, falls, settle)
     first, last = edges.period_window(rises, falls, settle)
     full_scale = vdd / 2
@@ -137,6 +164,7 @@ def main():
     parser.add_argument("--raw", type=Path, help="raw file (default: the bench's own in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--settle", type=float, default=None, help="start of the measured window, in seconds")
+    parser.add_argument("--log", type=Path, help="simulator log of the idle bench (default: run.log in $SIGNOFF_DIR)")
     arguments = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     name = "power_up" if arguments.bench == "power_up" else f"loop_{arguments.bench}"
@@ -145,7 +173,13 @@ def main():
 
     measure = {"idle": idle_figures, "f0": f0_figures, "sine": sine_figures, "power_up": power_up_figures}[arguments.bench]
     settle = {} if arguments.settle is None or arguments.bench == "power_up" else {"settle": arguments.settle}
-    print_figures(name, lambda: measure(rawfile.read(raw), vdd, **settle))
+
+    def figures():
+        if arguments.bench == "idle":
+            check_log(arguments.log or folder / "run.log")
+        return measure(rawfile.read(raw), vdd, **settle)
+
+    print_figures(name, figures)
 
 
 if __name__ == "__main__":

@@ -20,17 +20,26 @@ rsource vin_source vin 50
 xdut vin out vcm vdd 0 juradm
 xload out_buffered out vdd_dig 0 sg13g2_buf_1
 
-* Start from rest with the loop nets at mid-supply. The loop has no stable
-* operating point, and the search for one fails at some corners.
-.ic v(vcm)={vdd/2} v(xdut.x)={vdd/2} v(xdut.vint)={vdd/2}
-* Keep the 100 ps print step of the 4 us sign-off record, so the first 1.1 us
-* follow the same trajectory. A 150 ps step shifted some samples' offsets by
-* up to 0.041 mV. The loop is steady from 0.6 us at every corner, and the
-* post script measures the whole periods from 0.7 us to the end.
-.tran 100p 1.1u uic
+* start in the running state
+* The operating point holds X at VCM, VINT 10 mV above it and Q low, so the
+* loop starts as VINT ramps up to the upper trip point. Q is held because
+* VINT lies inside the hysteresis. A start with VINT 40 mV beyond a trip
+* point pulled VCM by 0.4 mV in the first period at tt, against 0.04 mV from
+* this one. A uic start would leave the inner plate of every cap_cmim at 0 V,
+* and the loop then took 0.6 us to settle.
+.nodeset v(xdut.vbp)={vdd-0.5} v(xdut.vbn)=0.34 v(xdut.vbpc)={vdd-0.5} v(xdut.vbnc)=0.33
+.ic v(xdut.x)={vdd/2} v(xdut.vint)={vdd/2+0.01} v(xdut.q)=0 v(xdut.qb)={vdd}
+
+* X still follows the small pull on VCM for 0.25 us in some mismatch
+* samples, so the post script measures the whole periods from there to the
+* end, 11 periods at slow_hot. Keep the print step at 100 ps, because 150 ps
+* moved some samples' offsets by up to 0.041 mV. KLU shortens a run by about
+* a tenth.
+.options klu
+.tran 100p 0.68u
 .control
-save v(out) i(vdd) v(xdut.x) v(xdut.fb)
+save v(out) i(vdd) v(xdut.x) v(xdut.fb) v(xdut.q)
 run
-write loop_idle.raw v(out) i(vdd) v(xdut.x) v(xdut.fb)
+write loop_idle.raw v(out) i(vdd) v(xdut.x) v(xdut.fb) v(xdut.q)
 .endc
 .end

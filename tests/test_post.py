@@ -17,7 +17,8 @@ def test_idle_figures(tmp_path, duty, offset):
     current[time < post.IDLE_SETTLE] = -5e-3
     out = np.where(time < post.IDLE_SETTLE, square_wave(time, 25e-9, 0.3, 1.2, 0.3e-9), square_wave(time, 25e-9, duty, 1.2, 0.3e-9))
     rawfile.write(path, "Transient Analysis", {"time": time, "v(out)": out, "i(vdd)": current,
-                                               "v(xdut.x)": np.full_like(time, 0.6), "v(xdut.fb)": 1.2 - out})
+                                               "v(xdut.x)": np.full_like(time, 0.6), "v(xdut.fb)": 1.2 - out,
+                                               "v(xdut.q)": 1.2 - out})
     figures = post.idle_figures(rawfile.read(path), 1.2)
     print(figures)
     assert figures["f0_mhz"] == pytest.approx(40.0, rel=1e-3)
@@ -29,18 +30,67 @@ def test_idle_figures(tmp_path, duty, offset):
 @pytest.mark.parametrize("error", [-1e-3, 2e-3])
 def test_offset_terms(tmp_path, error):
     # OUT high 50.2% of the time, FB high 49.5% and swinging 5 mV to 1.19 V, X off by error
-    time = np.arange(0, 1.4e-6, 5e-12)
+    # A 1 ps grid keeps the edges' quantization under the path term's tolerance.
+    time = np.arange(0, 0.6e-6, 1e-12)
     out = square_wave(time, 25e-9, 0.502, 1.2, 0.3e-9)
     feedback = 0.005 + square_wave(time, 25e-9, 0.495, 1.185, 0.3e-9 + 0.502 * 25e-9)
     path = tmp_path / "loop_idle.raw"
     rawfile.write(path, "Transient Analysis", {"time": time, "v(out)": out, "i(vdd)": np.full_like(time, -0.5e-3),
-                                               "v(xdut.x)": np.full_like(time, 0.6 + error), "v(xdut.fb)": feedback})
+                                               "v(xdut.x)": np.full_like(time, 0.6 + error), "v(xdut.fb)": feedback,
+                                               "v(xdut.q)": 1.2 - out})
     figures = post.idle_figures(rawfile.read(path), 1.2)
     print(figures)
     assert figures["offset_ota_mv"] == pytest.approx(2e3 * error, abs=0.01)
     assert figures["offset_path_mv"] == pytest.approx(0.003 * 1.2e3, abs=0.05)
     # mean of FB is 5 mV + 0.495 * 1.185 V against 0.495 * 1.2 V from its duty
     assert figures["offset_fb_mv"] == pytest.approx(-(0.005 - 0.495 * 0.015) * 1e3, abs=0.05)
+
+
+def idle_raw(path, out, q):
+    time = np.arange(0, 0.6e-6, 5e-12)
+    values = {"time": time, "v(out)": out(time), "i(vdd)": np.full_like(time, -0.5e-3),
+              "v(xdut.x)": np.full_like(time, 0.6), "v(xdut.fb)": 1.2 - out(time), "v(xdut.q)": q(time)}
+    rawfile.write(path, "Transient Analysis", values)
+    return rawfile.read(path)
+
+
+def test_idle_start_undecided_fails(tmp_path):
+    # Q starts at mid-supply and OUT follows only later
+    plot = idle_raw(tmp_path / "loop_idle.raw", lambda time: square_wave(time, 25e-9, 0.5, 1.2, 0.3e-9),
+                    lambda time: np.where(time < 1e-9, 0.6, 1.2))
+    with pytest.raises(post.StartError, match="between the rails"):
+        post.idle_figures(plot, 1.2)
+
+
+def test_idle_late_start_fails(tmp_path):
+    # OUT stays high until 0.2 us, as after a latch that hung or a bias that started late
+    plot = idle_raw(tmp_path / "loop_idle.raw",
+                    lambda time: np.where(time < 0.2e-6, 1.2, square_wave(time, 25e-9, 0.5, 1.2, 0.3e-9)),
+                    lambda time: np.zeros_like(time))
+    with pytest.raises(post.StartError, match="first edge"):
+        post.idle_figures(plot, 1.2)
+
+
+@pytest.mark.parametrize("line,reason", [
+    ("Note: Transient op started", "transient fallback"),
+    ("Operating point simulation skipped by 'uic',", "skipped"),
+])
+def test_idle_log_refused(tmp_path, line, reason):
+    log = tmp_path / "run.log"
+    log.write_text(f"Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n{line}\n")
+    with pytest.raises(post.StartError, match=reason):
+        post.check_log(log)
+
+
+def test_idle_log_stepping_accepted(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: Starting source stepping\nNote: Source stepping completed\n")
+    post.check_log(log)
+
+
+def test_idle_log_missing_fails(tmp_path):
+    with pytest.raises(OSError):
+        post.check_log(tmp_path / "run.log")
 
 
 @pytest.mark.parametrize("early,late", [(20e-9, 25e-9), (25e-9, 20e-9)])
