@@ -89,12 +89,13 @@ $(call logged_sim,design/crossings.toml,$(basename $*) --corner $(patsubst .%,%,
   $(if $(filter $(HEADROOM_BENCHES),$(basename $*)),--schematic))
 endef
 
-# one signoff sim: CONFIG and arguments, into $@ with its exit status and time, --out beside it
+# one signoff sim: CONFIG, arguments and samples (default --samples 0 -j 1), into $@ with its
+# exit status and time, --out beside it
 # A failed run is recorded, not fatal, so the generated page lists it.
 define logged_sim
 @echo "== $(notdir $@)"; \
 start=$$(date +%s); \
-signoff sim $(1) $(2) --samples 0 -j 1 --out $(basename $@) > $@.part 2>&1; \
+signoff sim $(1) $(2) $(if $(3),$(3),--samples 0 -j 1) --out $(basename $@) > $@.part 2>&1; \
 status=$$?; \
 echo "exit = $$status" >> $@.part; \
 echo "seconds = $$(( $$(date +%s) - start ))" >> $@.part; \
@@ -179,6 +180,30 @@ $(DC_DIR)/loop_idle.%.log:
 
 $(SCHEMATIC_DIR)/%.log:
 	$(call sheet_run,$(basename $*) --corner $(patsubst .%,%,$(suffix $*)) --schematic)
+
+# I/Q pair records, outside CI: iq_tone with mismatch samples and against input level at tt
+# make iq-records JOBS=N runs N simulations at once (default 2). The mismatch command runs
+# alone with -j N, then the level runs N at a time.
+IQ_DIR ?= build/iq
+IQ_AMPLITUDES := 0.1 0.25 0.5 0.71 0.9
+IQ_LEVEL_RUNS := $(foreach amplitude,$(IQ_AMPLITUDES),$(IQ_DIR)/iq_tone.$(amplitude).log)
+
+.PHONY: iq-records iq-level-runs
+iq-records: $(STAMP) layout
+	rm -rf $(IQ_DIR)
+	$(PYTHON) doc/iq_records.py stamp $(IQ_DIR)
+	$(MAKE) --no-print-directory $(IQ_DIR)/iq_tone.mismatch.log
+	$(MAKE) --no-print-directory -j $(SHEET_JOBS) iq-level-runs
+	$(PYTHON) doc/iq_records.py report $(IQ_DIR) --amplitudes $(IQ_AMPLITUDES); status=$$?; \
+	  $(PYTHON) doc/iq_records.py spectrum $(IQ_DIR) && exit $$status
+
+iq-level-runs: $(IQ_LEVEL_RUNS)
+
+$(IQ_DIR)/iq_tone.mismatch.log:
+	$(call logged_sim,$(CONFIG),iq_tone --corner tt,--samples 10 -j $(SHEET_JOBS))
+
+$(IQ_DIR)/iq_tone.%.log:
+	$(call logged_sim,$(CONFIG),iq_tone --corner tt --at amplitude=$*)
 
 # CPU time of two whole CI runs, into doc/ci_time.rst: make ci-time LANDED=COMMIT
 # Both clones run .ci/run one after the other, so keep the machine otherwise idle.

@@ -741,3 +741,44 @@ C --samples 0 -j 1`` at tt and slow_hot and the same for iq_idle at tt. iq_idle 
 CPU-min for its 2.6 us record. The same three runs repeated on the committed decks gave the same
 figures in 10.70, 8.77 and 5.00 CPU-min, again three at once, so a run's CPU time varies by
 about 15% between runs.
+
+The pair's coupling fault passes iq_idle
+----------------------------------------
+
+The planted fault ``pair_coupling`` leaves out channel Q's VCM divider and its capacitors and
+feeds channel Q from VCMI, so both channels share one divider and VCMQ is VCMI. The patch gives
+channel Q a copy of juradm whose bias is juradm_bias without the divider. It must fail iq_idle,
+and it does not. Each figure stays inside its row, although every one of them moves toward it.
+
+=================================  ===========  ==========  ==========
+iq_idle at tt                      Design       Fault       Row
+=================================  ===========  ==========  ==========
+f0 of I and Q before the step      38.062,      38.192,
+(MHz)                              38.026       38.229
+f0 of I and Q after the step       36.420,      36.428,
+(MHz)                              38.062       38.067
+pull                               0.022        0.090       at most 0.1
+crosstalk (dBFS)                   -82.7        -74.7       at most -60
+largest spur of OUTQ (dBFS)        -84.1        -71.8       at most -60
+=================================  ===========  ==========  ==========
+
+The design column comes from ``signoff sim signoff/juradm.toml iq_idle --corner tt --samples 0
+-j 1`` on fb652f3, and the fault column from the same command in a copy of the tree patched with
+the fault. ``signoff run`` of a scratch configuration that holds only iq_idle, its three rows
+and this fault (``--only faults``) ran the patched copy and passed iq_pull there, so the fault
+check fails.
+
+The coupling is weak because both channels already share VDD, and VCM follows VDD/2 at high
+frequency through the divider's capacitor to each rail. A copy of iq_idle that also saves VDD
+and both VCM nets (the same command on a build copy of the deck, design and fault) shows it.
+After the step VDD ripples by 9.9 mV peak to peak through the package model in both, and VCMI
+by 5.2 mV in the design and 5.5 mV with the fault. The part of VCMI that does not follow VDD/2,
+the comparators' kickback, grows from 2.0 to 3.6 mV peak to peak with the fault, and the mean of
+VCMI stays at 599.56 mV, because no channel draws DC current from VCM. The duty of Q therefore
+hardly moves. Before the step the two identical channels run 0.13 to 0.20 MHz faster with the
+shared VCM, and Q falls back to its own f0 once I has stepped away, which the pull row reads as
+0.09 of the detuning.
+
+The fault stays in the configuration on iq_pull and is a listed miss in signoff/pending. The
+design is not changed to catch it. The other slip of the plan, the decoupling left out, was not
+put in its place.

@@ -406,15 +406,21 @@ def sine_record(raw, vdd):
     return plot, samples
 
 
-def draw_spectrum(samples, title, name):
-    count = samples.size
-    frequency = np.fft.rfftfreq(count, 1 / spectrum.SAMPLE_RATE_HZ)
-    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
-
-    # Refer the bins to a full-scale sine, which reconstructs to a peak of 1
-    full_scale = (count / 2) ** 2
+def draw_spectrum(samples, title, name, labels=None):
+    """Spectrum of one reconstructed record, or of several given as a list with their labels."""
+    records = samples if labels else [samples]
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    axes.plot(frequency[1:] / 1e6, 10 * np.log10(power[1:] / full_scale + 1e-30), lw=0.8)
+    for index, record in enumerate(records):
+        count = record.size
+        frequency = np.fft.rfftfreq(count, 1 / spectrum.SAMPLE_RATE_HZ)
+        power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+
+        # Refer the bins to a full-scale sine, which reconstructs to a peak of 1
+        full_scale = (count / 2) ** 2
+        axes.plot(frequency[1:] / 1e6, 10 * np.log10(power[1:] / full_scale + 1e-30), lw=0.8,
+                  label=labels[index] if labels else None)
+    if labels:
+        axes.legend(fontsize=8, loc="upper right")
     axes.axvline(spectrum.BAND_HZ / 1e6, color="grey", ls="--", lw=0.8)
     axes.set_xlim(0, 12)
     axes.set_ylim(-140, 0)
