@@ -176,8 +176,13 @@ marked *pending* stand in ``signoff/pending`` until their part is built.
      - Gain match from an operating-point deck of both channels' juradm_rc and juradm_drv,
        iq_tone at tt and slow_hot only, iq_idle at tt only, the pair's mismatch transient as a
        make target, and a damped package model with the pair's own decoupling.
-     - *Not built yet*: the I/Q pair stands in signoff/pending as juradm_iq. The CPU time of
-       every bench is recorded in doc/ci_time.rst.
+     - iq_gain with 30 samples at tt (rows iq_gain_err and iq_ratio_split, about 10 CPU-s for
+       the 30 operating points), iq_tone at tt and slow_hot (rows iq_sndr_i, iq_sndr_q and
+       iq_irr, 9 to 12 CPU-min a run) and iq_idle at tt (rows iq_pull, iq_crosstalk and
+       iq_spur, 5 CPU-min), all through the damped package model. The pair's mismatch
+       transient and its SNDR against level are ``make iq-records``, whose page
+       doc/iq_records.rst gives the CPU time of each run. doc/ci_time.rst still holds a CI run
+       from before the pair.
    * - R21
      - Two loops pulled into lock make no beat and no spur, so a bench that only reads the
        largest in-band spur passes at the worst coupling.
@@ -185,7 +190,11 @@ marked *pending* stand in ``signoff/pending`` until their part is built.
      - iq_idle measures both limit-cycle frequencies from their edges and holds the pull of
        the idle channel to a tenth of the detuning, with a 4% detuning so that three beat
        periods fit in about 2 us, and a planted coupling fault.
-     - *Not built yet*: juradm_iq and the pair coupling fault stand in signoff/pending.
+     - iq_idle at tt, rows iq_pull, iq_crosstalk and iq_spur, with both f0 from edges and
+       three whole beat periods of 1.64 MHz after the step (0.022, -82.7 dBFS and -84.1 dBFS
+       in ``signoff sim signoff/juradm.toml iq_idle --corner tt`` on fb652f3). The planted
+       fault ``pair_coupling`` (VCMQ's divider left out, VCMI for both channels) passes them
+       with a pull of 0.090, so it stands in signoff/pending as a listed miss.
    * - R22
      - A bias branch added for the comparator has a zero-current state of its own, and bias_up
        metered only the OTA's current, so a comparator left unbiased would pass bias_start.

@@ -782,3 +782,15 @@ shared VCM, and Q falls back to its own f0 once I has stepped away, which the pu
 The fault stays in the configuration on iq_pull and is a listed miss in signoff/pending. The
 design is not changed to catch it. The other slip of the plan, the decoupling left out, was not
 put in its place.
+
+iq_tone found no operating point at 0.9 of full scale
+-----------------------------------------------------
+
+``make iq-records`` runs iq_tone at tt at five input levels. At a peak of 0.9 of full scale
+(``signoff sim signoff/juradm.toml iq_tone --corner tt --at amplitude=0.9``) the operating point
+failed. Gmin stepping and source stepping failed, and the transient fallback stopped with
+"timestep too small" and every node voltage not a number. The bench solves its operating point at
+the cosine's peak on I, so VINI sits at 1.14 V there while X is held at VCM and VINT 40 mV above
+its trip point. The runs at 0.1, 0.25, 0.5 and 0.71 of full scale and the ten mismatch samples
+at -6 dBFS finished. The bench was not changed, and the page "I/Q pair records" lists the level
+as failed.

@@ -27,19 +27,20 @@ PLOT = "iq_spectrum.png"
 RUN_LOGS = ("run.log", "post.log")
 TAIL_LINES = 8
 FIGURE_LINE = re.compile(r"(\w+)\s*=\s*(.*)")
-POINT = re.compile(rf"{CORNER}(?:_sample_(\d+))?")
+POINT = re.compile(rf"{CORNER}(?:_sample_(\d+)|_amplitude_\S+)?")
 
-# figures of each run, in table order
+# figures of each run, in table order, with their significant digits
 FIGURES = (
-    ("sndr_i_db", "SNDR I, dB"),
-    ("sndr_q_db", "SNDR Q, dB"),
-    ("iq_gain_ratio", "Gain Q/I"),
-    ("phase_err_deg", "Phase error, deg"),
-    ("irr_db", "IRR, dB"),
-    ("f0_i_mhz", "f0 I, MHz"),
-    ("f0_q_mhz", "f0 Q, MHz"),
+    ("sndr_i_db", "SNDR I, dB", 4),
+    ("sndr_q_db", "SNDR Q, dB", 4),
+    ("iq_gain_ratio", "Gain Q/I", 6),
+    ("phase_err_deg", "Phase error, deg", 3),
+    ("irr_db", "IRR, dB", 4),
+    ("f0_i_mhz", "f0 I, MHz", 4),
+    ("f0_q_mhz", "f0 Q, MHz", 4),
 )
-NAMES = tuple(name for name, _ in FIGURES)
+NAMES = tuple(name for name, _, _ in FIGURES)
+DIGITS = {name: digits for name, _, digits in FIGURES}
 
 ABOUT = """\
 These runs are too long for CI. Each is iq_tone at tt on juradm_iq, with juradm_rc, juradm_ota
@@ -171,7 +172,7 @@ def read_run(folder, label, expected):
 def cells(point, names=NAMES):
     if point["failure"]:
         return ["failed"] * len(names)
-    return [plots.number(point["figures"][name]) for name in names]
+    return [plots.number(point["figures"][name], DIGITS.get(name, 4)) for name in names]
 
 
 def seconds_text(value):
@@ -184,11 +185,10 @@ def mismatch_summary(points):
     if len(finished) < 2:
         return [], len(finished)
     rows = []
-    for name, heading in FIGURES:
+    for name, heading, digits in FIGURES:
         values = [point["figures"][name] for point in finished]
-        low, high = min(values), max(values)
-        rows.append([heading, plots.number(statistics.mean(values)), plots.number(statistics.stdev(values)),
-                     plots.number(low), plots.number(high)])
+        rows.append([heading, *(plots.number(value, digits) for value in
+                                (statistics.mean(values), statistics.stdev(values), min(values), max(values)))])
     return rows, len(finished)
 
 
@@ -201,7 +201,7 @@ def command_of(label, amplitude=None, jobs="N"):
 def page_text(folder, amplitudes):
     """The page and the count of failures."""
     folder = Path(folder)
-    headings = [heading for _, heading in FIGURES]
+    headings = [heading for _, heading, _ in FIGURES]
     failures = []
 
     def note_failures(run):
@@ -241,7 +241,7 @@ def page_text(folder, amplitudes):
     rows = []
     for amplitude in amplitudes:
         label = f"{BENCH}.{amplitude}"
-        run = read_run(folder, label, [CORNER])
+        run = read_run(folder, label, [f"{CORNER}_amplitude_{amplitude}"])
         note_failures(run)
         levels.append(run)
         point = run["points"][0]

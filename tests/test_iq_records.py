@@ -69,7 +69,7 @@ def test_page(tmp_path):
         figures = dict(FIGURES, sndr_i_db=60 + index)
         point(out / f"tt_sample_{index}", figures if index != 4 else {}, "Error: aborted\n", seconds=120)
     make_log(tmp_path / f"{iq_records.MISMATCH_RUN}.log", seconds=500)
-    point(tmp_path / "iq_tone.0.5" / "spec" / iq_records.BENCH / "tt", FIGURES, seconds=90)
+    point(tmp_path / "iq_tone.0.5" / "spec" / iq_records.BENCH / "tt_amplitude_0.5", FIGURES, seconds=90)
     make_log(tmp_path / "iq_tone.0.5.log", seconds=100)
     text, failed, cpu = iq_records.page_text(tmp_path, ["0.5", "0.9"])
     print(text)
@@ -80,6 +80,7 @@ def test_page(tmp_path):
     assert "iq_tone.0.9: iq_tone.0.9.log is missing" in text
     assert "   * - tt_sample_4\n     - failed" in text
     assert "   * - tt_sample_3\n     - 63\n" in text
+    assert "   * - 0.5\n     - -6.0\n     - 62.5\n" in text
 
     # nine samples of sndr_i_db from 61 to 70 without 64
     values = [60 + index for index in range(1, 11) if index != 4]

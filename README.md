@@ -86,14 +86,14 @@ limit. On the schematic it takes 0.781 ns at slow_hot, so the layout adds 0.105 
 mismatch the loop's offset is -0.03 mV at tt, because the OTA's drive is sized for its sink's
 current and OUT is taken from FB.
 
-Both configurations end SIGNOFF PASS, hold no open item and pass `signoff run --release`. Every
-planted fault is caught. Rin at half length drops the model's SNDR to 26.5 dB at slow and 26.2 dB
+In CI db3218e both configurations ended SIGNOFF PASS, held no open item and passed `signoff run
+--release`, and every planted fault of that commit was caught. Rin at half length drops the model's SNDR to 26.5 dB at slow and 26.2 dB
 at slow_hot, the Miller capacitor on the mirror diode fails the phase margin, the comparator bias without its
 start-up injector fails bias_start at every corner, and a crossed common-centroid unit fails LVS.
 bias_up releases both bias loops from their zero-current operating point, which a transient
 from a `uic` start cannot replace. DRC and LVS pass on the three drawn cells.
-[signoff/pending](signoff/pending) lists only the I/Q pair of the specification's later work,
-under keys with no colon, because it is not built yet.
+The pair's coupling fault came later. iq_idle does not catch it, so
+[signoff/pending](signoff/pending) lists it as an open item (doc/failures.rst).
 
 The CI of 8c0aac5 and of db3218e ran as `.ci/run` on clean clones on one machine in one session
 (`make ci-time LANDED=8c0aac5`, then `doc/ci_time.py time` for the later new runs). The new run
