@@ -813,3 +813,56 @@ percent.
 in time and the figures read 16.33 and 16.69 MHz, with duties of 0.8768 and 0.1232. At the five
 crossings (``signoff sim design/crossings.toml loop_idle --corner C``) every operating point
 converged without the fallback, and the offsets lie within 0.004 mV of the page "Crossings".
+
+The pair's coupling fault passes iq_idle
+----------------------------------------
+
+The planted fault ``pair_coupling`` leaves out channel Q's VCM divider and its capacitors and
+feeds channel Q from VCMI, so both channels share one divider and VCMQ is VCMI. The patch gives
+channel Q a copy of juradm whose bias is juradm_bias without the divider. It must fail iq_idle,
+and it does not. Each figure stays inside its row, although every one of them moves toward it.
+
+=================================  ===========  ==========  ==========
+iq_idle at tt                      Design       Fault       Row
+=================================  ===========  ==========  ==========
+f0 of I and Q before the step      38.062,      38.192,
+(MHz)                              38.026       38.229
+f0 of I and Q after the step       36.420,      36.428,
+(MHz)                              38.062       38.067
+pull                               0.022        0.090       at most 0.1
+crosstalk (dBFS)                   -82.7        -74.7       at most -60
+largest spur of OUTQ (dBFS)        -84.1        -71.8       at most -60
+=================================  ===========  ==========  ==========
+
+The design column comes from ``signoff sim signoff/juradm.toml iq_idle --corner tt --samples 0
+-j 1`` on fb652f3, and the fault column from the same command in a copy of the tree patched with
+the fault. ``signoff run`` of a scratch configuration that holds only iq_idle, its three rows
+and this fault (``--only faults``) ran the patched copy and passed iq_pull there, so the fault
+check fails.
+
+The coupling is weak because both channels already share VDD, and VCM follows VDD/2 at high
+frequency through the divider's capacitor to each rail. A copy of iq_idle that also saves VDD
+and both VCM nets (the same command on a build copy of the deck, design and fault) shows it.
+After the step VDD ripples by 9.9 mV peak to peak through the package model in both, and VCMI
+by 5.2 mV in the design and 5.5 mV with the fault. The part of VCMI that does not follow VDD/2,
+the comparators' kickback, grows from 2.0 to 3.6 mV peak to peak with the fault, and the mean of
+VCMI stays at 599.56 mV, because no channel draws DC current from VCM. The duty of Q therefore
+hardly moves. Before the step the two identical channels run 0.13 to 0.20 MHz faster with the
+shared VCM, and Q falls back to its own f0 once I has stepped away, which the pull row reads as
+0.09 of the detuning.
+
+The fault stays in the configuration on iq_pull and is a listed miss in signoff/pending. The
+design is not changed to catch it. The other slip of the plan, the decoupling left out, was not
+put in its place.
+
+iq_tone found no operating point at 0.9 of full scale
+-----------------------------------------------------
+
+``make iq-records`` runs iq_tone at tt at five input levels. At a peak of 0.9 of full scale
+(``signoff sim signoff/juradm.toml iq_tone --corner tt --at amplitude=0.9``) the operating point
+failed. Gmin stepping and source stepping failed, and the transient fallback stopped with
+"timestep too small" and every node voltage not a number. The bench solves its operating point at
+the cosine's peak on I, so VINI sits at 1.14 V there while X is held at VCM and VINT 40 mV above
+its trip point. The runs at 0.1, 0.25, 0.5 and 0.71 of full scale and the ten mismatch samples
+at -6 dBFS finished. The bench was not changed, and the page "I/Q pair records" lists the level
+as failed.
