@@ -789,9 +789,8 @@ What was not simulated
 ----------------------
 
 - Device noise in a transient. The noise figures are .noise estimates, as described above.
-- A real supply. Every bench feeds VDD from an ideal source, so the coupling of the
-  comparator's supply step (about 70 uA between the states of Q at tt) through a supply
-  impedance is not simulated.
+- A real supply for one channel. The single-channel benches feed VDD from an ideal source.
+  Only the pair's benches feed it through a damped package model.
 - Mismatch at slow, fast and the crossings. The comparator's 30 samples run at tt and
   slow_hot, and the offset's at tt only.
 - Tones other than 1 MHz, in the model or on transistors. The transistor records hold 5 tone
@@ -799,19 +798,21 @@ What was not simulated
 - A layout of the bias and the driver. They are simulated as schematics with estimated wire
   loads.
 - Density and antenna rules of the drawn cells.
-- Two instances as the I and Q channels, and their gain and phase matching. The pair is not
-  built yet.
+- The pair's coupling at corners other than tt, and its transient with mismatch at any
+  corner other than tt.
 
 Open items
 ----------
 
-Every row of the specification is met in CI db3218e, and both configurations end SIGNOFF PASS.
-The three circuit faults and the layout fault are caught. The planted fault that leaves out the
-start-up injector of the comparator bias fails bias_start at every corner, because bias_up
-releases both bias loops from their zero-current operating point and finds the comparator's
-loop still off there (0.15 nA at tt and 1.4 pA at slow on a patched copy, page "Design
-failures"). signoff/pending holds only the parts of
-the I/Q pair of the specification's later work, which is not built yet.
+Every row of the specification is met in CI 2f1df48. The three circuit faults of the single channel
+and the layout fault are caught. The planted fault that leaves out the start-up injector of the
+comparator bias fails bias_start at every corner, because bias_up releases both bias loops from
+their zero-current operating point and finds the comparator's loop still off there (0.15 nA at
+tt and 1.4 pA at slow on a patched copy, page "Design failures").
+
+The pair's rows are met as well. Its planted coupling fault, a shared VCM, passes iq_idle and
+stands in signoff/pending as a listed miss, so signoff/juradm.toml ends SIGNOFF OPEN and
+signoff/juradm_core.toml SIGNOFF PASS.
 
 The model rows are met at every corner in CI db3218e. The model's SNDR rests on the noise
 estimates from .noise, so it is an estimate as well.
@@ -866,6 +867,189 @@ Blocks
 
 Every device size comes from the gm/ID and inverter delay tables in sizing/tables, and the
 SPICE file of each block names the entry it used.
+
+I/Q pair
+--------
+
+juradm_iq (spice/juradm_iq.spice) places two whole channels for the I and Q paths of a low-IF
+receiver. Each channel keeps its own bias and its own VCM divider, so the two share nothing but
+VDD and VSS. The cell carries 10.1 pF of cap_cmim between VDD and VSS, four 41 um squares, sized
+from the charge that one falling edge of OUT draws from the supply (up to 45 fC above the mean at
+tt). That holds the dip of one edge to about 4.5 mV while the package inductance is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Function
+   * - VINI, VINQ
+     - input
+     - Baseband I and Q, each centred on VDD/2 and driving its channel's Rin.
+   * - OUTI, OUTQ
+     - output
+     - Each channel's one-bit output, for one standard-cell input.
+   * - VCMI, VCMQ
+     - output
+     - Each channel's own VDD/2. Keep them separate and free of DC load.
+   * - VDD, VSS
+     - supply
+     - Shared by both channels and the decoupling.
+
+The pair draws 2.11 mW at tt with both inputs at VDD/2 (iq_idle before the step, CI 2f1df48),
+twice one channel's idle power.
+
+Gain match
+~~~~~~~~~~
+
+The gain of a channel is the slope of its duty against its input, set by Rfb/Rin and by the
+feedback inverter's on-resistance in series with Rfb. The supply cancels in the ratio of the two
+channels' gains, so the match rests on the random mismatch of each channel's resistors and
+driver. The iq_gain bench solves an operating point of both channels' juradm_rc (extracted) and
+juradm_drv with X held at VCM, FB high and low, and the input at ±0.25 of full scale, and reads
+each gain from the currents into X. Each channel draws its own mismatch, which the bench shows
+by printing both channels' Rfb/Rin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - 30 mismatch samples at tt (CI 2f1df48)
+     - Value
+     - Limit
+   * - Mean of the signed gain difference, I against Q
+     - +0.047 %
+     -
+   * - Sigma of the signed gain difference
+     - 0.288 %
+     -
+   * - Worst absolute gain difference (sample 28)
+     - 0.842 %
+     - at most 1.0 % (project row iq_gain_err)
+   * - Sigma of Rfb/Rin, I and Q channel
+     - 0.186 %, 0.172 %
+     -
+   * - Least difference of Rfb/Rin between the channels
+     - 2.1 ppm
+     - at least 0.1 ppm (project row iq_ratio_split)
+   * - Image rejection from gain alone at 1 sigma
+     - 56.8 dB
+     -
+   * - Image rejection from gain alone at the worst sample
+     - 47.5 dB
+     -
+
+The sigma of 0.288 % lies above the 0.25 % that the kit's rppd matching predicts for the
+resistors alone, though inside the 0.24 to 0.37 % that 30 samples allow for it. At 4 sigma it
+gives 44.8 dB from gain alone. If your receiver needs more image rejection than about 45 dB at
+high yield, plan a gain trim behind the pair.
+
+Image rejection
+~~~~~~~~~~~~~~~
+
+The image rejection follows from the gain ratio g of Q against I and the phase error φ of Q
+against its ideal 90 degree lag as
+
+.. math::
+
+   \mathrm{IRR} = 10 \log_{10} \frac{1 + 2 g \cos\varphi + g^2}{1 - 2 g \cos\varphi + g^2}
+
+iq_tone drives the pair through the damped package model with I = cos and Q = sin of 1 MHz at
+-6 dBFS and reads both outputs' SNDR, the gain ratio and the phase from the exact edge times over
+three tone periods after 1 us of filter settling. Without mismatch the channels are identical,
+so the image rejection there only shows that the pair adds no systematic error. The phase error
+stays at a few thousandths of a degree, because it comes from the small difference of the two
+loops' delays against a 1 us period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - iq_tone, no mismatch (CI 2f1df48)
+     - tt
+     - slow_hot
+     - Limit
+   * - SNDR of I (dB)
+     - 71.7
+     - 69.1
+     - at least 46
+   * - SNDR of Q (dB)
+     - 74.0
+     - 71.3
+     - at least 46
+   * - Phase error (deg)
+     - 0.005
+     - 0.003
+     -
+   * - Image rejection (dB)
+     - 87.7
+     - 90.5
+     - at least 45
+   * - f0 of I and Q with the tone (MHz)
+     - 33.3, 33.2
+     - 23.5, 23.4
+     -
+
+Ten mismatch samples of the same bench at tt (``make iq-records``, page "I/Q pair records")
+give the image rejection with the random mismatch of both channels, and the page lists each
+sample. An earlier run of those ten samples at commit 0594c13, over five tone periods, gave 50.8
+to 70.9 dB with phase errors of at most 0.052 degrees, so the gain match sets the image
+rejection.
+
+.. figure:: iq_spectrum.png
+   :width: 90 %
+
+   Spectra of OUTI and OUTQ from iq_tone at tt without mismatch, reconstructed from the exact
+   edge times (``make iq-records`` at 2f1df48, the run without mismatch).
+
+Coupling
+~~~~~~~~
+
+Each channel is a free-running oscillator near f0, so two on one supply can beat inside the
+band or pull each other into lock, and locked loops show no beat and no spur. iq_idle holds VINQ
+at VDD/2 and steps VINI to +0.2 of full scale, so f0 of I falls by about 4 %, and reads both f0
+from their edges before and after the step. The pull is the shift of f0 of Q as a fraction of
+the detuning. The crosstalk is the shift of the duty of OUTQ, referred to full scale, and the
+spur is the largest in-band component of OUTQ while the channels beat, from a Hann window over
+three whole beat periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - iq_idle at tt (CI 2f1df48)
+     - Value
+     - Limit
+   * - f0 of I before and after the step (MHz)
+     - 38.06, 36.42
+     -
+   * - f0 of Q before and after the step (MHz)
+     - 38.03, 38.06
+     -
+   * - Pull of Q as a fraction of the detuning
+     - 0.022
+     - at most 0.1
+   * - Crosstalk (dBFS)
+     - -82.7
+     - at most -60
+   * - Largest in-band spur of OUTQ (dBFS)
+     - -84.1 (at 3.29 MHz)
+     - at most -60
+
+Before the step the two identical channels run 36 kHz apart and pull each other slightly, which
+is most of the pull figure. VDD ripples by about 10 mV peak to peak at the pair behind the
+package model.
+
+The planted slip that leaves out the VCM divider of channel Q and feeds it from VCMI raises the
+pull to 0.090, the crosstalk to -74.7 dBFS and the spur to -71.8 dBFS, and still passes every
+row. It is therefore a listed miss (signoff/pending), and the page "Design failures" gives the
+reason. Both VCM nets already follow VDD/2 through their capacitors, and no channel draws DC
+current from VCM, so a shared divider adds only the other channel's kickback.
+
+Not simulated for the pair: substrate coupling between the channels, a drawn decoupling
+capacitor and its wiring, a package other than the damped 1 nH model, and the coupling at
+corners other than tt.
 
 Layout
 ------

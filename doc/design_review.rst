@@ -178,11 +178,12 @@ marked *pending* stand in ``signoff/pending`` until their part is built.
        make target, and a damped package model with the pair's own decoupling.
      - iq_gain with 30 samples at tt (rows iq_gain_err and iq_ratio_split, about 10 CPU-s for
        the 30 operating points), iq_tone at tt and slow_hot (rows iq_sndr_i, iq_sndr_q and
-       iq_irr, 9 to 12 CPU-min a run) and iq_idle at tt (rows iq_pull, iq_crosstalk and
-       iq_spur, 5 CPU-min), all through the damped package model. The pair's mismatch
-       transient and its SNDR against level are ``make iq-records``, whose page
-       doc/iq_records.rst gives the CPU time of each run. doc/ci_time.rst still holds a CI run
-       from before the pair.
+       iq_irr, 6.9 and 5.8 CPU-min a run over three tone periods) and iq_idle at tt (rows
+       iq_pull, iq_crosstalk and iq_spur, 4.9 CPU-min), all through the damped package model.
+       In CI 2f1df48 the pair's benches and fault took 22.4 CPU-min, 0.16 of the landed run of
+       8c0aac5, and the whole CI 0.82 of it in 25.5 min (doc/ci_time.rst). The pair's
+       mismatch transient and its SNDR against level are ``make iq-records``, whose page
+       doc/iq_records.rst gives the CPU time of each run.
    * - R21
      - Two loops pulled into lock make no beat and no spur, so a bench that only reads the
        largest in-band spur passes at the worst coupling.
@@ -192,7 +193,7 @@ marked *pending* stand in ``signoff/pending`` until their part is built.
        periods fit in about 2 us, and a planted coupling fault.
      - iq_idle at tt, rows iq_pull, iq_crosstalk and iq_spur, with both f0 from edges and
        three whole beat periods of 1.64 MHz after the step (0.022, -82.7 dBFS and -84.1 dBFS
-       in ``signoff sim signoff/juradm.toml iq_idle --corner tt`` on fb652f3). The planted
+       in CI 2f1df48). The planted
        fault ``pair_coupling`` (VCMQ's divider left out, VCMI for both channels) passes them
        with a pull of 0.090, so it stands in signoff/pending as a listed miss.
    * - R22

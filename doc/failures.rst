@@ -725,6 +725,9 @@ Attempt  Change                                                                 
          at tt and 90.5 dB at slow_hot                                                 and the target is met.
 =======  ============================================================================  ===============================================================
 
+In CI 2f1df48, on a clean clone with the machine to itself, iq_tone took 6.9 CPU-min at tt and
+5.8 at slow_hot (page "CI time").
+
 The settling time came from the 6.2 us records of attempt 2, with the window held at 1.15 us
 and the filter started earlier by the settle given. The SNDR moves by less than 0.5 dB from 1.0
 to 1.15 us, more than 24 dB above the row.

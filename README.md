@@ -57,8 +57,8 @@ from that mismatch.
 
 ## Results
 
-Every figure comes from `.ci/run` on a clean clone at commit db3218e (`signoff run` on
-signoff/juradm.toml and signoff/juradm_core.toml, run "CI db3218e"). "Extracted" means that
+Every figure comes from `.ci/run` on a clean clone at commit 2f1df48 (`signoff run` on
+signoff/juradm.toml and signoff/juradm_core.toml, run "CI 2f1df48"). "Extracted" means that
 juradm_cmp, juradm_ota and juradm_rc were simulated from the extraction of their layouts, with
 the bias and driver as schematics with estimated wire loads. signoff's own table calls such
 mixed runs "on the schematic". "Model" means the event-driven model of the loop, whose
@@ -67,17 +67,23 @@ noise is an estimate from .noise.
 
 | Row | Limit | View | Run | tt | slow | slow_hot | fast | Status |
 |---|---|---|---|---|---|---|---|---|
-| Idle limit cycle f0 (MHz) | 20 to 70 | extracted | CI db3218e | 38.1 | 32.1 | 26.8 | 54.9 | met |
-| Comparator delay at 10 mV (ns) | at most 1.0 | extracted | CI db3218e | 0.73 | 0.83 | 0.89 | 0.62 | met |
-| Comparator delay, worst of 30 mismatch samples (ns) | at most 1.0 | extracted | CI db3218e | 0.74 | | 0.93 | | met (project row) |
-| Offset sigma, 30 mismatch samples (mV) | at most 4.0 | extracted | CI db3218e | 2.68 | | | | met |
-| OTA phase margin (deg) | at least 55 | extracted | CI db3218e | 79.2 | 84.1 | 85.5 | 69.6 | met |
-| Oscillating after VDD crosses 1.08 V (us) | at most 2.0 | extracted | CI db3218e | 0 | 0.07 | 0 | 0.06 | met |
-| Power (mW) | at most 1.2 | extracted | CI db3218e | 1.06 | | | | met |
-| SNDR, 1 MHz at -6 dBFS, transistors (dB) | at least 46 | extracted | CI db3218e | 76.9 | 71.6 | 71.1 | 73.7 | met |
-| Bias start-up (us) | at most 1.0 | schematic | CI db3218e | 0.12 | 0.21 | 0.16 | 0.09 | met |
-| SNDR, 1 MHz at -6 dBFS (dB) | at least 46 at the slow corners | model | CI db3218e | 60.3 | 60.2 | 56.4 | 64.0 | met |
-| Model f0 against transistors (%) | at most 10 | model | CI db3218e | 1.3 | 2.2 | 1.3 | 1.5 | met |
+| Idle limit cycle f0 (MHz) | 20 to 70 | extracted | CI 2f1df48 | 38.1 | 32.1 | 26.8 | 54.9 | met |
+| Comparator delay at 10 mV (ns) | at most 1.0 | extracted | CI 2f1df48 | 0.73 | 0.83 | 0.89 | 0.62 | met |
+| Comparator delay, worst of 30 mismatch samples (ns) | at most 1.0 | extracted | CI 2f1df48 | 0.74 | | 0.93 | | met (project row) |
+| Offset sigma, 30 mismatch samples (mV) | at most 4.0 | extracted | CI 2f1df48 | 2.68 | | | | met |
+| OTA phase margin (deg) | at least 55 | extracted | CI 2f1df48 | 79.2 | 84.1 | 85.5 | 69.6 | met |
+| Oscillating after VDD crosses 1.08 V (us) | at most 2.0 | extracted | CI 2f1df48 | 0 | 0.07 | 0 | 0.06 | met |
+| Power (mW) | at most 1.2 | extracted | CI 2f1df48 | 1.06 | | | | met |
+| SNDR, 1 MHz at -6 dBFS, transistors (dB) | at least 46 | extracted | CI 2f1df48 | 76.9 | 71.6 | 71.1 | 73.7 | met |
+| Bias start-up (us) | at most 1.0 | schematic | CI 2f1df48 | 0.12 | 0.21 | 0.16 | 0.09 | met |
+| SNDR, 1 MHz at -6 dBFS (dB) | at least 46 at the slow corners | model | CI 2f1df48 | 60.3 | 60.2 | 56.4 | 64.0 | met |
+| Model f0 against transistors (%) | at most 10 | model | CI 2f1df48 | 1.3 | 2.2 | 1.3 | 1.5 | met |
+| Pair: gain difference, worst of 30 mismatch samples (%) | at most 1.0 | extracted | CI 2f1df48 | 0.84 | | | | met (project row) |
+| Pair: least Rfb/Rin difference, 30 samples (ppm) | at least 0.1 | extracted | CI 2f1df48 | 2.1 | | | | met (project row) |
+| Pair: SNDR of I and of Q, 1 MHz at -6 dBFS (dB) | at least 46 | extracted | CI 2f1df48 | 71.7, 74.0 | | 69.1, 71.3 | | met (project rows) |
+| Pair: image rejection, no mismatch (dB) | at least 45 | extracted | CI 2f1df48 | 87.7 | | 90.5 | | met (project row) |
+| Pair: pull of Q as a fraction of the detuning | at most 0.1 | extracted | CI 2f1df48 | 0.022 | | | | met (project row) |
+| Pair: crosstalk and largest in-band spur of OUTQ (dBFS) | at most -60 | extracted | CI 2f1df48 | -82.7, -84.1 | | | | met (project rows) |
 
 The comparator meets the design target of 0.90 ns at every corner on the extraction, and its
 delay holds at the five crossings of the ranges (0.71 to 0.80 ns, doc/crossings.rst). The same
@@ -86,20 +92,29 @@ limit. On the schematic it takes 0.781 ns at slow_hot, so the layout adds 0.105 
 mismatch the loop's offset is -0.03 mV at tt, because the OTA's drive is sized for its sink's
 current and OUT is taken from FB.
 
-In CI db3218e both configurations ended SIGNOFF PASS, held no open item and passed `signoff run
---release`, and every planted fault of that commit was caught. Rin at half length drops the model's SNDR to 26.5 dB at slow and 26.2 dB
-at slow_hot, the Miller capacitor on the mirror diode fails the phase margin, the comparator bias without its
-start-up injector fails bias_start at every corner, and a crossed common-centroid unit fails LVS.
-bias_up releases both bias loops from their zero-current operating point, which a transient
-from a `uic` start cannot replace. DRC and LVS pass on the three drawn cells.
-The pair's coupling fault came later. iq_idle does not catch it, so
-[signoff/pending](signoff/pending) lists it as an open item (doc/failures.rst).
+The I/Q pair's gain difference has a sigma of 0.288% over its 30 samples, which gives 56.8 dB of
+image rejection at 1 sigma from gain alone and 47.5 dB at the worst sample. Both channels of the
+pair draw 2.11 mW at tt. The datasheet's section "I/Q pair" gives the pair's figures and their
+runs.
 
-The CI of 8c0aac5 and of db3218e ran as `.ci/run` on clean clones on one machine in one session
-(`make ci-time LANDED=8c0aac5`, then `doc/ci_time.py time` for the later new runs). The new run
-took 102.5 CPU-minutes and 17.0 minutes, against 134.4 and 22.2, so it takes 0.76 of the landed
-run's CPU time (doc/ci_time.rst). The slowest bench is comp_step at 27.8 CPU-minutes over 64
-runs, about 26 s a run, and loop_idle follows at 25.8 over 34 runs.
+In CI 2f1df48 signoff/juradm_core.toml ended SIGNOFF PASS and signoff/juradm.toml SIGNOFF OPEN,
+because the pair's planted coupling fault is a listed miss. Leaving out the VCM divider of
+channel Q and feeding it from VCMI raises the pull to 0.090, just inside its 0.1 limit, so
+iq_idle does not catch it, and [signoff/pending](signoff/pending) lists it with the reason
+(doc/failures.rst). Every other planted fault is caught. Rin at half length drops the model's
+SNDR to 26.5 dB at slow and 26.2 dB at slow_hot, the Miller capacitor on the mirror diode fails
+the phase margin, the comparator bias without its start-up injector fails bias_start at every
+corner, and a crossed common-centroid unit fails LVS. bias_up releases both bias loops from
+their zero-current operating point, which a transient from a `uic` start cannot replace. DRC and
+LVS pass on the three drawn cells.
+
+The CI of 8c0aac5 and of 2f1df48 ran as `.ci/run` on clean clones on one machine in one session,
+one after the other (`make ci-time LANDED=8c0aac5`). The new run took 115.6 CPU-minutes and
+25.5 minutes, against 141.0 and 23.5, so it takes 0.82 of the landed run's CPU time
+(doc/ci_time.rst). The pair's benches and its fault take 22.4 CPU-minutes of it, 0.16 of the
+landed run, and iq_tone takes 6.9 CPU-minutes a run at tt. The slowest bench is comp_step at
+27.3 CPU-minutes over 64 runs. loop_idle now starts from a solved operating point and measures
+0.25 to 0.68 us, which took its CPU time to 0.63 of the earlier deck's.
 
 | juradm_rc | juradm_ota | juradm_cmp |
 |---|---|---|
@@ -153,6 +168,10 @@ SIGNOFF_RUN=FOLDER` reruns the long records (the model from -60 to 0 dBFS at eac
 loop_sine at -20 and 0 dBFS at tt, in doc/long_records.rst), the DC sweep of loop_idle at tt,
 the schematic runs at the four corners, and redraws every curve of the datasheet from them and
 from the sign-off run in FOLDER.
+
+`make iq-records JOBS=N` runs iq_tone on the I/Q pair at tt with ten mismatch samples and at
+five input levels, and writes the figures of every run, failures too, with its commit and CPU
+time to doc/iq_records.rst, and the spectra of both outputs to doc/iq_spectrum.png.
 
 Two more runs stay outside CI and write generated pages under doc/. `make headroom` prints the
 headroom of every pair, tail and mirror of the comparator and the OTA on the schematic at the
