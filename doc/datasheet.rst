@@ -992,10 +992,10 @@ loops' delays against a 1 us period.
      -
 
 Ten mismatch samples of the same bench at tt (``make iq-records``, page "I/Q pair records")
-give the image rejection with the random mismatch of both channels, and the page lists each
-sample. An earlier run of those ten samples at commit 0594c13, over five tone periods, gave 50.8
-to 70.9 dB with phase errors of at most 0.052 degrees, so the gain match sets the image
-rejection.
+give 50.8 to 71.1 dB of image rejection with phase errors of at most 0.053 degrees, so the
+gain match sets the image rejection. Every sample's SNDR is at least 69.5 dB. The same page
+gives the SNDR against input level at tt, where the run at 0.9 of full scale found no operating
+point and is listed as failed.
 
 .. figure:: iq_spectrum.png
    :width: 90 %
