@@ -934,10 +934,10 @@ by printing both channels' Rfb/Rin.
      - 2.1 ppm
      - at least 0.1 ppm (project row iq_ratio_split)
    * - Image rejection from gain alone at 1 sigma
-     - 56.8 dB
+     - 56.9 dB
      -
    * - Image rejection from gain alone at the worst sample
-     - 47.5 dB
+     - 47.6 dB
      -
 
 The sigma of 0.288 % lies above the 0.25 % that the kit's rppd matching predicts for the
@@ -993,7 +993,11 @@ loops' delays against a 1 us period.
 
 Ten mismatch samples of the same bench at tt (``make iq-records``, page "I/Q pair records")
 give 50.8 to 71.1 dB of image rejection with phase errors of at most 0.053 degrees, so the
-gain match sets the image rejection. Every sample's SNDR is at least 69.5 dB. The same page
+gain match sets the image rejection. The phase error's spread (about 0.03 degrees) is some four
+times the plan's estimate and follows the difference of the two limit cycles. Every sample's
+SNDR is at least 69.5 dB. At -20 dBFS the Q channel reads 59.3 dB against 69.6 dB on I, which
+is not explained yet. The page's CPU times are the spans of each run's log, and 13 runs shared 8
+cores there, so they overstate the CPU time. The same page
 gives the SNDR against input level at tt, where the run at 0.9 of full scale found no operating
 point and is listed as failed.
 

@@ -92,8 +92,8 @@ limit. On the schematic it takes 0.781 ns at slow_hot, so the layout adds 0.105 
 mismatch the loop's offset is -0.03 mV at tt, because the OTA's drive is sized for its sink's
 current and OUT is taken from FB.
 
-The I/Q pair's gain difference has a sigma of 0.288% over its 30 samples, which gives 56.8 dB of
-image rejection at 1 sigma from gain alone and 47.5 dB at the worst sample. Both channels of the
+The I/Q pair's gain difference has a sigma of 0.288% over its 30 samples, which gives 56.9 dB of
+image rejection at 1 sigma from gain alone and 47.6 dB at the worst sample. Both channels of the
 pair draw 2.11 mW at tt. The datasheet's section "I/Q pair" gives the pair's figures and their
 runs.
 
