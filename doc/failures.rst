@@ -869,3 +869,10 @@ the cosine's peak on I, so VINI sits at 1.14 V there while X is held at VCM and 
 its trip point. The runs at 0.1, 0.25, 0.5 and 0.71 of full scale and the ten mismatch samples
 at -6 dBFS finished. The bench was not changed, and the page "I/Q pair records" lists the level
 as failed.
+
+bias_up drifts at the end of its ramps under mismatch
+-----------------------------------------------------
+
+``signoff sim signoff/juradm.toml bias_up --corner tt --samples 2`` read ramp_end_err_pct of 11
+to 17%, over the 10% of the project row bias_ramp_end, which runs without mismatch and reads
+well inside it. Nothing judges the samples, and the cause was not looked into. It stays open.
