@@ -22,7 +22,7 @@ tables: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -v tests
 
-signoff: $(STAMP) layout
+signoff: $(STAMP) layout latchup
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
@@ -34,9 +34,14 @@ signoff: $(STAMP) layout
 
 # drawn blocks: build/gds/CELL.gds, and their pictures under doc/
 LAYOUT_CELLS := juradm_rc juradm_ota juradm_cmp
-.PHONY: layout layout-pictures
+.PHONY: layout layout-pictures latchup
 layout: $(STAMP)
 	$(PYTHON) layout/juradm_layout.py $(LAYOUT_CELLS)
+
+# the kit's latch-up rule LU.b at each part of N+Activ, which the kit's deck
+# judges only per shape; any part beyond the limit fails the build
+latchup: layout
+	$(PYTHON) layout/latchup.py $(LAYOUT_CELLS)
 
 layout-pictures: layout
 	$(PYTHON) layout/plot.py $(LAYOUT_CELLS)

@@ -34,6 +34,12 @@ DEVICES = [ROOT / "build" / "gds" / "devices"]
 # position of some spines, and "drain_metal" keeps the Metal1 of a device's
 # drain strips only over that many um next to their pins.
 #
+# Substrate ties stand between the long tail devices of the comparator's
+# bottom row, so that every part of their 13 um fingers lies within the 20 um
+# of the kit's latch-up rule LU.b of a tie (18.7 um at the worst, from
+# layout/latchup.py). A tie sits at the row's channel edge, 12.5 um above the
+# fingers' far ends, so ties stand at most about 31 um apart along the row.
+#
 # The comparator runs its signal up through the rows and back. The first pair
 # (two-finger units, which share each drain strip and so halve the junction
 # area on a1p and a1n) sits with its loads above the tails. The row above
@@ -64,7 +70,7 @@ PLACEMENT = {
         "caps": ["xcc"],
     },
     "juradm_cmp": {
-        "rows": ["mirror tie xhystail xa1tail xa2tail tie xa3tail xtail xlowdiode tie tie xlowsource tie",
+        "rows": ["mirror tie xhystail xa1tail tie xa2tail tie xa3tail xtail xlowdiode tie tie xlowsource tie",
                  "mirror tie ^xa1loadp dummy xa1p.1 xa1n.1 xa1n.2 xa1p.2 dummy xa1loadn xa1top tie"
                  " xa3loadp.1 xa3loadp.2 xa3top ^xa3loadn.2 xa3loadn.1",
                  "gap=4 tie xhysn ^xa2p ^xa2n xhysp xa2loadn.3 xa2loadn.2 xa2loadn.1 xa2top"
