@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""Latch-up tie distance of the drawn blocks (the kit's rule LU.b, at each part of N+Activ)
-
-The kit's layout rules limit the space from any portion of N+Activ outside
-NWell to a substrate tie to 20 um (SG13G2 Layout Rules, 7.2 Latch-up, LU.b).
-The kit's KLayout deck, which the sign-off runs, flags an N+Activ shape only
-when no part of it reaches a grown tie, so a long device whose near end lies
-beside a tie passes there while its far end does not. This check grows every
-substrate tie (p+ Activ outside NWell) by a disc of the limit's radius and
-reports each part of N+Activ outside NWell that is left uncovered.
-
-The disc is a polygon inscribed in the circle, so it covers a little less
-than the circle does, and a layout that passes here meets the limit.
-"""
+"""Latch-up tie distance of the drawn blocks"""
 
 import argparse
 import math
@@ -21,9 +9,13 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMIT = 20.0            # um, rule LU.b
+# The kit's rule LU.b (SG13G2 Layout Rules, section 7.2 Latch-up) holds every part of N+Activ
+# outside NWell within 20 um of a substrate tie. The kit's KLayout deck passes a shape when any
+# part of it reaches a grown tie, so a long finger beside a tie at one end only passes there.
+# Here each tie grows by a disc inscribed in the circle, and any part of N+Activ left over fails.
+LIMIT = 20.0            # um
 RULE = "Max. space from each part of N+Activ outside NWell to a substrate tie is 20.0 um"
-DISC_VERTICES = 256     # the inscribed disc falls short of the circle by 20 um * (1 - cos(pi/256)), 1.5 nm
+DISC_VERTICES = 256     # short of the circle by under 3 nm, with each vertex rounded inwards
 RESOLUTION = 0.005      # um, the kit's drawing grid, to which the worst distance is searched
 
 # Layers (layer, datatype) of the kit's layer map
