@@ -109,9 +109,10 @@ estimated wire loads. "Schematic" means the hand-written SPICE of every block wi
 wire loads. "Model" means the event-driven model of the loop, whose parameters the model bench
 measures on block decks of the same netlists at the same corner.
 
-Every row comes from ``.ci/run`` on a clean clone at commit db3218e, which ran ``signoff run``
-on signoff/juradm.toml and signoff/juradm_core.toml (run "CI db3218e" in the table). Both
-configurations ended SIGNOFF PASS. The model rows come from the model bench of that run, at each
+Every row comes from ``.ci/run`` on a clean clone at commit b446a60, which ran ``signoff run``
+on signoff/juradm.toml and signoff/juradm_core.toml (run "CI b446a60" in the table). Every row
+was met there. signoff/juradm_core.toml ended SIGNOFF PASS, and signoff/juradm.toml SIGNOFF OPEN
+because of the I/Q pair's listed fault (see `Open items`_). The model rows come from the model bench of that run, at each
 corner. The offset sigma comes from 30 fixed-seed mismatch samples at tt, and the comparator's
 mismatch row from the same 30 draws at tt and at slow_hot. An empty cell was not simulated at
 that corner.
@@ -136,7 +137,7 @@ that corner.
      - 32.1
      - 26.8
      - 54.9
-     - CI db3218e
+     - CI b446a60
      - met
    * - Comparator delay at 10 mV beyond the trip point, worse edge, ns
      - at most 1.0
@@ -145,7 +146,7 @@ that corner.
      - 0.83
      - 0.89
      - 0.62
-     - CI db3218e
+     - CI b446a60
      - met
    * - Loop input-referred offset sigma, 30 samples, mV
      - at most 4.0
@@ -154,7 +155,7 @@ that corner.
      -
      -
      -
-     - CI db3218e
+     - CI b446a60
      - met
    * - OTA phase margin in the loaded integrator, deg
      - at least 55
@@ -163,7 +164,7 @@ that corner.
      - 84.1
      - 85.5
      - 69.6
-     - CI db3218e
+     - CI b446a60
      - met
    * - Oscillating after VDD crosses 1.08 V, us
      - at most 2.0
@@ -172,7 +173,7 @@ that corner.
      - 0.07
      - 0
      - 0.06
-     - CI db3218e
+     - CI b446a60
      - met
    * - Total power, idle, mW
      - at most 1.2
@@ -181,7 +182,7 @@ that corner.
      -
      -
      -
-     - CI db3218e
+     - CI b446a60
      - met
    * - SNDR, 1 MHz at -6 dBFS, 4 MHz band, dB
      - at least 46
@@ -190,25 +191,25 @@ that corner.
      - 60.2
      - 56.4
      - 64.0
-     - CI db3218e
+     - CI b446a60
      - met at slow and slow_hot
    * - Model f0 against the transistors' f0, %
      - at most 10
      - model
      - 1.3
-     - 2.2
+     - 2.1
      - 1.3
      - 1.5
-     - CI db3218e
+     - CI b446a60
      - met
    * - SNDR, transistor record with no device noise, dB
      - at least 46
      - extracted
-     - 76.9
-     - 71.6
-     - 71.1
-     - 73.7
-     - CI db3218e
+     - 76.8
+     - 71.5
+     - 71.0
+     - 73.6
+     - CI b446a60
      - met
    * - Bias current within 10% after VDD crosses 1.08 V, us
      - at most 1.0
@@ -217,7 +218,7 @@ that corner.
      - 0.21
      - 0.16
      - 0.09
-     - CI db3218e
+     - CI b446a60
      - met
    * - Bias current at the end of a supply ramp against a started copy, %
      - at most 10
@@ -226,16 +227,16 @@ that corner.
      - 0.0005
      - 0.0003
      - 0.0002
-     - CI db3218e
+     - CI b446a60
      - met
    * - Comparator delay, worst of 30 mismatch samples, ns
      - at most 1.0
      - extracted
-     - 0.74
+     - 0.76
      -
-     - 0.93
+     - 0.92
      -
-     - CI db3218e
+     - CI b446a60
      - met at tt and slow_hot
    * - SNDR, model, stretch, dB
      - at least 52
@@ -244,7 +245,7 @@ that corner.
      - 60.2
      - 56.4
      - 64.0
-     - CI db3218e
+     - CI b446a60
      - met
    * - Comparator delay, stretch, ns
      - at most 0.5
@@ -253,7 +254,7 @@ that corner.
      - 0.83
      - 0.89
      - 0.62
-     - CI db3218e
+     - CI b446a60
      - missed
 
 The specification holds the model's SNDR at the slow corners only, and the power at tt only.
@@ -269,20 +270,20 @@ mismatch samples the extracted delay spreads as follows.
 .. list-table::
    :header-rows: 1
 
-   * - Comparator delay over 30 mismatch samples, extracted (CI db3218e)
+   * - Comparator delay over 30 mismatch samples, extracted (CI b446a60)
      - tt
      - slow_hot
    * - Nominal, ns
      - 0.727
      - 0.886
    * - Lowest and highest sample, ns
-     - 0.714, 0.743
-     - 0.882, 0.925
+     - 0.717, 0.755
+     - 0.877, 0.921
    * - Mean and sigma, ns
-     - 0.729, 0.0074
-     - 0.896, 0.0086
+     - 0.729, 0.0079
+     - 0.894, 0.0094
 
-The worst sample at slow_hot keeps 7.5% under the limit. On the schematic the comparator takes
+The worst sample at slow_hot keeps 7.9% under the limit. On the schematic the comparator takes
 0.781 ns at slow_hot, so the layout adds 0.105 ns there (see `Schematic and extraction`_). The
 page "Design failures" records the attempts and where the time goes.
 
@@ -306,9 +307,8 @@ PMOS). Each of these stages still switches, and the delay row holds there.
 Further figures
 ~~~~~~~~~~~~~~~
 
-These figures hold no limit. They come from the same CI run (CI db3218e), on the extracted
-blocks. The
-model uses the second gain-bandwidth, because in the loop the OTA drives all of Cint into the
+These figures hold no limit. They come from CI db3218e, on the extracted blocks, with the
+comparator drawn without the substrate tie between xa1tail and xa2tail. The model uses the second gain-bandwidth, because in the loop the OTA drives all of Cint into the
 virtual ground, while the open-loop copy of ota_loop leaves the X plate of Cint floating.
 
 .. list-table::
@@ -591,7 +591,7 @@ the commit named, after ``make layout``, one corner at a time. ota_headroom ran 
 of the driver nets in ota_loop and the model decks (page "Design failures"). The delays of Q,
 QB, FB and OUT and the mean of VCM come from copies of tb/loop_idle.spice that also save Q, QB
 and VCM, run the same way on the trees of 7efd8a9 and 7f451a1. The comparator of the slow_hot
-margin came after these runs, so the tables under Performance give CI db3218e, and the DC
+margin came after these runs, so the tables under Performance give CI b446a60, and the DC
 transfer and the long records below still give bf57fca.
 
 DC transfer
@@ -804,7 +804,7 @@ What was not simulated
 Open items
 ----------
 
-Every row of the specification is met in CI 2f1df48. The three circuit faults of the single channel
+Every row of the specification is met in CI b446a60. The three circuit faults of the single channel
 and the layout fault are caught. The planted fault that leaves out the start-up injector of the
 comparator bias fails bias_start at every corner, because bias_up releases both bias loops from
 their zero-current operating point and finds the comparator's loop still off there (0.15 nA at
@@ -814,7 +814,7 @@ The pair's rows are met as well. Its planted coupling fault, a shared VCM, passe
 stands in signoff/pending as a listed miss, so signoff/juradm.toml ends SIGNOFF OPEN and
 signoff/juradm_core.toml SIGNOFF PASS.
 
-The model rows are met at every corner in CI db3218e. The model's SNDR rests on the noise
+The model rows are met at every corner in CI b446a60. The model's SNDR rests on the noise
 estimates from .noise, so it is an estimate as well.
 
 The design target of 0.90 ns for the comparator at every corner is met (0.886 ns at slow_hot).
@@ -915,7 +915,7 @@ by printing both channels' Rfb/Rin.
    :header-rows: 1
    :widths: 60 20 20
 
-   * - 30 mismatch samples at tt (CI 2f1df48)
+   * - 30 mismatch samples at tt (CI b446a60)
      - Value
      - Limit
    * - Mean of the signed gain difference, I against Q
@@ -966,25 +966,25 @@ loops' delays against a 1 us period.
    :header-rows: 1
    :widths: 34 22 22 22
 
-   * - iq_tone, no mismatch (CI 2f1df48)
+   * - iq_tone, no mismatch (CI b446a60)
      - tt
      - slow_hot
      - Limit
    * - SNDR of I (dB)
-     - 71.7
-     - 69.1
+     - 71.8
+     - 69.3
      - at least 46
    * - SNDR of Q (dB)
-     - 74.0
-     - 71.3
+     - 74.6
+     - 71.2
      - at least 46
    * - Phase error (deg)
-     - 0.005
+     - 0.004
      - 0.003
      -
    * - Image rejection (dB)
-     - 87.7
-     - 90.5
+     - 88.6
+     - 91.3
      - at least 45
    * - f0 of I and Q with the tone (MHz)
      - 33.3, 33.2
@@ -1022,32 +1022,32 @@ three whole beat periods.
    :header-rows: 1
    :widths: 60 20 20
 
-   * - iq_idle at tt (CI 2f1df48)
+   * - iq_idle at tt (CI b446a60)
      - Value
      - Limit
    * - f0 of I before and after the step (MHz)
      - 38.06, 36.42
      -
    * - f0 of Q before and after the step (MHz)
-     - 38.03, 38.06
+     - 38.02, 38.06
      -
    * - Pull of Q as a fraction of the detuning
-     - 0.022
+     - 0.025
      - at most 0.1
    * - Crosstalk (dBFS)
-     - -82.7
+     - -84.2
      - at most -60
    * - Largest in-band spur of OUTQ (dBFS)
-     - -84.1 (at 3.29 MHz)
+     - -84.0 (at 3.29 MHz)
      - at most -60
 
-Before the step the two identical channels run 36 kHz apart and pull each other slightly, which
+Before the step the two identical channels run 41 kHz apart and pull each other slightly, which
 is most of the pull figure. VDD ripples by about 10 mV peak to peak at the pair behind the
 package model.
 
 The planted slip that leaves out the VCM divider of channel Q and feeds it from VCMI raises the
-pull to 0.090, the crosstalk to -74.7 dBFS and the spur to -71.8 dBFS, and still passes every
-row. It is therefore a listed miss (signoff/pending), and the page "Design failures" gives the
+pull to 0.092, the crosstalk to -74.6 dBFS and the spur to -71.7 dBFS in CI b446a60, and still
+passes every row. It is therefore a listed miss (signoff/pending), and the page "Design failures" gives the
 reason. Both VCM nets already follow VDD/2 through their capacitors, and no channel draws DC
 current from VCM, so a shared divider adds only the other channel's kickback.
 
@@ -1081,7 +1081,14 @@ which takes 1.4 fF off a1p and a1n against the tail, and the silicided drain car
 over the rest of each 10 um finger. That resistance is in neither the capacitance-only
 extraction nor the device model. A schematic run with 100 Ohm in series with each drain, more
 than the strip can add, moved the delay at slow_hot by 4 ps (page "Design failures"). The cell is
-85.2 x 70.3 um.
+86.9 x 70.3 um.
+
+Substrate ties (ptap1 on VSS) stand in every row of the comparator that holds NMOS devices. In
+the bottom row they also stand between the long tails, one of them between xa1tail and xa2tail. The kit's rule LU.b
+(SG13G2 Layout Rules, section 7.2 Latch-up) holds every part of N+Activ outside NWell within
+20 um of a substrate tie. The kit's KLayout deck, which the sign-off's DRC runs, flags a shape
+only when no part of it reaches a tie, so ``make latchup`` measures each part instead and fails
+above 20 um. ``make signoff`` runs it after ``make layout``.
 
 The extraction's wire capacitance on the comparator's nets is design information, not a row.
 ``make net-capacitance`` prints it from the extracted netlist, counting every extracted
@@ -1151,21 +1158,25 @@ zero on the cell of attempt 5.7 (page "Design failures").
      - Area, um2
      - Extracted wiring, fF
      - DRC, LVS
+     - Farthest N+Activ from a substrate tie, um
    * - juradm_rc
      - 2922
      - 124
      - pass
+     - no N+Activ
    * - juradm_ota
      - 2515
      - 93
      - pass
+     - 12.5
    * - juradm_cmp
-     - 5993
-     - 254
+     - 6109
+     - 255
      - pass
+     - 18.7
 
-The figures come from the run of signoff/juradm_core.toml in CI db3218e. Density and antenna
-rules were not run.
+The figures come from CI b446a60, the first three from its run of signoff/juradm_core.toml and
+the last from its ``make latchup`` (at most 20 um). Density and antenna rules were not run.
 
 .. figure:: layout_juradm_rc.png
 

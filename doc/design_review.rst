@@ -6,7 +6,7 @@ case, and the plan carries its fix. Findings R1 to R9 came from the first review
 second reading of the plan. Findings R10 to R16 came from the review of the revised comparator
 and of the drawn core, after the first comparator missed its delay. R17 to R19 were found while
 the model and its bench were built. R20 to R25 came from the review of the comparator's
-extraction and of the I/Q pair, with the whole specification built and only comp_delay open. R26 and R27 came from a later review of the signed-off core, with every row met. The last column names the row, test or run that covers it. Rows
+extraction and of the I/Q pair, with the whole specification built and only comp_delay open. R26 and R27 came from a later review of the signed-off core, with every row met. R28 came from a reading of the drawn comparator against the kit's latch-up rule. The last column names the row, test or run that covers it. Rows
 marked *pending* stand in ``signoff/pending`` until their part is built.
 
 .. list-table::
@@ -254,3 +254,12 @@ marked *pending* stand in ``signoff/pending`` until their part is built.
        0.886 ns at slow_hot, and the layout adds 0.105 ns there.
      - comp_delay at every corner, and comp_delay_mismatch over the same 30 draws at tt and at
        slow_hot.
+   * - R28
+     - The comparator's tail row had substrate ties only at its ends and beside xa3tail, so the
+       far ends of the 13 um fingers of xa1tail and xa2tail lay 26.0 um from a tie, over the
+       20 um of the kit's rule LU.b. The kit's deck, which the sign-off's drc runs, passes an
+       N+Activ shape when any part of it reaches a grown tie.
+     - Breaks a rule of the kit (latch-up).
+     - A ptap1 between xa1tail and xa2tail: 18.7 um at the worst.
+     - ``make latchup`` on every drawn cell, run by ``make signoff``, and its unit tests
+       (tests/test_latchup.py), among them a long device whose near end alone reaches a tie.

@@ -876,3 +876,18 @@ bias_up drifts at the end of its ramps under mismatch
 ``signoff sim signoff/juradm.toml bias_up --corner tt --samples 2`` read ramp_end_err_pct of 11
 to 17%, over the 10% of the project row bias_ramp_end, which runs without mismatch and reads
 well inside it. Nothing judges the samples, and the cause was not looked into. It stays open.
+
+The comparator's tail row left N+Activ beyond the latch-up limit
+----------------------------------------------------------------
+
+The kit's rule LU.b holds every part of N+Activ outside NWell within 20 um of a substrate tie
+(SG13G2 Layout Rules, 7.2 Latch-up). The comparator's bottom row had ties only at its ends and
+beside xa3tail, so the far ends of the 13 um fingers of xa1tail and of xa2tail lay up to 26.0 um
+from the nearest tie. The sign-off's drc runs the kit's KLayout deck, which flags an N+Activ
+shape only when no part of it reaches a tie grown by 20 um, and each finger's near end reached
+one, so the drc passed.
+
+*Fix:* a ptap1 between xa1tail and xa2tail, which brings the worst part of the cell to 18.7 um.
+``make latchup`` (layout/latchup.py) grows every tie by a disc inscribed in the 20 um circle and
+fails on any part of N+Activ left over, and ``make signoff`` runs it after ``make layout``. On the
+layout without the new tie it reports two parts (26.0 um at the worst).

@@ -57,8 +57,8 @@ from that mismatch.
 
 ## Results
 
-Every figure comes from `.ci/run` on a clean clone at commit 2f1df48 (`signoff run` on
-signoff/juradm.toml and signoff/juradm_core.toml, run "CI 2f1df48"). "Extracted" means that
+Every figure comes from `.ci/run` on a clean clone at commit b446a60 (`signoff run` on
+signoff/juradm.toml and signoff/juradm_core.toml, run "CI b446a60"). "Extracted" means that
 juradm_cmp, juradm_ota and juradm_rc were simulated from the extraction of their layouts, with
 the bias and driver as schematics with estimated wire loads. signoff's own table calls such
 mixed runs "on the schematic". "Model" means the event-driven model of the loop, whose
@@ -67,27 +67,27 @@ noise is an estimate from .noise.
 
 | Row | Limit | View | Run | tt | slow | slow_hot | fast | Status |
 |---|---|---|---|---|---|---|---|---|
-| Idle limit cycle f0 (MHz) | 20 to 70 | extracted | CI 2f1df48 | 38.1 | 32.1 | 26.8 | 54.9 | met |
-| Comparator delay at 10 mV (ns) | at most 1.0 | extracted | CI 2f1df48 | 0.73 | 0.83 | 0.89 | 0.62 | met |
-| Comparator delay, worst of 30 mismatch samples (ns) | at most 1.0 | extracted | CI 2f1df48 | 0.74 | | 0.93 | | met (project row) |
-| Offset sigma, 30 mismatch samples (mV) | at most 4.0 | extracted | CI 2f1df48 | 2.68 | | | | met |
-| OTA phase margin (deg) | at least 55 | extracted | CI 2f1df48 | 79.2 | 84.1 | 85.5 | 69.6 | met |
-| Oscillating after VDD crosses 1.08 V (us) | at most 2.0 | extracted | CI 2f1df48 | 0 | 0.07 | 0 | 0.06 | met |
-| Power (mW) | at most 1.2 | extracted | CI 2f1df48 | 1.06 | | | | met |
-| SNDR, 1 MHz at -6 dBFS, transistors (dB) | at least 46 | extracted | CI 2f1df48 | 76.9 | 71.6 | 71.1 | 73.7 | met |
-| Bias start-up (us) | at most 1.0 | schematic | CI 2f1df48 | 0.12 | 0.21 | 0.16 | 0.09 | met |
-| SNDR, 1 MHz at -6 dBFS (dB) | at least 46 at the slow corners | model | CI 2f1df48 | 60.3 | 60.2 | 56.4 | 64.0 | met |
-| Model f0 against transistors (%) | at most 10 | model | CI 2f1df48 | 1.3 | 2.2 | 1.3 | 1.5 | met |
-| Pair: gain difference, worst of 30 mismatch samples (%) | at most 1.0 | extracted | CI 2f1df48 | 0.84 | | | | met (project row) |
-| Pair: least Rfb/Rin difference, 30 samples (ppm) | at least 0.1 | extracted | CI 2f1df48 | 2.1 | | | | met (project row) |
-| Pair: SNDR of I and of Q, 1 MHz at -6 dBFS (dB) | at least 46 | extracted | CI 2f1df48 | 71.7, 74.0 | | 69.1, 71.3 | | met (project rows) |
-| Pair: image rejection, no mismatch (dB) | at least 45 | extracted | CI 2f1df48 | 87.7 | | 90.5 | | met (project row) |
-| Pair: pull of Q as a fraction of the detuning | at most 0.1 | extracted | CI 2f1df48 | 0.022 | | | | met (project row) |
-| Pair: crosstalk and largest in-band spur of OUTQ (dBFS) | at most -60 | extracted | CI 2f1df48 | -82.7, -84.1 | | | | met (project rows) |
+| Idle limit cycle f0 (MHz) | 20 to 70 | extracted | CI b446a60 | 38.1 | 32.1 | 26.8 | 54.9 | met |
+| Comparator delay at 10 mV (ns) | at most 1.0 | extracted | CI b446a60 | 0.73 | 0.83 | 0.89 | 0.62 | met |
+| Comparator delay, worst of 30 mismatch samples (ns) | at most 1.0 | extracted | CI b446a60 | 0.76 | | 0.92 | | met (project row) |
+| Offset sigma, 30 mismatch samples (mV) | at most 4.0 | extracted | CI b446a60 | 2.68 | | | | met |
+| OTA phase margin (deg) | at least 55 | extracted | CI b446a60 | 79.2 | 84.1 | 85.5 | 69.6 | met |
+| Oscillating after VDD crosses 1.08 V (us) | at most 2.0 | extracted | CI b446a60 | 0 | 0.07 | 0 | 0.06 | met |
+| Power (mW) | at most 1.2 | extracted | CI b446a60 | 1.06 | | | | met |
+| SNDR, 1 MHz at -6 dBFS, transistors (dB) | at least 46 | extracted | CI b446a60 | 76.8 | 71.5 | 71.0 | 73.6 | met |
+| Bias start-up (us) | at most 1.0 | schematic | CI b446a60 | 0.12 | 0.21 | 0.16 | 0.09 | met |
+| SNDR, 1 MHz at -6 dBFS (dB) | at least 46 at the slow corners | model | CI b446a60 | 60.3 | 60.2 | 56.4 | 64.0 | met |
+| Model f0 against transistors (%) | at most 10 | model | CI b446a60 | 1.3 | 2.1 | 1.3 | 1.5 | met |
+| Pair: gain difference, worst of 30 mismatch samples (%) | at most 1.0 | extracted | CI b446a60 | 0.84 | | | | met (project row) |
+| Pair: least Rfb/Rin difference, 30 samples (ppm) | at least 0.1 | extracted | CI b446a60 | 2.1 | | | | met (project row) |
+| Pair: SNDR of I and of Q, 1 MHz at -6 dBFS (dB) | at least 46 | extracted | CI b446a60 | 71.8, 74.6 | | 69.3, 71.2 | | met (project rows) |
+| Pair: image rejection, no mismatch (dB) | at least 45 | extracted | CI b446a60 | 88.6 | | 91.3 | | met (project row) |
+| Pair: pull of Q as a fraction of the detuning | at most 0.1 | extracted | CI b446a60 | 0.025 | | | | met (project row) |
+| Pair: crosstalk and largest in-band spur of OUTQ (dBFS) | at most -60 | extracted | CI b446a60 | -84.2, -84.0 | | | | met (project rows) |
 
 The comparator meets the design target of 0.90 ns at every corner on the extraction, and its
 delay holds at the five crossings of the ranges (0.71 to 0.80 ns, doc/crossings.rst). The same
-30 mismatch draws run at tt and at slow_hot, where the worst gives 0.925 ns, 7.5% under the
+30 mismatch draws run at tt and at slow_hot, where the worst gives 0.921 ns, 7.9% under the
 limit. On the schematic it takes 0.781 ns at slow_hot, so the layout adds 0.105 ns there. With no
 mismatch the loop's offset is -0.03 mV at tt, because the OTA's drive is sized for its sink's
 current and OUT is taken from FB.
@@ -97,16 +97,17 @@ image rejection at 1 sigma from gain alone and 47.6 dB at the worst sample. Both
 pair draw 2.11 mW at tt. The datasheet's section "I/Q pair" gives the pair's figures and their
 runs.
 
-In CI 2f1df48 signoff/juradm_core.toml ended SIGNOFF PASS and signoff/juradm.toml SIGNOFF OPEN,
+In CI b446a60 signoff/juradm_core.toml ended SIGNOFF PASS and signoff/juradm.toml SIGNOFF OPEN,
 because the pair's planted coupling fault is a listed miss. Leaving out the VCM divider of
-channel Q and feeding it from VCMI raises the pull to 0.090, just inside its 0.1 limit, so
+channel Q and feeding it from VCMI raises the pull to 0.092, just inside its 0.1 limit, so
 iq_idle does not catch it, and [signoff/pending](signoff/pending) lists it with the reason
 (doc/failures.rst). Every other planted fault is caught. Rin at half length drops the model's
 SNDR to 26.5 dB at slow and 26.2 dB at slow_hot, the Miller capacitor on the mirror diode fails
 the phase margin, the comparator bias without its start-up injector fails bias_start at every
 corner, and a crossed common-centroid unit fails LVS. bias_up releases both bias loops from
 their zero-current operating point, which a transient from a `uic` start cannot replace. DRC and
-LVS pass on the three drawn cells.
+LVS pass on the three drawn cells, and every part of their N+Activ outside NWell lies within
+20 um of a substrate tie (`make latchup`, 18.7 um at the worst, on juradm_cmp).
 
 The CI of 8c0aac5 and of 2f1df48 ran as `.ci/run` on clean clones on one machine in one session,
 one after the other (`make ci-time LANDED=8c0aac5`). The new run took 115.6 CPU-minutes and
@@ -115,6 +116,12 @@ one after the other (`make ci-time LANDED=8c0aac5`). The new run took 115.6 CPU-
 landed run, and iq_tone takes 6.9 CPU-minutes a run at tt. The slowest bench is comp_step at
 27.3 CPU-minutes over 64 runs. loop_idle now starts from a solved operating point and measures
 0.25 to 0.68 us, which took its CPU time to 0.63 of the earlier deck's.
+
+CI b446a60 ran once, alone on the machine, as `.ci/run` on a clean clone with an empty HOME
+(`doc/ci_time.py time`). It took 97.5 CPU-minutes and 23.1 minutes, and its slowest bench is
+comp_step at 22.3 CPU-minutes over 64 runs. No landed commit ran beside it in that session, so it
+gives no ratio against the runs above, and machines of one kind differ by up to 2 times between
+sessions.
 
 | juradm_rc | juradm_ota | juradm_cmp |
 |---|---|---|
@@ -147,7 +154,10 @@ While you work on one block, run its bench at one corner without the mismatch sa
 `make layout` draws juradm_rc, juradm_ota and juradm_cmp into build/gds/CELL.gds with
 layout/juradm_layout.py, which makes every device from the PDK's KLayout PCells and reads
 every size and net from spice/. `make signoff` runs it first, because the sign-off simulates
-the extraction of those three cells. `make layout-pictures` redraws the pictures under doc/,
+the extraction of those three cells, and then `make latchup`, which measures on each drawn cell
+the distance from every part of N+Activ outside NWell to the nearest substrate tie and fails
+above the 20 um of the kit's rule LU.b. The sign-off's DRC runs the kit's deck, which judges
+that rule for each shape as a whole. `make layout-pictures` redraws the pictures under doc/,
 and `make net-capacitance` prints the wire capacitance of each comparator net from its
 extraction.
 
@@ -186,7 +196,7 @@ crossings of the specification's ranges (doc/crossings.rst).
 | tb/ | ngspice testbenches, one for each deck bench of signoff/juradm.toml, and the model bench's block decks in tb/model/ |
 | juradm/ | raw-file reader, edge times, duty, SNDR, the post scripts of the loop benches, the event-driven model and its bench |
 | sizing/ | gm/ID and inverter delay sweeps, their generator and the generated tables |
-| layout/ | the gdstk layout script, its KLayout PCell helper and the picture script |
+| layout/ | the gdstk layout script, its KLayout PCell helper, the latch-up check, the net capacitance table and the picture script |
 | design/ | the configuration of the crossings, which CI does not run |
 | signoff/ | the sign-off configurations (juradm, and juradm_core for the drawn blocks), the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
