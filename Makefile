@@ -38,8 +38,8 @@ LAYOUT_CELLS := juradm_rc juradm_ota juradm_cmp
 layout: $(STAMP)
 	$(PYTHON) layout/juradm_layout.py $(LAYOUT_CELLS)
 
-# the kit's latch-up rule LU.b at each part of N+Activ, which the kit's deck
-# judges only per shape; any part beyond the limit fails the build
+# the kit's latch-up rule LU.b at each part of N+Activ
+# The kit's deck judges the rule per shape only, so this check stands beside it.
 latchup: layout
 	$(PYTHON) layout/latchup.py $(LAYOUT_CELLS)
 

@@ -1048,8 +1048,10 @@ package model.
 The planted slip that leaves out the VCM divider of channel Q and feeds it from VCMI raises the
 pull to 0.092, the crosstalk to -74.6 dBFS and the spur to -71.7 dBFS in CI b446a60, and still
 passes every row. It is therefore a listed miss (signoff/pending), and the page "Design failures" gives the
-reason. Both VCM nets already follow VDD/2 through their capacitors, and no channel draws DC
-current from VCM, so a shared divider adds only the other channel's kickback.
+reason. The divider's capacitors hold the shared VCM to VDD/2, and no channel draws DC current
+from VCM, so a shared divider adds only the other channel's kickback. With those capacitors
+shrunk to 2 um square in a copy, the fault locks Q to I (a pull of 0.999), while the design with
+the same capacitors keeps a pull of 0.017.
 
 Not simulated for the pair: substrate coupling between the channels, a drawn decoupling
 capacitor and its wiring, a package other than the damped 1 nH model, and the coupling at

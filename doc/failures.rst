@@ -854,6 +854,31 @@ hardly moves. Before the step the two identical channels run 0.13 to 0.20 MHz fa
 shared VCM, and Q falls back to its own f0 once I has stepped away, which the pull row reads as
 0.09 of the detuning.
 
+Runs that take the capacitors away confirm the cause. Each is ``signoff sim signoff/juradm.toml
+iq_idle --corner tt --samples 0 -j 1`` in a copy of eccec6c whose juradm_bias has its two VCM
+capacitors shrunk from 36.5 um to 2 um square (about 6 fF each), one copy with the fault patched
+in and one without. The copies are diagnostics and change nothing in the project.
+
+====================================  ===========  ==========
+iq_idle at tt, 2 um VCM capacitors    Design       Fault
+====================================  ===========  ==========
+f0 of I and Q before the step (MHz)   37.787,      38.337,
+                                      37.757       38.337
+f0 of I and Q after the step (MHz)    36.107,      36.170,
+                                      37.786       36.173
+pull                                  0.017        0.999
+crosstalk (dBFS)                      -104.2       -83.5
+====================================  ===========  ==========
+
+With the shared divider and no capacitors to hold it, Q locks to I before and after the step.
+There is then no beat, so the bench's post script stops ("0.01 beat periods of 0.003 MHz, 3
+needed"), iq_pull gives no value and the row would fail. The design column is the bench's own
+output, and the fault column was read from its raw file with the functions of juradm/iq.py over
+the whole record after the step. The design
+with the same small capacitors stays unlocked. The runs took 263 and 247 CPU-s. Removing the
+capacitors outright instead left the patched copy with no operating point (gmin and source
+stepping failed), while the design without them ran with a pull of 0.020.
+
 The fault stays in the configuration on iq_pull and is a listed miss in signoff/pending. The
 design is not changed to catch it. The other slip of the plan, the decoupling left out, was not
 put in its place.
