@@ -181,7 +181,8 @@ marked *pending* stand in ``signoff/pending`` until their part is built.
        iq_irr, 6.9 and 5.8 CPU-min a run over three tone periods) and iq_idle at tt (rows
        iq_pull, iq_crosstalk and iq_spur, 4.9 CPU-min), all through the damped package model.
        In CI 2f1df48 the pair's benches and fault took 22.4 CPU-min, 0.16 of the landed run of
-       8c0aac5, and the whole CI 0.82 of it in 25.5 min (doc/ci_time.rst). The pair's
+       8c0aac5, and the whole CI 0.82 of it in 25.5 min (``make ci-time`` in that session). In
+       CI c23f281 they took 27.6 CPU-min of 107.5 (doc/ci_time.rst). The pair's
        mismatch transient and its SNDR against level are ``make iq-records``, whose page
        doc/iq_records.rst gives the CPU time of each run.
    * - R21

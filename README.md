@@ -109,19 +109,14 @@ their zero-current operating point, which a transient from a `uic` start cannot 
 LVS pass on the three drawn cells, and every part of their N+Activ outside NWell lies within
 20 um of a substrate tie (`make latchup`, 18.7 um at the worst, on juradm_cmp).
 
-The CI of 8c0aac5 and of 2f1df48 ran as `.ci/run` on clean clones on one machine in one session,
-one after the other (`make ci-time LANDED=8c0aac5`). The new run took 115.6 CPU-minutes and
-25.5 minutes, against 141.0 and 23.5, so it takes 0.82 of the landed run's CPU time
-(doc/ci_time.rst). The pair's benches and its fault take 22.4 CPU-minutes of it, 0.16 of the
-landed run, and iq_tone takes 6.9 CPU-minutes a run at tt. The slowest bench is comp_step at
-27.3 CPU-minutes over 64 runs. loop_idle now starts from a solved operating point and measures
-0.25 to 0.68 us, which took its CPU time to 0.63 of the earlier deck's.
-
-CI b446a60 ran once, alone on the machine, as `.ci/run` on a clean clone with an empty HOME
-(`doc/ci_time.py time`). It took 97.5 CPU-minutes and 23.1 minutes, and its slowest bench is
-comp_step at 22.3 CPU-minutes over 64 runs. No landed commit ran beside it in that session, so it
-gives no ratio against the runs above, and machines of one kind differ by up to 2 times between
-sessions.
+The CI of 207bb85 (landed) and of c23f281 ran as `.ci/run` on clean clones with an empty HOME,
+on one machine in one session, one after the other (`make ci-time LANDED=207bb85`). The new run
+took 107.5 CPU-minutes and 26.5 minutes, against 107.6 and 24.9, so it takes 1.00 of the landed
+run's CPU time (doc/ci_time.rst). The slowest bench is comp_step at 26.1 CPU-minutes over 64
+runs, and the pair's benches and its fault take 27.6 CPU-minutes. CI c23f281 gave every figure
+of CI b446a60 to the digits that the sign-off writes, because the commits between them change
+comments and documents only. CI b446a60 ran once before, alone, in 97.5 CPU-minutes and 23.1
+minutes.
 
 | juradm_rc | juradm_ota | juradm_cmp |
 |---|---|---|
